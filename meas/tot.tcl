@@ -1,0 +1,215 @@
+# tot.tcl - pulse counting and time over threshold of the channel output in the train bench
+#
+#   tclsh meas/tot.tcl WAVEFILE EVENTSFILE VLOGIC
+#
+# WAVEFILE   ngspice wrdata file (wr_singlescale, wr_vecnames) with time and v(out):
+#            the logic output, idle LOW at 0 V, swing VLOGIC [V].
+# EVENTSFILE one line per event "t_ns npe" (start time [ns], photoelectrons), in
+#            strictly increasing time; blank lines and lines starting with # ignored.
+# VLOGIC     logic swing [V]; the threshold is VLOGIC/2 (v >= VLOGIC/2 is high).
+#
+# Edges are the crossings of VLOGIC/2, their times linearly interpolated between
+# the two samples that bracket the threshold. A pulse is a rising edge and the
+# falling edge after it.
+# Event k owns the window [t_k, t_k+1); the last event's window is
+# [t_n, t_n + (t_n - t_n-1)].
+#   wrong_pulses = events whose window does not hold exactly one rising edge with
+#                  its falling edge also inside the window
+#                + pulses that rise before the first event or after the last
+#                  window (the waveform may run on past it).
+#   tot_<k>_ns   = width of the first pulse of window k (0 if the window holds no
+#                  complete pulse; such an event is counted in wrong_pulses).
+#   tot_rising   = 1 when every comparison below holds, else 0: the events are cut
+#                  into runs in which npe rises strictly from one event to the next
+#                  (1,2,3,1,2,3 gives runs {1,2,3} and {4,5,6}); within each run every
+#                  event k after the first needs exactly one pulse in its window and
+#                  so does event k-1, and tot_k > tot_k-1 + 1 ps (for 1,2,3,1,2,3:
+#                  tot_2 > tot_1, tot_3 > tot_2, tot_5 > tot_4, tot_6 > tot_5).
+#                  0 also when there is no such comparison at all.
+#   delay_1pe_ns = mean over 1-pe events with exactly one pulse of (rising edge - t_k).
+# Fails (exit 1, message on stderr, nothing on stdout) on: a missing argument or
+# file, a garbled or out-of-order events file, fewer than two events, VLOGIC not a
+# positive number, a missing v(out) vector, a swapped edge (out starts high, or a
+# window's first crossing is falling), a truncated waveform (ends before the last
+# window ends, or ends high), a waveform that starts after the first event, or no
+# 1-pe event with exactly one pulse (delay undefined).
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval tot {
+    # two ToTs closer than this are equal: no rise (1 ps, far below any
+    # difference between photoelectron counts, above interpolation rounding)
+    variable TOT_RESOLUTION_NS 1e-3
+}
+
+# read_events PATH -> list of {t_ns npe}
+proc tot::read_events {path} {
+    if {![file exists $path]} { error "events file not found: $path" }
+    if {[catch {open $path r} fh]} { error "cannot open events file $path: $fh" }
+    set lines [split [read $fh] \n]
+    close $fh
+    set events {}
+    set n 0
+    foreach line $lines {
+        incr n
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 2} {
+            error "events file $path line $n: garbled line '$line' (want 't_ns npe')"
+        }
+        lassign $f ts npe
+        set t [wave::number $ts]
+        if {$t eq ""} {
+            error "events file $path line $n: time '$ts' is not a finite number"
+        }
+        if {![regexp {^[0-9]+$} $npe] || [scan $npe %d npe] != 1 || $npe < 1} {
+            error "events file $path line $n: npe '[lindex $f 1]' is not a positive integer"
+        }
+        if {[llength $events] > 0 && $t <= [lindex $events end 0]} {
+            error "events file $path line $n: event at $t ns is not after the previous one at [lindex $events end 0] ns"
+        }
+        lappend events [list $t $npe]
+    }
+    if {[llength $events] < 2} {
+        error "events file $path: [llength $events] event(s), need at least 2 (the last window's length is the last spacing)"
+    }
+    return $events
+}
+
+# edges T V TH -> list of {time dir} (dir 1 rising, 0 falling), times in s
+proc tot::edges {t v th} {
+    set out {}
+    set n [llength $v]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set v0 [lindex $v $i]
+        set v1 [lindex $v [expr {$i + 1}]]
+        set h0 [expr {$v0 >= $th}]
+        set h1 [expr {$v1 >= $th}]
+        if {$h0 != $h1} {
+            set t0 [lindex $t $i]
+            set t1 [lindex $t [expr {$i + 1}]]
+            lappend out [list [expr {$t0 + ($th - $v0) / ($v1 - $v0) * ($t1 - $t0)}] $h1]
+        }
+    }
+    return $out
+}
+
+# analyse T V VLOGIC EVENTS -> dict wrong_pulses, tot (list, ns), tot_rising,
+# delay_1pe_ns, fails (list of comparisons that did not hold)
+proc tot::analyse {t v vlogic events} {
+    variable TOT_RESOLUTION_NS
+    set th [expr {$vlogic / 2.0}]
+    if {[lindex $v 0] >= $th} {
+        error "swapped edge: out starts high ([lindex $v 0] V >= [expr {$th}] V); it must idle low"
+    }
+    if {[lindex $v end] >= $th} {
+        error "truncated waveform: ends at [lindex $t end] s with out high"
+    }
+    set nev [llength $events]
+    set spacing [expr {[lindex $events end 0] - [lindex $events end-1 0]}]
+    set starts {}
+    foreach e $events { lappend starts [expr {[lindex $e 0] * 1e-9}] }
+    lappend starts [expr {([lindex $events end 0] + $spacing) * 1e-9}]
+    if {[lindex $t 0] > [lindex $starts 0]} {
+        error "waveform starts at [lindex $t 0] s, after the first event at [lindex $starts 0] s"
+    }
+    if {[lindex $t end] < [lindex $starts end]} {
+        error "truncated waveform: ends at [lindex $t end] s, before the last window ends at [lindex $starts end] s"
+    }
+
+    # pulses: out starts and ends low, so edges alternate rising, falling
+    set pulses {}
+    foreach {r f} [edges $t $v $th] {
+        lappend pulses [list [lindex $r 0] [lindex $f 0]]
+    }
+
+    set wrong 0
+    # pulses that rise before the first event or after the last window
+    set first [lindex $starts 0]
+    set last [lindex $starts end]
+    foreach p $pulses {
+        if {[lindex $p 0] < $first || [lindex $p 0] >= $last} { incr wrong }
+    }
+    set tot {}
+    set ok {}
+    set dsum 0.0; set dn 0
+    for {set k 0} {$k < $nev} {incr k} {
+        set a [lindex $starts $k]
+        set b [lindex $starts [expr {$k + 1}]]
+        set rises {}
+        foreach p $pulses {
+            lassign $p tr tf
+            # a window whose first crossing is falling: a pulse entered it high
+            if {$tr < $a && $tf >= $a && $tf < $b} {
+                error "swapped edge: first crossing in the window of event [expr {$k + 1}] ([expr {$a * 1e9}] ns) is falling, at [expr {$tf * 1e9}] ns"
+            }
+            if {$tr >= $a && $tr < $b} { lappend rises $p }
+        }
+        set one [expr {[llength $rises] == 1 && [lindex $rises 0 1] < $b}]
+        if {!$one} { incr wrong }
+        lappend ok $one
+        set w 0.0
+        foreach p $rises {
+            lassign $p tr tf
+            if {$tf < $b} { set w [expr {($tf - $tr) * 1e9}]; break }
+        }
+        lappend tot $w
+        if {$one && [lindex $events $k 1] == 1} {
+            set dsum [expr {$dsum + ([lindex $rises 0 0] - $a) * 1e9}]
+            incr dn
+        }
+    }
+
+    # strict rise of ToT with npe inside each run of rising npe
+    set ncmp 0
+    set fails {}
+    for {set k 1} {$k < $nev} {incr k} {
+        set j [expr {$k - 1}]
+        if {[lindex $events $k 1] <= [lindex $events $j 1]} { continue }
+        incr ncmp
+        if {!([lindex $ok $j] && [lindex $ok $k] && [lindex $tot $k] > [lindex $tot $j] + $TOT_RESOLUTION_NS)} {
+            lappend fails "tot_[expr {$k + 1}]_ns > tot_[expr {$j + 1}]_ns"
+        }
+    }
+    set rising [expr {$ncmp > 0 && [llength $fails] == 0}]
+
+    if {$dn == 0} {
+        error "no 1-pe event with exactly one pulse, delay_1pe_ns undefined (wrong_pulses = $wrong)"
+    }
+    return [dict create wrong_pulses $wrong tot $tot tot_rising $rising \
+                delay_1pe_ns [expr {$dsum / $dn}] fails $fails]
+}
+
+proc tot::main {argv} {
+    if {[llength $argv] != 3} {
+        error "usage: tclsh meas/tot.tcl WAVEFILE EVENTSFILE VLOGIC"
+    }
+    lassign $argv wavefile eventsfile vl
+    set vlogic [wave::number $vl]
+    if {$vlogic eq "" || $vlogic <= 0} {
+        error "VLOGIC '$vl' is not a positive number"
+    }
+    set events [read_events $eventsfile]
+    set w [wave::read $wavefile {v(out)}]
+    set r [analyse [dict get $w time] [dict get $w v(out)] $vlogic $events]
+    puts "wrong_pulses = [dict get $r wrong_pulses]"
+    set k 0
+    foreach x [dict get $r tot] {
+        puts [format "tot_%d_ns = %.6g" [incr k] $x]
+    }
+    puts "tot_rising = [dict get $r tot_rising]"
+    puts [format "delay_1pe_ns = %.6g" [dict get $r delay_1pe_ns]]
+    foreach f [dict get $r fails] {
+        puts stderr "tot.tcl: note: $f does not hold"
+    }
+}
+
+if {[info exists ::argv0] &&
+    [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {tot::main $::argv} msg]} {
+        puts stderr "tot.tcl: error: $msg"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,594 @@
+# meas.test - tests of meas/wave.tcl, meas/jitter.tcl and meas/tot.tcl on
+# synthetic waveforms of known slope and width, written by this file into a
+# temporary folder.
+#
+#   tclsh tests/meas.test      (exit status 1 if any test fails)
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set meas [file join [file dirname $here] meas]
+source [file join $meas wave.tcl]
+source [file join $meas jitter.tcl]
+source [file join $meas tot.tcl]
+
+set tmpbase [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set tmp [file join $tmpbase sabit-meas-[pid]]
+file mkdir $tmp
+
+# ---------------------------------------------------------------- utilities
+
+# write a file in the temporary folder, return its path
+proc wfile {name text} {
+    set path [file join $::tmp $name]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# write a wrdata-style file: header "time VEC", rows as ngspice prints them
+proc write_wave {name vec times values} {
+    set text [format " %-15s %-15s\n" time $vec]
+    foreach t $times v $values {
+        append text [format " %.12e  %.12e \n" $t $v]
+    }
+    return [wfile $name $text]
+}
+
+# value of a piecewise-linear waveform PTS {t0 v0 t1 v1 ...} at T
+proc pwl_at {pts t} {
+    if {$t <= [lindex $pts 0]} { return [lindex $pts 1] }
+    set n [llength $pts]
+    for {set i 0} {$i + 3 < $n} {incr i 2} {
+        lassign [lrange $pts $i [expr {$i + 3}]] t0 v0 t1 v1
+        if {$t <= $t1} { return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}] }
+    }
+    return [lindex $pts end]
+}
+
+# sample times: a regular grid of STEP from 0 to TEND merged with the PWL corners
+proc grid {tend step {pts {}}} {
+    set ts {}
+    set n [expr {int(round($tend / $step))}]
+    for {set i 0} {$i <= $n} {incr i} { lappend ts [expr {$i * $step}] }
+    foreach {t v} $pts { if {$t >= 0 && $t <= $tend} { lappend ts $t } }
+    set ts [lsort -real -unique $ts]
+    set out {}
+    foreach t $ts {
+        if {[llength $out] == 0 || $t - [lindex $out end] > 1e-15} { lappend out $t }
+    }
+    return $out
+}
+
+proc write_pwl {name vec pts tend step} {
+    set ts [grid $tend $step $pts]
+    set vs {}
+    foreach t $ts { lappend vs [pwl_at $pts $t] }
+    return [write_wave $name $vec $ts $vs]
+}
+
+# run a meas script as a program: {exit-status stdout stderr}
+proc run {script args} {
+    set outf [file join $::tmp stdout.txt]
+    set errf [file join $::tmp stderr.txt]
+    set status [catch {exec [info nameofexecutable] [file join $::meas $script] {*}$args > $outf 2> $errf} msg opts]
+    if {$status} {
+        set ec [dict get $opts -errorcode]
+        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    set fh [open $outf r]; set out [read $fh]; close $fh
+    set fh [open $errf r]; set err [read $fh]; close $fh
+    return [list $status $out $err]
+}
+
+# the number printed as "NAME = number" in OUT, or "none"
+proc fig {out name} {
+    if {[regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)\$" $out -> v]} { return $v }
+    return none
+}
+
+# 1 if |got/want - 1| <= tol
+proc near {got want tol} {
+    expr {$got ne "none" && abs($got / $want - 1.0) <= $tol}
+}
+
+# a run that must fail: status, whether stdout is empty, and whether stderr matches PATTERN
+proc fails {result pattern} {
+    lassign $result status out err
+    list [expr {$status != 0}] [expr {[string trim $out] eq ""}] [regexp -nocase -- $pattern $err]
+}
+
+set ns 1e-9
+set ps 1e-12
+
+# ---------------------------------------------------------------- wave.tcl
+
+set okwave [write_wave ok.txt v(cin) {0 1e-9 2e-9} {0.3 0.29 0.28}]
+
+test wave-1 {reads the scale and an asked vector by name} -body {
+    set d [wave::read $okwave {v(cin)}]
+    list [dict get $d time] [dict get $d v(cin)]
+} -result {{0.0 1e-9 2e-9} {0.3 0.29 0.28}}
+
+test wave-2 {picks the asked column among several} -body {
+    set f [wfile three.txt " time v(a) v(b)\n 0 1 10\n 1e-9 2 20\n"]
+    dict get [wave::read $f {v(b)}] v(b)
+} -result {10.0 20.0}
+
+test wave-3 {missing file fails} -body {
+    wave::read [file join $tmp nosuch.txt] {v(cin)}
+} -returnCodes error -match glob -result {*not found*}
+
+test wave-4 {empty file fails} -body {
+    wave::read [wfile empty.txt ""] {v(cin)}
+} -returnCodes error -match glob -result {*empty*}
+
+test wave-5 {header without data rows fails} -body {
+    wave::read [wfile hdr.txt " time v(cin)\n"] {v(cin)}
+} -returnCodes error -match glob -result {*0 data rows*}
+
+test wave-6 {header without the asked vector fails} -body {
+    wave::read $okwave {v(out)}
+} -returnCodes error -match glob -result {*no vector 'v(out)'*}
+
+test wave-7 {row with a wrong column count fails} -body {
+    wave::read [wfile cols.txt " time v(cin)\n 0 0.3\n 1e-9 0.29 0.1\n"] {v(cin)}
+} -returnCodes error -match glob -result {*line 3: 3 columns*}
+
+test wave-8 {non-number fails} -body {
+    wave::read [wfile nan.txt " time v(cin)\n 0 0.3\n 1e-9 nan\n"] {v(cin)}
+} -returnCodes error -match glob -result {*'nan' is not a finite number*}
+
+test wave-9 {garbled number fails} -body {
+    wave::read [wfile garb.txt " time v(cin)\n 0 0.3\n 1e-9 0.2x9\n"] {v(cin)}
+} -returnCodes error -match glob -result {*'0.2x9' is not a finite number*}
+
+test wave-10 {repeated time fails} -body {
+    wave::read [wfile rep.txt " time v(cin)\n 0 0.3\n 1e-9 0.29\n 1e-9 0.28\n"] {v(cin)}
+} -returnCodes error -match glob -result {*line 4: time * does not increase*}
+
+test wave-11 {decreasing time fails} -body {
+    wave::read [wfile dec.txt " time v(cin)\n 0 0.3\n 2e-9 0.29\n 1e-9 0.28\n"] {v(cin)}
+} -returnCodes error -match glob -result {*does not increase*}
+
+test wave-12 {headerless file (numbers first) fails} -body {
+    wave::read [wfile nohdr.txt " 0 0.3\n 1e-9 0.29\n"] {v(cin)}
+} -returnCodes error -match glob -result {*not vector names*}
+
+test wave-13 {a leading zero is decimal, not octal} -body {
+    wave::number 010
+} -result 10.0
+
+# ---------------------------------------------------------------- jitter.tcl
+
+# Linear falling edge: cin 0.30 V, from 5 ns falls at 10 mV/ns to 0.28 V at 7 ns,
+# holds, returns to 0.30 V by 20 ns. vth 0.29 V is crossed at 6 ns.
+set lin {0 0.30 5e-9 0.30 7e-9 0.28 9e-9 0.28 20e-9 0.30 30e-9 0.30}
+set linwave [write_pwl lin.txt v(cin) $lin 30e-9 10e-12]
+# sigma_v = sqrt(1.0^2 + 0.5^2) mV = 1.11803 mV -> 111.803 ps at 10 mV/ns
+set noise [wfile noise.txt "vth = 0.29\nsigma_cin_v = 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+
+test jitter-1 {linear edge: slope, sigma_v and sigma_ps exact} -body {
+    lassign [run jitter.tcl $linwave $noise] status out err
+    # printed to 6 significant digits
+    list $status [near [fig $out slope_mv_ns] 10.0 1e-5] \
+        [near [fig $out sigma_v_uv] 1118.034 1e-5] [near [fig $out sigma_ps] 111.8034 1e-5]
+} -result {0 1 1 1}
+
+test jitter-2 {output is exactly three "name = number" lines} -body {
+    lassign [run jitter.tcl $linwave $noise] status out err
+    regexp -all -line {^[a-z_]+ = \S+$} $out
+} -result 3
+
+# Raised-cosine dip of depth A over 2T: v = b - A (1 - cos(pi t / T)) / 2 after t0.
+# At half depth (t = t0 + T/2) the slope is -A pi / (2 T) (the steepest point).
+# Irregular steps (7 and 13 ps alternating) as a simulator's adaptive step gives.
+proc cosdip {name b A T t0 tend {sign -1}} {
+    set ts {}; set vs {}
+    set t 0.0; set i 0
+    while {$t <= $tend} {
+        lappend ts $t
+        set x [expr {$t - $t0}]
+        if {$x <= 0 || $x >= 2 * $T} { lappend vs $b } else {
+            lappend vs [expr {$b + $sign * $A * (1 - cos(acos(-1) * $x / $T)) / 2}]
+        }
+        set t [expr {$t + (($i % 2) ? 13e-12 : 7e-12)}]
+        incr i
+    }
+    return [write_wave $name v(cin) $ts $vs]
+}
+
+test jitter-3 {curved edge: slope within 1% of the analytic A*pi/(2T)} -body {
+    # A 14 mV, T 4 ns -> 5.4978 mV/ns; vth at half depth
+    set f [cosdip cos.txt 0.30 0.014 4e-9 5e-9 30e-9]
+    set n [wfile ncos.txt "vth = 0.293\nsigma_cin_v = 0.5e-3\nsigma_comp_v = 0.3e-3\n"]
+    lassign [run jitter.tcl $f $n] status out err
+    set want_slope [expr {14.0 * acos(-1) / 8.0}]
+    set want_ps [expr {hypot(0.5e-3, 0.3e-3) / ($want_slope * 1e6) * 1e12}]
+    list $status [near [fig $out slope_mv_ns] $want_slope 0.01] [near [fig $out sigma_ps] $want_ps 0.01]
+} -result {0 1 1}
+
+# SiPM-like dip: v = b - A f(t - t0), f = (1 - e^(-x/1.22ns)) e^(-x/4.22ns) scaled
+# to peak 1; vth at half the peak. The crossing and the slope there are found
+# here by bisection and the analytic derivative.
+proc sipm_f {x} {
+    if {$x <= 0} { return 0.0 }
+    expr {(1 - exp(-$x / 1.22e-9)) * exp(-$x / 4.22e-9)}
+}
+proc sipm_df {x} {
+    expr {exp(-$x / 1.22e-9) / 1.22e-9 * exp(-$x / 4.22e-9)
+          - (1 - exp(-$x / 1.22e-9)) * exp(-$x / 4.22e-9) / 4.22e-9}
+}
+test jitter-4 {SiPM-shaped edge: slope and sigma_ps within 2% of the analytic answer} -body {
+    set tau1 1.22e-9; set tau2 4.22e-9
+    set xpk [expr {$tau1 * log(($tau1 + $tau2) / $tau1)}]
+    set fpk [sipm_f $xpk]
+    set A 0.012; set b 0.30; set t0 5e-9
+    set ts {}; set vs {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 10e-12}]
+        lappend ts $t
+        lappend vs [expr {$b - $A * [sipm_f [expr {$t - $t0}]] / $fpk}]
+    }
+    set f [write_wave sipm.txt v(cin) $ts $vs]
+    # half-peak crossing on the leading edge by bisection
+    set lo 0.0; set hi $xpk
+    for {set k 0} {$k < 100} {incr k} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[sipm_f $m] / $fpk < 0.5} { set lo $m } else { set hi $m }
+    }
+    set slope [expr {$A * [sipm_df $lo] / $fpk * 1e-6}]
+    set n [wfile nsipm.txt "vth = [expr {$b - $A / 2}]\nsigma_cin_v = 0.6e-3\nsigma_comp_v = 0.2e-3\n"]
+    lassign [run jitter.tcl $f $n] status out err
+    set want_ps [expr {hypot(0.6e-3, 0.2e-3) / ($slope * 1e6) * 1e12}]
+    list $status [near [fig $out slope_mv_ns] $slope 0.02] [near [fig $out sigma_ps] $want_ps 0.02]
+} -result {0 1 1}
+
+test jitter-5 {the FIRST falling crossing is measured (second edge twice as steep)} -body {
+    set pts {0 0.30 5e-9 0.30 7e-9 0.28 9e-9 0.28 20e-9 0.30
+             30e-9 0.30 31e-9 0.28 33e-9 0.28 45e-9 0.30 50e-9 0.30}
+    set f [write_pwl two.txt v(cin) $pts 50e-9 10e-12]
+    lassign [run jitter.tcl $f $noise] status out err
+    list $status [near [fig $out slope_mv_ns] 10.0 1e-5]
+} -result {0 1}
+
+test jitter-6 {a local fit, not the whole edge: steepening below vth does not matter} -body {
+    # 10 mV/ns down to 0.2895 V, then 40 mV/ns: the fit (+-100 ps) spans only the first part
+    set pts {0 0.30 5e-9 0.30 6.05e-9 0.2895 6.5e-9 0.2715 9e-9 0.2715 20e-9 0.30 30e-9 0.30}
+    set f [write_pwl knee.txt v(cin) $pts 30e-9 10e-12]
+    set n [wfile nknee.txt "vth = 0.2905\nsigma_cin_v = 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+    lassign [run jitter.tcl $f $n] status out err
+    list $status [near [fig $out slope_mv_ns] 10.0 1e-5]
+} -result {0 1}
+
+test jitter-7 {swapped edge (cin pulse goes up through vth) fails} -body {
+    set f [cosdip up.txt 0.30 0.014 4e-9 5e-9 30e-9 +1]
+    set n [wfile nup.txt "vth = 0.307\nsigma_cin_v = 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $f $n] {swapped edge}
+} -result {1 1 1}
+
+test jitter-8 {no crossing (vth below the pulse) fails} -body {
+    set n [wfile nlow.txt "vth = 0.25\nsigma_cin_v = 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {no falling crossing}
+} -result {1 1 1}
+
+test jitter-9 {truncated: ends before cin is back above vth fails} -body {
+    set f [write_pwl trunc.txt v(cin) $lin 8e-9 10e-12]
+    fails [run jitter.tcl $f $noise] {truncated}
+} -result {1 1 1}
+
+test jitter-10 {truncated: ends inside the fit window fails} -body {
+    set f [write_pwl trunc2.txt v(cin) $lin 6.05e-9 10e-12]
+    fails [run jitter.tcl $f $noise] {truncated}
+} -result {1 1 1}
+
+test jitter-11 {fit window: a waveform ending inside it fails even once back above vth} -body {
+    # crossing at 6 ns, back above vth at 6.03 ns, ends at 6.06 ns
+    set t {}; set v {}
+    foreach {a b} {0 0.30 5.9e-9 0.30 5.95e-9 0.2950 6.0e-9 0.2900 6.01e-9 0.2890
+                   6.02e-9 0.2895 6.03e-9 0.2905 6.06e-9 0.2950} { lappend t $a; lappend v $b }
+    jitter::fit_slope $t $v 6e-9
+} -returnCodes error -match glob -result {truncated waveform: ends at * inside the fit window*}
+
+test jitter-12 {too few samples in the fit window fails} -body {
+    set f [write_pwl coarse.txt v(cin) $lin 30e-9 100e-12]
+    fails [run jitter.tcl $f $noise] {samples within}
+} -result {1 1 1}
+
+test jitter-13 {noise file without sigma_comp_v fails} -body {
+    set n [wfile nmiss.txt "vth = 0.29\nsigma_cin_v = 1.0e-3\n"]
+    fails [run jitter.tcl $linwave $n] {no value for sigma_comp_v}
+} -result {1 1 1}
+
+test jitter-14 {noise file with a garbled line fails} -body {
+    set n [wfile ngarb.txt "vth = 0.29\nsigma_cin_v 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {garbled}
+} -result {1 1 1}
+
+test jitter-15 {noise value with a unit suffix fails} -body {
+    set n [wfile nunit.txt "vth = 0.29 V\nsigma_cin_v = 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {garbled}
+} -result {1 1 1}
+
+test jitter-16 {noise value NaN fails} -body {
+    set n [wfile nnan.txt "vth = 0.29\nsigma_cin_v = nan\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {not a finite number}
+} -result {1 1 1}
+
+test jitter-17 {noise value Inf fails} -body {
+    set n [wfile ninf.txt "vth = 0.29\nsigma_cin_v = 1.0e-3\nsigma_comp_v = inf\n"]
+    fails [run jitter.tcl $linwave $n] {not a finite number}
+} -result {1 1 1}
+
+test jitter-18 {zero sigma fails} -body {
+    set n [wfile nzero.txt "vth = 0.29\nsigma_cin_v = 0\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {must be > 0}
+} -result {1 1 1}
+
+test jitter-19 {negative sigma fails} -body {
+    set n [wfile nneg.txt "vth = 0.29\nsigma_cin_v = 1.0e-3\nsigma_comp_v = -0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {must be > 0}
+} -result {1 1 1}
+
+test jitter-20 {missing noise file fails} -body {
+    fails [run jitter.tcl $linwave [file join $tmp nosuch.txt]] {not found}
+} -result {1 1 1}
+
+test jitter-21 {missing waveform file fails} -body {
+    fails [run jitter.tcl [file join $tmp nosuch.txt] $noise] {not found}
+} -result {1 1 1}
+
+test jitter-22 {waveform without v(cin) fails} -body {
+    set f [write_pwl wout.txt v(out) $lin 30e-9 10e-12]
+    fails [run jitter.tcl $f $noise] {no vector 'v\(cin\)'}
+} -result {1 1 1}
+
+test jitter-23 {garbled waveform row fails} -body {
+    set f [wfile wgarb.txt " time v(cin)\n 0 0.3\n 1e-9 0.3 0.1\n"]
+    fails [run jitter.tcl $f $noise] {columns}
+} -result {1 1 1}
+
+test jitter-24 {missing argument fails} -body {
+    fails [run jitter.tcl $linwave] {usage}
+} -result {1 1 1}
+
+test jitter-25 {noise value given twice fails} -body {
+    set n [wfile ndup.txt "vth = 0.29\nvth = 0.28\nsigma_cin_v = 1.0e-3\nsigma_comp_v = 0.5e-3\n"]
+    fails [run jitter.tcl $linwave $n] {twice}
+} -result {1 1 1}
+
+test jitter-26 {a crossing whose local fit is not falling fails (10 ps notch on a steep rise)} -body {
+    # flat at 0.30 V, a 10 ps drop to 0.28 V at 5 ns, then rising at 1 V/ns
+    set pts {0 0.30 5e-9 0.30 5.01e-9 0.28 5.2e-9 0.47 30e-9 0.47}
+    set f [write_pwl notch.txt v(cin) $pts 30e-9 10e-12]
+    fails [run jitter.tcl $f $noise] {not negative}
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- tot.tcl
+
+set VL 1.2
+# logic output with pulses {rise_s fall_s ...}: 50 ps edges centred on each
+# time, so each threshold crossing lies exactly at the given time
+proc out_pts {pulses {idle 0.0} {high 1.2}} {
+    set pts [list 0 $idle]
+    foreach {r f} $pulses {
+        lappend pts [expr {$r - 25e-12}] $idle [expr {$r + 25e-12}] $high \
+                    [expr {$f - 25e-12}] $high [expr {$f + 25e-12}] $idle
+    }
+    return $pts
+}
+proc out_wave {name pulses tend {idle 0.0} {high 1.2}} {
+    write_pwl $name v(out) [out_pts $pulses $idle $high] $tend 1e-9
+}
+# events at 10 + 200 k ns; pulses rise DELAY ns after each start, last TOT ns
+proc train {name npes tots delays {tend {}}} {
+    set ev ""; set pulses {}
+    set k 0
+    foreach n $npes w $tots d $delays {
+        set t0 [expr {10.0 + 200.0 * $k}]
+        append ev "$t0 $n\n"
+        if {$w ne "-"} {
+            lappend pulses [expr {($t0 + $d) * 1e-9}] [expr {($t0 + $d + $w) * 1e-9}]
+        }
+        incr k
+    }
+    if {$tend eq ""} { set tend [expr {(10.0 + 200.0 * $k + 20.0) * 1e-9}] }
+    list [out_wave $name.txt $pulses $tend] [wfile $name.ev $ev]
+}
+proc tots {out n} {
+    set r {}
+    for {set k 1} {$k <= $n} {incr k} { lappend r [fig $out tot_${k}_ns] }
+    return $r
+}
+proc exact {got want} {
+    foreach g $got w $want {
+        if {$g eq "none" || abs($g - $w) > 1e-6} { return 0 }
+    }
+    return 1
+}
+
+test tot-1 {train 1,2,3,1,2,3: exact ToT, no wrong pulse, rising, delay} -body {
+    lassign [train t1 {1 2 3 1 2 3} {10 20 30 11 21 31} {3 3 3 3 3 3}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    list $status [fig $out wrong_pulses] [exact [tots $out 6] {10 20 30 11 21 31}] \
+        [fig $out tot_rising] [exact [fig $out delay_1pe_ns] 3]
+} -result {0 0 1 1 1}
+
+test tot-2 {output: wrong_pulses, tot_1..6, tot_rising, delay_1pe_ns and nothing else} -body {
+    lassign [train t1 {1 2 3 1 2 3} {10 20 30 11 21 31} {3 3 3 3 3 3}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    set names {}
+    foreach line [split [string trim $out] \n] {
+        if {![regexp {^(\S+) = \S+$} $line -> name]} { return "bad line '$line'" }
+        lappend names $name
+    }
+    return $names
+} -result {wrong_pulses tot_1_ns tot_2_ns tot_3_ns tot_4_ns tot_5_ns tot_6_ns tot_rising delay_1pe_ns}
+
+foreach {id tl want} {
+    3 {1 2 3} 1
+    4 {1 3 2} 0
+    5 {3 2 1} 0
+    6 {2 2 3} 0
+    7 {1 2 2} 0
+    8 {2 1 3} 0
+} {
+    test tot-$id "ToT [join $tl ,] for 1,2,3 pe gives tot_rising $want" -body {
+        lassign [train o$id {1 2 3} $tl {3 3 3}] w e
+        lassign [run tot.tcl $w $e $VL] status out err
+        list $status [fig $out wrong_pulses] [fig $out tot_rising]
+    } -result [list 0 0 $want]
+}
+
+test tot-9 {second repetition out of order (10,20,30,10,30,20) gives 0} -body {
+    lassign [train r2 {1 2 3 1 2 3} {10 20 30 10 30 20} {3 3 3 3 3 3}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    list $status [fig $out tot_rising] [regexp {tot_6_ns > tot_5_ns does not hold} $err]
+} -result {0 0 1}
+
+test tot-10 {runs are compared only within themselves (30 then 5 is no fall)} -body {
+    lassign [train r3 {1 2 3 1 2 3} {10 20 30 5 6 7} {3 3 3 3 3 3}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    list $status [fig $out tot_rising]
+} -result {0 1}
+
+test tot-11 {equal npe throughout: no comparison, tot_rising 0} -body {
+    lassign [train r4 {1 1 1} {10 20 30} {3 3 3}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    list $status [fig $out tot_rising]
+} -result {0 0}
+
+test tot-12 {delay_1pe_ns is the mean over 1-pe events only} -body {
+    lassign [train d1 {1 2 3 1 2 3} {10 20 30 11 21 31} {3 1 1 5 1 1}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    list $status [exact [fig $out delay_1pe_ns] 4]
+} -result {0 1}
+
+test tot-13 {a missed event: wrong_pulses 1, its ToT 0, not rising} -body {
+    lassign [train m1 {1 2 3 1 2 3} {10 20 - 11 21 31} {3 3 3 3 3 3}] w e
+    lassign [run tot.tcl $w $e $VL] status out err
+    list $status [fig $out wrong_pulses] [fig $out tot_3_ns] [fig $out tot_rising]
+} -result {0 1 0 0}
+
+test tot-14 {two pulses in one window: wrong_pulses 1} -body {
+    set ev [wfile dbl.ev "10 1\n210 2\n410 3\n"]
+    set w [out_wave dbl.txt {13e-9 23e-9 213e-9 233e-9 300e-9 305e-9 413e-9 443e-9} 630e-9]
+    lassign [run tot.tcl $w $ev $VL] status out err
+    list $status [fig $out wrong_pulses] [exact [tots $out 3] {10 20 30}]
+} -result {0 1 1}
+
+test tot-15 {pulse before the first event counts as wrong} -body {
+    set ev [wfile pre.ev "10 1\n210 2\n410 3\n"]
+    set w [out_wave pre.txt {2e-9 4e-9 13e-9 23e-9 213e-9 233e-9 413e-9 443e-9} 630e-9]
+    lassign [run tot.tcl $w $ev $VL] status out err
+    list $status [fig $out wrong_pulses] [fig $out tot_rising]
+} -result {0 1 1}
+
+test tot-16 {pulse after the last window counts as wrong} -body {
+    set ev [wfile post.ev "10 1\n210 2\n410 3\n"]
+    set w [out_wave post.txt {13e-9 23e-9 213e-9 233e-9 413e-9 443e-9 615e-9 620e-9} 640e-9]
+    lassign [run tot.tcl $w $ev $VL] status out err
+    list $status [fig $out wrong_pulses]
+} -result {0 1}
+
+test tot-17 {pulse still high at the last window's end counts as wrong} -body {
+    set ev [wfile late.ev "10 1\n210 2\n410 3\n"]
+    set w [out_wave late.txt {13e-9 23e-9 213e-9 233e-9 413e-9 620e-9} 640e-9]
+    lassign [run tot.tcl $w $ev $VL] status out err
+    list $status [fig $out wrong_pulses] [fig $out tot_3_ns]
+} -result {0 1 0}
+
+test tot-18 {swapped edge: output idles high fails} -body {
+    set ev [wfile sw.ev "10 1\n210 2\n410 3\n"]
+    set w [out_wave sw.txt {13e-9 23e-9 213e-9 233e-9 413e-9 443e-9} 630e-9 1.2 0.0]
+    fails [run tot.tcl $w $ev $VL] {swapped edge}
+} -result {1 1 1}
+
+test tot-19 {swapped edge: a window's first crossing is falling fails} -body {
+    set ev [wfile sw2.ev "10 1\n210 2\n410 3\n"]
+    set w [out_wave sw2.txt {5e-9 23e-9 213e-9 233e-9 413e-9 443e-9} 630e-9]
+    fails [run tot.tcl $w $ev $VL] {swapped edge.*falling}
+} -result {1 1 1}
+
+test tot-20 {truncated: ends before the last window ends fails} -body {
+    lassign [train tr1 {1 2 3} {10 20 30} {3 3 3} 500e-9] w e
+    fails [run tot.tcl $w $e $VL] {truncated}
+} -result {1 1 1}
+
+test tot-21 {truncated: ends while out is high fails} -body {
+    set ev [wfile tr2.ev "10 1\n210 2\n410 3\n"]
+    set w [write_pwl tr2.txt v(out) [concat [out_pts {13e-9 23e-9 213e-9 233e-9}] {413e-9 0 413.05e-9 1.2}] 630e-9 1e-9]
+    fails [run tot.tcl $w $ev $VL] {truncated.*high}
+} -result {1 1 1}
+
+test tot-22 {events out of order fail} -body {
+    lassign [train oo {1 2 3} {10 20 30} {3 3 3}] w e
+    set ev [wfile oo2.ev "10 1\n410 3\n210 2\n"]
+    fails [run tot.tcl $w $ev $VL] {not after the previous}
+} -result {1 1 1}
+
+test tot-23 {events file with a garbled line fails} -body {
+    lassign [train g1 {1 2 3} {10 20 30} {3 3 3}] w e
+    set ev [wfile g1b.ev "10 1\n210\n410 3\n"]
+    fails [run tot.tcl $w $ev $VL] {garbled}
+} -result {1 1 1}
+
+test tot-24 {events file with a non-integer npe fails} -body {
+    lassign [train g2 {1 2 3} {10 20 30} {3 3 3}] w e
+    set ev [wfile g2b.ev "10 1\n210 2.5\n410 3\n"]
+    fails [run tot.tcl $w $ev $VL] {positive integer}
+} -result {1 1 1}
+
+test tot-25 {missing events file fails} -body {
+    lassign [train g3 {1 2 3} {10 20 30} {3 3 3}] w e
+    fails [run tot.tcl $w [file join $tmp nosuch.ev] $VL] {not found}
+} -result {1 1 1}
+
+test tot-26 {missing waveform file fails} -body {
+    lassign [train g4 {1 2 3} {10 20 30} {3 3 3}] w e
+    fails [run tot.tcl [file join $tmp nosuch.txt] $e $VL] {not found}
+} -result {1 1 1}
+
+test tot-27 {waveform without v(out) fails} -body {
+    lassign [train g5 {1 2 3} {10 20 30} {3 3 3}] w e
+    set f [write_pwl g5c.txt v(cin) [out_pts {13e-9 23e-9}] 630e-9 1e-9]
+    fails [run tot.tcl $f $e $VL] {no vector 'v\(out\)'}
+} -result {1 1 1}
+
+test tot-28 {missing argument fails} -body {
+    lassign [train g6 {1 2 3} {10 20 30} {3 3 3}] w e
+    fails [run tot.tcl $w $e] {usage}
+} -result {1 1 1}
+
+test tot-29 {VLOGIC not a positive number fails} -body {
+    lassign [train g7 {1 2 3} {10 20 30} {3 3 3}] w e
+    list [fails [run tot.tcl $w $e 1.2V] {VLOGIC}] [fails [run tot.tcl $w $e -1.2] {VLOGIC}]
+} -result {{1 1 1} {1 1 1}}
+
+test tot-30 {a single event fails (the last window has no length)} -body {
+    lassign [train g8 {1 2 3} {10 20 30} {3 3 3}] w e
+    fails [run tot.tcl $w [wfile one.ev "10 1\n"] $VL] {need at least 2}
+} -result {1 1 1}
+
+test tot-31 {threshold is VLOGIC/2: a 0.5 V glitch on a 1.2 V swing is no pulse} -body {
+    set ev [wfile gl.ev "10 1\n210 2\n410 3\n"]
+    set pts [concat [out_pts {13e-9 23e-9 213e-9 233e-9 413e-9 443e-9}] {500e-9 0 500.1e-9 0.5 500.2e-9 0}]
+    set w [write_pwl gl.txt v(out) $pts 630e-9 1e-9]
+    lassign [run tot.tcl $w $ev $VL] status out err
+    lassign [run tot.tcl $w $ev 0.8] status2 out2 err2
+    list $status [fig $out wrong_pulses] $status2 [fig $out2 wrong_pulses]
+} -result {0 0 0 1}
+
+test tot-32 {no 1-pe event with a pulse fails (delay undefined)} -body {
+    lassign [train nd {1 2 3} {- 20 30} {3 3 3}] w e
+    fails [run tot.tcl $w $e $VL] {delay_1pe_ns undefined}
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- end
+
+file delete -force $tmp
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
