@@ -1,7 +1,7 @@
 * sabit_top: bias, one channel and on-chip decoupling (SPICE level above the xschem leaves).
 * Ports: in (SiPM), vth (threshold), iref (10 uA reference into the chip), out (to the TDC),
 * base (baseline replica, for the threshold DAC), avdd avss dvdd dvss.
-.include sabit_channel.spice
+* Decks include spice/sabit_channel.spice before this file.
 .subckt sabit_top in vth iref out base avdd avss dvdd dvss
 xbias iref vbp vbpc vbn vbnc avdd avss sabit_bias
 xch in vth out base vbp vbpc vbn vbnc avdd avss dvdd dvss sabit_channel

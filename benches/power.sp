@@ -1,0 +1,27 @@
+* power: quiescent power of sabit_top (bias, channel, decoupling) from a transient after power-up.
+* The board supplies ramp from 0 in 1 us; the average supply currents are taken from 3 to 4 us.
+.include $ROOT/benches/parts.inc
+.include $ROOT/spice/sabit_channel.spice
+.include $ROOT/spice/sabit_top.spice
+vavdd avdd_b 0 pwl(0 0 1u {vdd})
+vdvdd dvdd_b 0 pwl(0 0 1u {dvdd})
+xsw avdd_b avdd dvdd_b dvdd avss dvss 0 supply_wires
+xir avdd_b iref iref_src
+xsipm a in 0 sipm_in
+vvth vth_b 0 0.25
+rvth vth_b vth 1k
+xdut in vth iref out base avdd avss dvdd dvss sabit_top
+xtdc tdc out dvdd dvss sg13g2_buf_1
+cout out dvss 10f
+.control
+set num_threads=1
+tran 1n 4u uic
+meas tran ia avg i(vavdd) from=3u to=4u
+meas tran id avg i(vdvdd) from=3u to=4u
+meas tran va avg v(avdd_b) from=3u to=4u
+meas tran vd avg v(dvdd_b) from=3u to=4u
+let p_mw = -(ia*va + id*vd)*1000
+let ia_ma = -ia*1000
+print p_mw ia_ma
+.endc
+.end

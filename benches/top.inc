@@ -1,0 +1,15 @@
+* SABIT top-level bench frame: sabit_top on a board. Included by the channel benches.
+* Board supplies reach the chip through bond wires (one on avdd, dvdd, dvss, two on avss; DR-7);
+* the SiPM (added by each bench) returns to board ground (0); the reference current comes through iref_src; the threshold
+* through 1 kOhm from the bench source vvth; the output drives one sg13g2_buf_1 and 10 fF (the TDC).
+.include $ROOT/spice/sabit_channel.spice
+.include $ROOT/spice/sabit_top.spice
+vavdd avdd_b 0 {vdd}
+vdvdd dvdd_b 0 {dvdd}
+xsw avdd_b avdd dvdd_b dvdd avss dvss 0 supply_wires
+xir avdd_b iref iref_src
+vvth vth_b 0 0.3
+rvth vth_b vth 1k
+xdut in vth iref out base avdd avss dvdd dvss sabit_top
+xtdc tdc out dvdd dvss sg13g2_buf_1
+cout out dvss 10f
