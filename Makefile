@@ -15,11 +15,11 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # the whole sign-off, every configuration in signoff/
-check: netlists
+check: netlists layout extracted
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
 
 # the main job: the whole channel fed 1,2,3,1,2,3 photoelectrons at the typical corner
-train: netlists
+train: netlists layout extracted
 	signoff sim signoff/sabit.toml train --corner typ
 
 # the measurement scripts' tests (tcltest)
@@ -28,3 +28,36 @@ test:
 
 clean:
 	rm -rf build
+
+# the drawn core: Magic runs each layout script in batch on the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := sabit_preamp sabit_comp
+.PHONY: layout
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
+
+# the layout picture of the datasheet and README (generated: doc/img/sabit_core_layout.png)
+.PHONY: layout-png
+layout-png: build/layout/sabit_preamp.gds build/layout/sabit_comp.gds
+	@mkdir -p doc/img
+	$${PYTHON_EXE:-python3} layout/png.py doc/img/sabit_core_layout.png $^
+
+# the drawn core's extraction for the channel benches: Magic's netlist (signoff extract), its parallel
+# fingers merged into one device each (generated: build/extracted/CELL.merged.spice)
+.PHONY: extracted
+extracted: build/extracted/sabit_preamp.merged.spice
+
+build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+# (crossings/sabit_crossings.toml); the results are recorded in docs/design-notes.md
+.PHONY: crossings
+crossings: netlists layout extracted
+	signoff run crossings/sabit_crossings.toml

@@ -14,8 +14,9 @@ set f [open $env(SIGNOFF_NETLIST)]
 set cells [read $f]
 close $f
 
-# in sabit_preamp: M1, the one device with drain x and gate g1 (source in); M2, the one with drain in and
-# gate x; each gate moves to a node of its own
+# in sabit_preamp: M1, every device (or finger of it, as an extracted netlist has them, drain and source
+# in either order) with its gate on g1 between x and in; M2, every one with its gate on x between in and
+# avss; each such gate moves to a node of its own
 set copy {}
 set inside 0
 set moved1 0
@@ -33,19 +34,21 @@ foreach line [split $cells \n] {
         set d [string tolower [lindex $words 1]]
         set g [string tolower [lindex $words 2]]
         set src [string tolower [lindex $words 3]]
-        if {$d eq "x" && $g eq "g1"} {
-            if {$src ne "in"} { fail "M1 ([lindex $words 0]) has its source on $src, not on in" }
+        set ends [lsort [list $d $src]]
+        if {$g eq "g1" && $ends eq {in x}} {
             set line [join [lreplace $words 2 2 m1g]]
             incr moved1
-        } elseif {$d eq "in" && $g eq "x"} {
+        } elseif {$g eq "g1" && "x" in $ends} {
+            fail "a device ([lindex $words 0]) with its gate on g1 and x on one end has $d and $src, not x and in"
+        } elseif {$g eq "x" && $ends eq {avss in}} {
             set line [join [lreplace $words 2 2 m2g]]
             incr moved2
         }
     }
     lappend copy $line
 }
-if {$moved1 != 1 || $moved2 != 1} {
-    fail "sabit_preamp has $moved1 devices with drain x and gate g1 and $moved2 with drain in and gate x; the breaks need one of each"
+if {$moved1 < 1 || $moved2 < 1} {
+    fail "sabit_preamp has $moved1 devices with gate g1 between x and in and $moved2 with gate x between in and avss; the breaks need M1 and M2"
 }
 set f [open [file join $dir loop_cells.spice] w]
 puts $f [join $copy \n]
@@ -76,6 +79,8 @@ set f [open $log.err]
 set errors [read $f]
 close $f
 foreach line [split $text\n$errors \n] {
+    # a gmin-stepping method that gives way to the next is a note, not a failure
+    if {[regexp -nocase {gmin stepping failed} $line]} continue
     if {[regexp -nocase {^\s*(error|fatal)|error:|failed|aborted|too small|no such|not available|undefined|cannot|can't|(upper|lower) limit|non-existent} $line]} {
         fail "ngspice: [string trim $line]; see $log"
     }

@@ -10,6 +10,11 @@ xsw avdd_b avdd dvdd_b dvdd avss dvss 0 supply_wires
 xir avdd_b iref iref_src
 vvth vth_b 0 0.3
 rvth vth_b vth 1k
-xdut in vth iref out base avdd avss dvdd dvss sabit_top
+* the drawn input path inside sabit_preamp, from the pad to Mf's gates (metal, vias, contacts; wcs, from
+* the drawn squares and vias: layout/sabit_preamp.tcl, R2-4), in series here at every corner, since the
+* extraction is capacitance only; g1 (2.7 ohm) and Mf's source line (0.2 ohm) are left out (docs/design-notes.md)
+.param r_inpath = 1.04
+rinpath in in_core {r_inpath}
+xdut in_core vth iref out base avdd avss dvdd dvss sabit_top
 xtdc tdc out dvdd dvss sg13g2_buf_1
 cout out dvss 10f

@@ -92,6 +92,8 @@ meas tran cq_avg avg v(xdut.xch.cin) from=10n to=95n
 meas tran cq_rms rms v(xdut.xch.cin) from=10n to=95n
 let noise_cin_tran_mv = sqrt(cq_rms*cq_rms - cq_avg*cq_avg)*1000
 print noise_cin_tran_mv
+* onto the run's 40 ps grid: the noise's steps can give time points closer than wrdata's digits
+linearize v(out)
 wrdata train_noisy_wave.txt v(out)
 .endc
 .end

@@ -90,10 +90,11 @@ Review of the plan (DR)
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
-     - the headroom row covers M1, M2, Mf, IB1, IB2, the Mf source MP2 and the comparator's pair and
-       tail, at the operating threshold (half a photoelectron below the baseline)
-     - ``benches/headroom.sp`` at every corner; open: ``sabit:spec:headroom`` (the comparator's pair
-       and tail leave saturation)
+     - the headroom row covers M1, M2, Mf, its cascode MC, IB1, IB2, the Mf source MP2 and the
+       comparator's pair and tail, at the operating threshold (half a photoelectron below the
+       baseline); the comparator is a symmetrical OTA on diode loads, its pair in weak inversion
+     - ``benches/headroom.sp`` (shadow devices, so it reads the extracted core) at every corner, row
+       ``headroom``
 
 Second review of the plan (R2)
 ------------------------------
@@ -124,15 +125,19 @@ Second review of the plan (R2)
    * - R2-3
      - the stated bias currents give twice the parallel noise that the jitter budget allows
      - high
-     - the parallel noise is to be budgeted from the summed gm of IB1, IB2, M2 and M3, with IB1
-       degenerated; part of the second jitter attempt
-     - ``benches/jitter.sp``'s contributors; open: ``sabit:spec:jitter``
+     - attempt 2: with the boost restored (cascode, current reuse), IB1 and IB2 went back to 150 and
+       120 uA; degeneration was weighed and left out (a third of the noise power for the headroom it
+       has); IB1 0.44 mV and IB2 0.29 mV at ``cin`` at slow_hot
+     - ``benches/jitter.sp``'s contributors and the noise sheet in docs/design-notes.md; open:
+       ``sabit:spec:jitter``
    * - R2-4
      - capacitance-only extraction leaves out resistance that matters to jitter and zin
      - medium
-     - once drawn, the input path's, Mf's gate's and Mf's source's resistances are computed from the
-       drawn squares and vias and put in series in the extracted zin, tia, loop and jitter benches
-     - not built yet: ``layout`` in ``signoff/pending``
+     - computed from the drawn squares and vias (layout/sabit_preamp.tcl): input path 0.63-1.04 ohm,
+       g1 2.0-2.7 ohm, Mf's source line 0.17-0.20 ohm; the input path's 1.04 ohm is in series at
+       ``in`` in benches/top.inc (zin, tia, loop, jitter and every channel bench); g1 and Mf's source
+       are left out by estimate (a 60 GHz pole, 1.4% of gmf)
+     - docs/design-notes.md, "The drawn core"; ``benches/top.inc``
 
 Review of the first cut (R3)
 ----------------------------
@@ -149,19 +154,22 @@ Review of the first cut (R3)
    * - R3-1
      - supply-loop oscillation at the cold corners (avdd-avss tank, Mf's source on avss)
      - high
-     - on-chip damping of the tank: a series R near Z0 with at least twice the decoupling MIM; loop
-       gain <= 0.5
-     - not built yet: ``settle`` and ``sabit:spec:one_pulse`` in ``signoff/pending``
+     - ``sabit_decap`` in sabit_top: rppd 9.6 ohm in series with 58.8 pF of MIM across avdd-avss
+       (twice the decoupling)
+     - rows ``settle`` and ``supply_loop`` (``benches/settle.sp``), ``one_pulse`` and ``tot_rises``
+       (``benches/train.sp``), ``loop_pm``, at every corner
    * - R3-2
      - input resistance set by an FVF factor near 1
      - high
-     - Rin(DC) <= 15 Ohm at slow_hot from gm1(1+A), M1's length and M2's current
-     - ``benches/zin.sp`` (prints zin_1mhz_ohm); open: ``sabit:spec:zin``
+     - the boost restored: MP2's gate held by CR on ``in`` (current reuse) instead of an RC filter that
+       let its Cgd take 2.7 mS off g1, and a cascode MC on Mf's drain; A = 18.5 at slow_hot
+     - ``benches/zin.sp`` (prints zin_1mhz_ohm, gm1, gds1, gm2 and the boost A), row ``zin``
    * - R3-3
      - jitter 2.5x over
      - high
-     - three cumulative attempts (current reuse, parallel terms, shaping), each in the design notes
-     - ``benches/jitter.sp``; open: ``sabit:spec:jitter``
+     - three cumulative attempts (current reuse, parallel terms, shaping with Rsh and the last
+       0.65 mW into Mf), each in docs/design-notes.md with its figures and the noise sheet
+     - ``benches/jitter.sp``; open: ``sabit:spec:jitter``, best figure in ``signoff/pending``
    * - R3-4
      - the jitter bench printed no figure
      - medium
@@ -171,8 +179,9 @@ Review of the first cut (R3)
    * - R3-5
      - threshold kickback: the differential kick (cin - vth)
      - medium
-     - to be reduced at the pair; a row of at most 1 mV at every corner
-     - not built yet: ``kick`` in ``signoff/pending``
+     - the pair's drains on NMOS diode loads (symmetrical OTA), so they hardly move when it switches
+     - project row ``kick`` (``benches/kick.sp``: the same 1-pe event with and without switching) at
+       every corner
    * - R3-6
      - style and place: usage blocks at the top of sources; the review table's place
      - low
@@ -181,12 +190,14 @@ Review of the first cut (R3)
    * - R3-7
      - supply ripple of a few millivolts fires the channel
      - high
-     - a filtered or regulated node for RL and Rf, or a pseudo-differential threshold; a row with
-       stated ripple
-     - not built yet: ``supply_rejection`` in ``signoff/pending``
+     - not built: the preamplifier's avdd devices on a rail held against avss, and the SiPM's return
+       on the chip's avss (both needed, from prototypes with ideal parts); the ripple is stated in
+       ``benches/supply.sp`` (5 mV, 20-400 MHz)
+     - project row ``supply_rejection`` (``benches/supply.sp``); open, in ``signoff/pending``
    * - R3-8
      - a settle row on ring amplitude passes an oscillator
      - medium
-     - row ``settle``: the envelope on avdd-avss after a 20-pe event decays with tau <= 40 ns; an AC
-       run prints the supply loop's gain
-     - not built yet: ``settle`` in ``signoff/pending``
+     - row ``settle``: the envelope on avdd-avss after a 20-pe event decays with tau <= 40 ns, a ring
+       below the simulator's floor printed as decayed; row ``supply_loop``: the loop gain from an AC
+       power balance, <= 0.5
+     - ``benches/settle.sp`` with ``meas/settle.tcl`` (``tests/settle.test``) at every corner

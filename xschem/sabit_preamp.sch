@@ -13,7 +13,7 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=vbnc}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=avdd}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=avss}
 T {sabit_preamp: flipped voltage follower (M1, M2, IB1) with the Mf-Rf boost of M1 (LUCAS, "A CMOS-Based Fast Readout ASIC for SiPMs - Measurement and Performance Evaluation", Sec. II, eq. 1).} -400 -520 0 0 0.3 0.3 {}
-T {Rin = 1/(gm1 gm2 RB1 (1 + gmf (Rf||ro))); gain v(out)/i(in) = -N RL with N = M3/M2 = 15. SiPM current into in; out falls.} -400 -490 0 0 0.3 0.3 {}
+T {Rin = 1/(gm1 gm2 RB1 (1 + A)), A = (gmf + k gmp2) (Rf||ro(MP2)): MP2 is the second transconductor (current reuse, gate on in through CR, k = 0.7); gain v(out)/i(in) = -N RL, N = M3/M2 = 15. SiPM current into in; out falls.} -400 -490 0 0 0.3 0.3 {}
 T {vbpc is not used here: no PMOS cascode fits avdd - V(x) ~ 0.4 V at slow_cold (1.08 V); the port keeps the bias bus uniform.} -400 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vbp}
@@ -63,48 +63,48 @@ C {lab_pin.sym} 780 250 0 0 {name=l26 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 820 220 0 1 {name=l27 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 820 250 0 1 {name=l28 sig_type=std_logic lab=avdd}
 T {diode at 2 uA/um: Vsg only ~0.1 V above |Vth|, so MP2 keeps saturation with avdd - V(g1) ~ 0.2 V at slow_cold (DR-2, DR-10)} 890 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 250 0 0 {name=R4 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1100 250 0 0 {name=R4 w=0.5e-6 l=10e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 220 0 0 {name=l29 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1100 280 0 0 {name=l30 sig_type=std_logic lab=pdf}
-T {118 kOhm: filters the diode noise that MP2 multiplies by 150 (DR-8)} 1140 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 350 0 0 {name=C4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 320 0 0 {name=l31 sig_type=std_logic lab=pdf}
-C {lab_pin.sym} 1100 380 0 0 {name=l32 sig_type=std_logic lab=avdd}
-T {1.35 pF MIM to avdd: 1 MHz corner} 1140 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MP2 l=0.5u w=1500u ng=300 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 280 0 0 {name=l30 sig_type=std_logic lab=pg}
+T {~30 kOhm (rhigh, 20 sq): DC bias of MP2 from the diode; with CR to in a 1 MHz corner, below the coupling high-pass, filters the diode noise that MP2 multiplies by 170 (DR-8); a 0.2 us settling after power-up} 1140 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 350 0 0 {name=CR model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 320 0 0 {name=l31 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1100 380 0 0 {name=l32 sig_type=std_logic lab=in}
+T {CR 5.4 pF MIM (60x60 um), bottom plate on in: current reuse, MP2 gate on in (R3-3); about 2.5x the gate load of MP2, so k ~ 0.7; it also holds the gate against the Cgd feedback from g1 that, with the gate on a capacitor to avdd, took 2.7 mS of conductance off g1 (R3-2)} 1140 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=MP2 l=0.5u w=1700u ng=340 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 430 0 1 {name=l33 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 1380 400 0 0 {name=l34 sig_type=std_logic lab=pdf}
+C {lab_pin.sym} 1380 400 0 0 {name=l34 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1420 370 0 1 {name=l35 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1420 400 0 1 {name=l36 sig_type=std_logic lab=avdd}
-T {Mf current source: 150 x MP3 = 3.0 mA, off the bias and not through Rf (DR-2); 5 um fingers} 1490 380 0 0 0.2 0.2 {}
+T {Mf current source and second transconductor: 170 x MP3 = 3.4 mA, off the bias and not through Rf (DR-2); 5 um fingers} 1490 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 400 0 0 {name=R5 w=2e-6 l=8e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 370 0 0 {name=l37 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1700 430 0 0 {name=l38 sig_type=std_logic lab=g1}
 T {Rf = 1.07 kOhm (rppd, 4 sq): sets the boost A = gmf (Rf||ro) and the DC level of g1; carries 0.3-0.6 mA} 1740 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MF l=0.5u w=1600u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 1 {name=l39 sig_type=std_logic lab=g1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MF l=0.5u w=1800u ng=180 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 1 {name=l39 sig_type=std_logic lab=nf}
 C {lab_pin.sym} 1980 700 0 0 {name=l40 sig_type=std_logic lab=in}
 C {lab_pin.sym} 2020 730 0 1 {name=l41 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2020 700 0 1 {name=l42 sig_type=std_logic lab=avss}
-T {Mf: ~3.6 mA in weak inversion (gm ~ 65 mS, e_n ~ 0.35 nV/rtHz); 1.6 mm wide so V(in) ~ 0.3 V; L = 0.5u for ro (boost A)} 2090 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=M1 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Mf: ~3.8 mA in weak inversion (gm ~ 55-70 mS); 1.8 mm wide so V(in) ~ 0.3 V; its drain on the cascode MC, so its Cgd sees no Miller gain and its ro leaves the boost} 2090 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=M1 l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l43 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 700 0 0 {name=l44 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1420 730 0 1 {name=l45 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1420 700 0 1 {name=l46 sig_type=std_logic lab=avss}
-T {M1: IB1 = 150 uA at 0.75 uA/um, weak inversion, so Vgs1 is low and g1 = V(in) + Vgs1 leaves MP2 its headroom} 1490 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: IB1 = 150 uA at 1.25 uA/um, near weak inversion, so Vgs1 is low and g1 = V(in) + Vgs1 leaves MP2 its headroom; 120 um keeps its Cgd at x small (x sets the transimpedance bandwidth gm2/C(x))} 1490 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M2 l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l47 sig_type=std_logic lab=in}
 C {lab_pin.sym} 980 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 1030 0 1 {name=l49 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1020 1000 0 1 {name=l50 sig_type=std_logic lab=avss}
-T {M2: IB1 - IB2 = 30 uA at higher overdrive, so V(x) - V(in) keeps M1 saturated} 1090 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=M3 l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2: IB1 - IB2 = 30 uA at higher overdrive, so V(x) - V(in) keeps M1 saturated; L = 0.3u for gm2 against C(x)} 1090 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=M3 l=0.3u w=30u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 1000 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 1030 0 1 {name=l53 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l54 sig_type=std_logic lab=avss}
-T {M3 = 15 x M2 (N = 15): 0.45 mA output branch, gain N RL = 16 kOhm} 1490 980 0 0 0.2 0.2 {}
+T {M3 = 15 x M2 (N = 15): 0.5 mA output branch, gain N RL = 16 kOhm; L = 0.3u as M2, with less gate load on x} 1490 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN2 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l55 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 1000 0 0 {name=l56 sig_type=std_logic lab=vbnf}
@@ -115,23 +115,25 @@ C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R6 w=2e-6 l=8e-6 model=rppd body=avss
 C {lab_pin.sym} 1800 970 0 0 {name=l59 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1800 1030 0 0 {name=l60 sig_type=std_logic lab=out}
 T {RL = 1.07 kOhm (rppd, 4 sq): 0.45 mA puts out ~0.5-0.7 V} 1840 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 670 0 0 {name=l61 sig_type=std_logic lab=x}
-C {lab_pin.sym} 700 730 0 0 {name=l62 sig_type=std_logic lab=avss}
-T {54 fF compensation at the FVF node x (DR-3): makes x the loop's dominant pole} 740 690 0 0 0.2 0.2 {}
-C {capa.sym} 2400 0 0 0 {name=Cw1 value=60f m=1}
-C {lab_pin.sym} 2400 -30 0 0 {name=l63 sig_type=std_logic lab=in}
-C {lab_pin.sym} 2400 30 0 0 {name=l64 sig_type=std_logic lab=avss}
-T {estimated wire load (pad to MF/M1/M2 routing), dropped once drawn} 2440 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2600 0 0 0 {name=Cw2 value=30f m=1}
-C {lab_pin.sym} 2600 -30 0 0 {name=l65 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 2600 30 0 0 {name=l66 sig_type=std_logic lab=avss}
-T {estimated wire load (MP2, R5, MF, M1 gate), dropped once drawn} 2640 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2800 0 0 0 {name=Cw3 value=5f m=1}
-C {lab_pin.sym} 2800 -30 0 0 {name=l67 sig_type=std_logic lab=x}
-C {lab_pin.sym} 2800 30 0 0 {name=l68 sig_type=std_logic lab=avss}
-T {estimated wire load (M1 drain to M2/M3 gates), dropped once drawn} 2840 -10 0 0 0.2 0.2 {}
-C {capa.sym} 3000 0 0 0 {name=Cw4 value=10f m=1}
-C {lab_pin.sym} 3000 -30 0 0 {name=l69 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3000 30 0 0 {name=l70 sig_type=std_logic lab=avss}
-T {estimated wire load (M3, RL, to the coupling capacitor), dropped once drawn} 3040 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MC l=0.3u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l71 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1980 400 0 0 {name=l72 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 2020 430 0 1 {name=l73 sig_type=std_logic lab=nf}
+C {lab_pin.sym} 2020 400 0 1 {name=l74 sig_type=std_logic lab=avss}
+T {MC: cascode of Mf, 3.8 mA in weak inversion; lifts Mf's ro out of the boost (A ~ 15-20 instead of ~9) and keeps g1's swing off Mf's Cgd} 2090 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MP4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 430 0 1 {name=l75 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 2380 400 0 0 {name=l76 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 2420 370 0 1 {name=l77 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 2420 400 0 1 {name=l78 sig_type=std_logic lab=avdd}
+T {10 uA: one unit of IB1 feeds the cascode-bias diode} 2490 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MD l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l79 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 2380 600 0 0 {name=l80 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 2420 630 0 1 {name=l81 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 2420 600 0 1 {name=l82 sig_type=std_logic lab=avss}
+T {diode W/L 1/3: vcf = 0.6-0.7 V, so Mf keeps 85-155 mV and MC 210-480 mV above vdsat at every corner; both NMOS, so the split tracks process} 2490 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 800 0 0 {name=C6 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 770 0 0 {name=l83 sig_type=std_logic lab=vcf}
+C {lab_pin.sym} 2400 830 0 0 {name=l84 sig_type=std_logic lab=avss}
+T {0.6 pF MIM: holds the cascode gate against MC's Cgs} 2440 790 0 0 0.2 0.2 {}

@@ -1,0 +1,87 @@
+* kick: differential threshold kick (cin - vth) after the comparator switches on a 1-pe event (R3-5)
+* comparator with its real source impedances: inp = vth through 1 kOhm, inn = cin of sabit_acc (Cc, Mb),
+* whose input comes through 1 kOhm (RL) from a bench pulse shaped as the 1-pe signal at the preamplifier
+* output (the SiPM pulse through two 80 MHz poles, ~17 mV at cin); bias from sabit_bias on bench supplies
+* separation: the same event runs twice. Reference: vth 60 mV below the rest of cin, so the pair never
+* switches. Working run: vth = rest - peak/2, as in operation. The kick is the difference of the two runs'
+* (cin - vth), each taken from its own rest value, from the output's rising edge to the end of the run.
+* figures: kick_mv (differential), kick_cin_mv and kick_vth_mv (each input), peak_mv, tot_ns
+.include $ROOT/benches/parts.inc
+.func f1(t,t0) {(t>t0) ? (1-exp(-(t-t0)/sipm_tau1))*exp(-(t-t0)/sipm_tau2) : 0}
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+xir avdd iref iref_src
+xbias iref vbp vbpc vbn vbnc avdd 0 sabit_bias
+* pulse at the preamplifier output (bench part)
+bs0 s0 0 v = f1(time,20n)
+rp1 s0 s1 1k
+cp1 s1 0 2p
+ep1 s1b 0 s1 0 1
+rp2 s1b s2 1k
+cp2 s2 0 2p
+es pout_b 0 vol = '0.6 - 0.067*v(s2)'
+rl pout_b pout 1k
+xacc pout cin base vbp vbpc avdd 0 sabit_acc
+vvth vth_b 0 dc 0.25
+rvth vth_b vth 1k
+xdut vth cin cout vbp vbpc avdd 0 sabit_comp
+xbuf out cout dvdd 0 sg13g2_buf_2
+xtdc tdc out dvdd 0 sg13g2_buf_1
+cout out 0 10f
+.control
+set num_threads=1
+op
+let cin0 = v(cin)
+let vref = cin0 - 0.06
+set vrefs = "$&vref"
+alter vvth dc = $vrefs
+* reference run: the pair stays on one side
+tran 10p 120n
+meas tran cin_rest find v(cin) at=19n
+meas tran cin_min min v(cin) from=20n to=120n
+meas tran out_max max v(out) from=20n to=120n
+let pk = cin_rest - cin_min
+if pk < 1m
+  echo "Error: kick: the reference run gave no peak at cin"
+  quit 1
+end
+let hv = v(dvdd)[0]/2
+if out_max > hv
+  echo "Error: kick: the comparator switched in the reference run"
+  quit 1
+end
+let peak_mv = 1000*pk
+let vwork = cin_rest - pk/2
+set vw = "$&vwork"
+set hvs = "$&hv"
+set pks = "$&peak_mv"
+linearize v(cin) v(vth)
+set refplot = $curplot
+* working run: threshold at half a photoelectron below the rest of cin
+alter vvth dc = $vw
+tran 10p 120n
+meas tran ton when v(out)=$hvs rise=1
+meas tran toff when v(out)=$hvs fall=1
+let tot_ns = (toff - ton)*1e9
+set tons = "$&ton"
+set tots = "$&tot_ns"
+linearize v(cin) v(vth)
+let kc = (v(cin) - v(cin)[0]) - ({$refplot}.v(cin) - {$refplot}.v(cin)[0])
+let kv = (v(vth) - v(vth)[0]) - ({$refplot}.v(vth) - {$refplot}.v(vth)[0])
+let kd = kc - kv
+let win = time gt $tons
+let nwin = mean(win)*length(win)
+if nwin < 100
+  echo "Error: kick: too few points after the output's edge"
+  quit 1
+end
+let kick_mv = 1000*vecmax(abs(kd)*win)
+let kick_cin_mv = 1000*vecmax(abs(kc)*win)
+let kick_vth_mv = 1000*vecmax(abs(kv)*win)
+let peak_mv = $pks
+let tot_ns = $tots
+print peak_mv tot_ns kick_cin_mv kick_vth_mv
+print kick_mv
+quit 0
+.endc
+.end

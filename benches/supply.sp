@@ -1,0 +1,91 @@
+* supply: no events, ripple on the board's analog rail; the channel must give no output pulse
+* Ripple: 5 mV amplitude (10 mV peak-to-peak, under 1% of the rail) on the board's 1.2 V analog rail, at
+* 20, 50, 100, 200 and 400 MHz, one frequency at a time, at the board end of the avdd wire. Below ~1 MHz
+* the rail's regulator removes ripple; from tens to hundreds of MHz the rail has only the board's
+* capacitors, and carries what the board's logic draws from it or couples into it: switching-regulator
+* edges (tens of MHz), the TDC's and readout's clocks and their harmonics (100-400 MHz), the other
+* channels' buffers. 10 mV peak-to-peak is the usual budget for that noise on a low-voltage analog rail.
+* Ground: the chip's supply landing (board end of the avss and dvss wires) and the returns of the SiPM
+* and of the threshold source are one node of the board's plane, gnd_c = 0 in the transients. A voltage
+* between them is an input signal, not supply ripple: it drives Ct (45.9 pF) against `in`, which
+* follows avss (2 mV at 100 MHz is ~58 uA, twenty photoelectrons' peak). The AC run prints that
+* transfer too (ground_gain_max), for the board's rule; no row holds it.
+* Frame: benches/top.inc with the rail's source on ripple and the landing on its own node gnd_c.
+* dvdd comes from its own rail, without ripple.
+* The threshold sits at half a photoelectron below the baseline (1-pe pre-run, ripple off, as in the
+* train). AC first: the transfer from the board's avdd, and from gnd_c, to cin - vth (at rest). Then
+* five transients, each written with v(out) and cin_vth = v(cin) - v(vth); meas/ripple.tcl counts the
+* output pulses (ripple_pulses) and prints the largest ripple at cin - vth (ripple_cin_mv, half the
+* peak-to-peak) and the least cin - vth (ripple_margin_mv, the distance to the threshold).
+.include $ROOT/benches/parts.inc
+.include $ROOT/spice/sabit_channel.spice
+.include $ROOT/spice/sabit_top.spice
+.param rip_f=100meg rip_a=0 npe=1
+vavdd avdd_b gnd_c dc {vdd} ac 0 sin({vdd} {rip_a} {rip_f})
+vdvdd dvdd_b gnd_c dc {dvdd}
+vgnd gnd_c 0 dc 0 ac 0
+xsw avdd_b avdd dvdd_b dvdd avss dvss gnd_c supply_wires
+xir avdd_b iref iref_src
+vvth vth_b 0 0.3
+rvth vth_b vth 1k
+xdut in vth iref out base avdd avss dvdd dvss sabit_top
+xtdc tdc out dvdd dvss sg13g2_buf_1
+cout out dvss 10f
+xsipm a in 0 sipm_in
+.func f1(t,t0) {(t>t0) ? (1-exp(-(t-t0)/sipm_tau1))*exp(-(t-t0)/sipm_tau2) : 0}
+bsipm 0 a i = {sipm_i0} * npe * f1(time,20n)
+.control
+set num_threads=1
+* pre-run: one photoelectron at 20 ns, no ripple
+tran 20p 150n
+meas tran cin_rest find v(xdut.xch.cin) at=19n
+meas tran base_rest find v(base) at=19n
+meas tran cin_min min v(xdut.xch.cin) from=20n to=150n
+let pk = cin_rest - cin_min
+if pk < 1m
+  echo "Error: supply: the 1-pe pre-run gave no peak at cin"
+end
+let vthv = base_rest - pk/2
+let pkmv = pk*1000
+let vthmv = vthv*1000
+print pkmv vthmv
+set vthval = "$&vthv"
+* no events from here on
+alterparam npe = 0
+reset
+alter vvth dc = $vthval
+* AC: board avdd, then the landing gnd_c, to cin - vth
+alter vavdd acmag = 1
+ac dec 50 1meg 2g
+let hr = mag(v(xdut.xch.cin) - v(vth))
+let rail_gain_max = vecmax(hr)
+let rail_gain_mhz = vecmax(real(frequency)*(hr ge rail_gain_max))/1e6
+print rail_gain_max rail_gain_mhz
+alter vavdd acmag = 0
+alter vgnd acmag = 1
+ac dec 50 1meg 2g
+let hg = mag(v(xdut.xch.cin) - v(vth))
+let ground_gain_max = vecmax(hg)
+let ground_gain_mhz = vecmax(real(frequency)*(hg ge ground_gain_max))/1e6
+print ground_gain_max ground_gain_mhz
+set wr_singlescale
+set wr_vecnames
+* transients: six periods or 100 ns, whichever is longer
+alterparam rip_a = 5m
+foreach fm 20 50 100 200 400
+  let fr = $fm*1e6
+  let tst = 6/fr
+  if tst < 100n
+    let tst = 100n
+  end
+  set fval = "$&fr"
+  set tval = "$&tst"
+  alterparam rip_f = $fval
+  reset
+  alter vvth dc = $vthval
+  tran 20p $tval
+  let cin_vth = v(xdut.xch.cin) - v(vth)
+  wrdata ripple_{$fm}.txt cin_vth v(out)
+end
+.endc
+.end

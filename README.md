@@ -3,23 +3,28 @@
 SABIT is a single-channel SiPM timing front end for the detector ASIC of a time-of-flight CT scanner.
 It turns one avalanche of a 45.9 pF SiPM into a logic edge for a TDC, with a target of under 150 ps
 rms jitter at one photoelectron, from 1.08 to 1.32 V and -20 to 85 C. Leaf cells are xschem
-schematics on the kit's devices; the levels above them are SPICE; benches are plain ngspice decks;
-measurements are Tcl, tested with tcltest.
+schematics on the kit's devices; the levels above them are SPICE; the preamplifier and comparator
+are drawn by Magic Tcl scripts; benches are plain ngspice decks; measurements are Tcl, tested with
+tcltest.
 
 ```
  SiPM 45.9 pF || i(t) --[1.5 nH, 0.15 ohm]-- in                                      sabit_top
-   sabit_preamp --pout--> sabit_acc --cin--> sabit_comp --> sg13g2_buf_2 --> out (TDC input)
-   FVF M1 M2 IB1, IB2     Cc (MIM), Mb       PMOS pair,      on dvdd/dvss
-   Mf + PMOS source, Rf   diode; replica     active load,   <-- vth (threshold, 1 kOhm)
-   M3 = 15 x M2, RL       of Mb -> base      2nd stage
- iref 10 uA -> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
+   sabit_preamp --pout--> sabit_acc ---cin--> sabit_comp --> sg13g2_buf_2 --> out (TDC input)
+   FVF M1 M2 IB1, IB2     Cc (MIM), Mb, Rsh    PMOS pair on     on dvdd/dvss
+   Mf + cascode MC        replica of Mb        diode loads,    <-- vth (threshold, 1 kOhm)
+   MP2 (gate on in), Rf   -> base              cascoded OTA
+   M3 = 15 x M2, RL
+ iref 10 uA -> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc;  sabit_decap on avdd-avss
 ```
 
 The preamplifier is a flipped voltage follower whose input device M1 is boosted by the Mf-Rf path,
 after LUCAS ("LUCAS: A CMOS-Based Fast Readout ASIC for Silicon Photomultipliers - Measurement and
-Performance Evaluation", Sec. II, eq. 1): Rin = 1/(gm1 gm2 RB1 (1 + gmf Rf)). A second current source
+Performance Evaluation", Sec. II, eq. 1): Rin = 1/(gm1 gm2 RB1 (1 + A)). Here the boost is
+A = (gmf + k gmp2)(Rf || ro): Mf's current source MP2 has its gate on `in` through a MIM (current
+reuse), so it is a second transconductor, and a cascode holds Mf's drain. A second current source
 IB2 < IB1 at the input lets M2 run on IB1 - IB2, so the output mirror M3 = 15 x M2 gives the gain
-N RL without more output current.
+N RL without more output current. Rsh in sabit_acc shapes the pulse with the comparator's input
+capacitance before it is compared.
 
 ## Using the channel
 
@@ -28,7 +33,7 @@ N RL without more output current.
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | in | SiPM anode through its bond wire; the avalanche current flows into the pin; rests near 0.3 V |
-| vth | analog | in | comparator threshold: set it to V(base) minus half a photoelectron (about 9 mV) |
+| vth | analog | in | comparator threshold: set it to V(base) minus half a photoelectron (about 7 mV) |
 | iref | analog | in | 10 uA reference current into the chip |
 | out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT) |
 | base | analog | out | replica of the comparator input's baseline (DC only, about 0.24-0.32 V over corners) |
@@ -39,78 +44,93 @@ Set the threshold from `base`, never as a fixed voltage: the baseline follows Mb
 voltage, which falls by about 1 mV per degree, and `base` follows it (row `base_track`). The benches
 find half a photoelectron from a 1-pe run and set vth = V(base) - peak/2.
 
+Keep supply ripple off the channel: 5 mV on the board's avdd between 20 and 400 MHz fires it (row
+`supply_rejection`, not met). The preamplifier follows avdd, and any voltage between the chip's avss
+and the SiPM's return drives the SiPM's capacitance; return the SiPM to the chip's avss.
+
 ## State
 
-The channel is a first cut on schematics: every block exists, the whole channel gives one pulse per
-event at typical, and every bench runs at all four corners of the lock. Several rows are still
-missed at some corners; they stand in `signoff/pending` with their best figures, and CI prints that
-list. No layout, no model and no datasheet exist yet.
+Every block exists and the preamplifier and comparator are drawn; every channel bench simulates the
+extracted core. Met at every corner: zin, tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse,
+tot_rises and the project's rows. Not met: jitter (best figure after three recorded attempts) and
+supply rejection. The model and the datasheet are not built. CI prints what is open from
+`signoff/pending`.
 
 ## Results
 
-Source: every figure is from the schematic (leaf netlists built from `xschem/`), with junction areas
-and estimated wire loads; none is extracted or from a model yet. Run: `signoff run
+Source: the preamplifier and comparator are extracted from their layouts (capacitance, with the
+drawn input path's 1.04 ohm in series at `in`); sabit_bias, sabit_acc and the kit's buffers are
+schematics. signoff labels such a mixed run "on the schematic". Run: `signoff run
 signoff/sabit.toml` (CI), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold | state |
-|---|---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 29.9 | 26.8 | 38.3 | 24.1 | missed |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 85.3 | 99.3 | 66.8 | 104.1 | missed |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 18.5 | 15.9 | 18.2 | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 86.7 | -19.2 | 88.3 | -43.9 | missed (supply loop) |
-| offset: comparator offset, sigma of 30 (mV) | <= 1.5 | 1.25 | 1.20 * | 1.27 * | 1.25 * | met |
-| jitter at 1 pe, estimate (ps) | <= 150 | 375.8 | 340.6 | 426.6 | 328.5 | missed |
-| power (mW) | <= 6.5 | 5.56 | | | | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | -42.8 | -13.6 | -70.3 | -28.7 | missed (comparator pair) |
-| one_pulse: wrong pulses in the train | 0 | 0 | no figure | 0 | no figure | met at typ; output sticks high at the cold corners |
-| tot_rises: ToT rises with charge | 1 | 1 | no figure | 1 | no figure | met at typ |
-| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.0008 | 0.0002 | 0.0004 | 0.0014 | met |
-| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 75.5 | | | | missed |
-| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 15.8 | | | | missed |
-| headroom_mismatch, least of 30 at typ (mV) | >= 0 | -62.9 | | | | missed |
-| model_delay, dark_peak | <= 10 % | | | | | model not built |
+RESULTS_TABLE
 
-Figures marked * are from `signoff sim signoff/sabit.toml offset --corner C` (30 samples at that
-corner); `signoff run` takes mismatch samples at typ. The train at typ gives ToT 7.28, 9.98 and
-11.34 ns for 1, 2 and 3 photoelectrons (the same again in the second repetition), a 1-pe arrival delay
-of 4.67 ns, and no wrong pulse with seeded noise either (`wrong_pulses_noisy = 0`). Stretch rows
-(offset <= 1 mV, jitter <= 100 ps) are printed and missed. The rows missed, with their causes, are
-in `signoff/pending`; the ones at the cold corners share one cause, the avdd-avss supply loop.
+Mismatch rows run 30 fixed-seed samples at typ. The block rows run on the drawn block alone:
+`signoff run signoff/sabit_preamp.toml` (zin of the preamplifier, extracted, BLOCK_ZIN) and `signoff
+run signoff/sabit_comp.toml` (offset, extracted, BLOCK_OFFSET); both pass drc and lvs. The
+train at typ gives ToT TOT_TYP ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of
+DELAY_TYP ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing.
+
+## Layout
+
+![the drawn core: sabit_preamp (left), sabit_comp (right)](doc/img/sabit_core_layout.png)
+
+`make layout` runs `layout/sabit_preamp.tcl` and `layout/sabit_comp.tcl` in Magic on the kit's
+device generators (shared helpers in `layout/draw.tcl`) and writes `build/layout/*.gds`. The
+preamplifier is 8,648 um^2 and the comparator 1,978 um^2 (signoff's area figures): 10,626 um^2 for the
+core, against a target of 8,000. The comparator pair is in common centroid (ABBA/BAAB) with dummies,
+its loads interdigitated; M2-M3 is one interdigitated array with dummies; Mf and M1 sit beside the `in`
+trunk. `make extracted` takes Magic's extraction of the preamplifier (`signoff extract`) and merges its
+parallel fingers (`tclsh layout/merge_fingers.tcl IN OUT`: fingers with the same nets, finger width and
+length become one device of ng fingers with their junctions summed; it fails on a garbled number or a
+netlist with no MOS device); that netlist is what the channel benches simulate. `make layout-png`
+draws the picture above (KLayout's Python module, `$PYTHON_EXE`).
 
 ## Tools this project needs
 
-`signoff` (the project's sign-off; on PATH), ngspice 45, xschem, tclsh with tcltest, make, patch, and
-the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is its verdict: only a run whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list, `signoff/pending`.
+`signoff` (the project's sign-off; on PATH), ngspice 45, xschem, Magic, tclsh with tcltest, make,
+patch, and the IHP SG13G2 kit under `PDK_ROOT`; KLayout's Python module for the layout picture. The
+last line of `signoff run` is its verdict: only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 ## Commands
 
-Set up and run the main job (the whole channel's train of 1, 2, 3 photoelectron events at typical):
+Set up and run the main job (the whole channel's train of 1, 2, 3 photoelectron events at typical,
+on the extracted core):
 
-    make netlists && make train
+    make netlists layout extracted && make train
 
 Pass the tests (builds, runs the sign-off on every configuration, the tcltest suite, prints the pending list):
 
     bash .ci/run
 
-Other targets: `make check` (signoff run on every configuration), `make test` (tcltest suite alone).
+Other targets: `make check` (signoff run on every configuration), `make test` (tcltest suite alone),
+`make crossings` (outside CI: the shortest benches at the crossings of the ranges,
+`crossings/sabit_crossings.toml`), `make layout-png`.
 While you design, run one bench at one corner: `signoff sim signoff/sabit.toml BENCH --corner typ`.
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| zin | AC current into `in`, whole channel, no SiPM, 1-100 MHz | zin_max_ohm, zin_1mhz_ohm |
+| zin | AC current into `in`, whole channel, no SiPM, 1-100 MHz; the terms of Rin from shadow devices | zin_max_ohm, zin_1mhz_ohm, gm1_ms, gds1_ms, gm2_ms, boost_a |
+| zin_pre | the preamplifier alone (signoff/sabit_preamp.toml) | zin_max_ohm |
 | tia | SiPM and bond wires, v(pout)/i(SiPM); -3 dB from the mid-band maximum | bw_mhz |
 | pe1 | one photoelectron; peak at `cin`; `cin` against `base` at rest | peak_mv, base_err_mv |
 | loop | Tian double injection: at M1's gate (whole circuit), at M2's gate with g1 held (FVF loop alone), at M1's gate with x held (Mf loop alone); a step check | pm_deg (least), pm_both_deg, pm_fvf_deg, pm_mf_deg, step_* |
 | offset | comparator alone with its load, DC sweep of inp at the `cin` common mode, 30 mismatch samples | vos_mv |
 | jitter | `.noise` at `cin` and the comparator's input noise at its trip point, over the 1-pe slope at threshold | sigma_ps and the largest contributors |
 | power | sabit_top from a supply ramp, mean supply current after settling | p_mw |
-| headroom | operating point at the working threshold: Vds - vdsat of the input branch and the comparator's pair and tail | margin_mv |
+| headroom | operating point at the working threshold: Vds - vdsat of the input branch and the comparator's pair and tail, read through shadow devices | margin_mv |
 | train | the whole channel fed 1, 2, 3, 1, 2, 3 photoelectrons 200 ns apart; again with seeded noise | wrong_pulses, tot_k_ns, tot_rising, wrong_pulses_noisy |
+| kick | the comparator with its real source impedances, one 1-pe event with and without switching | kick_mv |
+| settle | one 20-pe event: the decay of the avdd-avss ring; the supply loop's gain from an AC power balance | tau_ns, ring_decayed, supply_loop_gain |
+| supply | no event, 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz | ripple_pulses, ripple_cin_mv, rail_gain_max, ground_gain_max |
+
+A shadow device is one finger of a device at the leaf's finger size, its four terminals driven by
+ideal bench sources to the voltages of the channel's nets: it reads vdsat and gm where an extracted
+cell's renumbered devices cannot be probed.
 
 ## Measurement scripts
 
@@ -153,6 +173,12 @@ The benches call these as `post` scripts; you can run them by hand on any run fo
   waveform that starts after the first event, or ends before the last window ends or with out high
   (truncated, or stuck high); no 1-pe event with one pulse.
 
+`tclsh meas/settle.tcl WAVEFILE VLOGIC` prints `tau_ns`, `ring_decayed` and `settle_pulses` from the
+settle bench's avdd-avss ring (a ring that falls below 1 uV counts as decayed, and `tau_ns` is then a
+bound; a growing ring is an error). `tclsh meas/ripple.tcl VLOGIC WAVEFILE...` counts the output
+pulses of the supply bench's runs (`ripple_pulses`) and prints the ripple at the comparator's input.
+Both fail on a missing, garbled or truncated file.
+
 `meas/wave.tcl` holds the readers that both source (`wave::read`, `wave::names`, `wave::read_raw`,
 `wave::number`); every defect of a file is an error that names the file and line.
 
@@ -163,10 +189,13 @@ tests alone.
 ## Files
 
 - `xschem/`: the leaf cells (schematics and symbols); `make netlists` writes `build/netlist/`.
+- `layout/`: the Magic scripts of the drawn core, the finger merge and the layout picture's generator.
+- `crossings/`: the configuration of the crossing corners (outside CI).
 - `spice/`: `sabit_channel` and `sabit_top`, the levels above the leaves.
 - `benches/`: the ngspice decks, `parts.inc` (SiPM, bond wires, reference, threshold source) and
   `top.inc` (sabit_top on its board).
-- `meas/`: the measurement scripts; `tests/`: their tcltest suite and the planted faults.
+- `meas/`: the measurement scripts; `tests/`: their tcltest suite, its cases and the planted faults.
+- `doc/img/`: the layout picture (generated by `make layout-png`).
 - `signoff/`: the configuration, the locked limits (copied, never edited) and the pending list.
 - `doc/design_review.rst`: every review finding with the test or run that covers it.
 - `docs/design-notes.md`: each design failure met on the way, with its cause and fix.

@@ -85,3 +85,192 @@ Runs: `signoff run signoff/sabit.toml` (schematic) at the four corners of the lo
   which the low common mode (`cin` ~0.25-0.32 V) leaves no room for. Open: `headroom`.
 - **Input impedance and bandwidth miss at slow_hot** (38.3 ohm, 66.8 MHz): the FVF factor near 1 and
   the boost limited by Mf's output resistance, as noted above. Open: `zin`, `tia_bw`.
+
+## Corners closed on the preamplifier
+
+Runs: hand runs of the project's bench decks (`benches/zin.sp`, `tia.sp`, `loop.sp` through
+`benches/loop.tcl`, `jitter.sp`, `power.sp`) on candidate preamplifier netlists, at the lock's corner
+settings, with the comparator and coupling of the time. The figures of the design as it stands come
+from `signoff run` and are in the README.
+
+- **Mf's boost was a third of what its sizes promised.** The boost gain A = v(g1)/v(in) was 8.8 at
+  slow_hot, where gmf (Rf || ro(Mf) || ro(MP2)) gives about 15. An AC current into g1 with `in` held
+  read 179 ohm; with MP2 replaced by an ideal source, 583 ohm. Cause: MP2's gate sat on an RC filter
+  (118 kOhm, 1.35 pF to avdd), so above 1 MHz it was held by capacitors only, and MP2's Cgd fed g1's
+  swing back into its own gate: gmp2 Cgd / C(gate) ~ 29 mS x 0.09 = 2.7 mS of conductance at g1,
+  more than Rf and both ro together. A bigger gate capacitor helped (MOS capacitors of 17 pF: A = 15),
+  but those capacitors are noisy in inversion (PSP gives them channel and induced gate noise: 1.2 mV
+  each at `cin`), and a MIM of that size is 11,000 um^2. Fix: current reuse (below), which puts the
+  gate on `in`, a node held at ~15 ohm.
+- **Mf's own output resistance capped the boost.** gm/gds of Mf at L = 0.5 um and 3.3 mA is about
+  25. Fix: a cascode MC (800u/0.3u) on Mf's drain, its gate from a diode (MD 1u/3u) fed by one unit
+  of IB1, so that Mf keeps 85-155 mV and MC 210-480 mV above vdsat at every corner. The first try
+  took the cascode gate from vbn (0.51-0.56 V) and left Mf 13 mV into triode at fast_cold.
+- **The transimpedance bandwidth is gm2 / C(x), not p_in.** With `in` held low, the SiPM current
+  enters M1's source and charges the FVF node x until M2 answers: the bandwidth at `out` is
+  gm2 / (2 pi C(x)), about 135 MHz for the 0.27 pF at x of the first cut, in series with the input
+  pole 1/(2 pi |Zin| Ct). Fix: the 54 fF compensation capacitor at x is gone (the FVF loop alone has
+  85-100 degrees without it), M1 is 120 um wide instead of 200 (its Cgd sits at x), and M2 and M3
+  are 0.3 um long (more gm2, less gate load). tia_bw went from 66.8 to 129-167 MHz on the candidate.
+- **Rin at DC.** With the cascode, the current reuse and the narrower M1, Rin at 1 MHz is 7.5-13.1 ohm
+  and |Zin| at most 20.8 ohm (slow_hot) from 1 to 100 MHz, inside the R3-2 budget of 15 ohm at DC.
+  Doubling IB1 (a first step, gm1 x 2) was taken back in attempt 2: with the boost restored it only
+  added parallel noise.
+
+## Jitter: three attempts
+
+The specification's estimate: integrated `.noise` at `cin` (10 kHz-10 GHz) with the comparator's
+input-referred noise, over the slope at the threshold of a 1-pe transient (`benches/jitter.sp`,
+`meas/jitter.tcl`). Figures in ps; power at typ. Attempts are cumulative. Runs: hand runs of
+`benches/jitter.sp` and `benches/power.sp` on each candidate, except where `signoff sim` is named.
+
+| design | change | typ | slow_hot | power |
+|---|---|---|---|---|
+| first cut | | 375.8 | 426.6 | 5.56 mW |
+| corners only | cascode MC, C(x) cut, M1/M2/M3 resized, IB1 x 2; MP2's gate on its RC filter | - | 529 | - |
+| attempt 1 | current reuse: MP2's gate on `in` through CR (5.4 pF), its DC from the diode through R4 | 410 | 452 | 6.35 mW |
+| attempt 2 | parallel terms: IB1 back to 150 uA and IB2 to 120 uA (the boost now holds Rin), R4 at 30 kOhm | 382 | 422 | 5.84 mW |
+| attempt 3 | shaping and current: Rsh 10 kOhm between Mb's node and `cin` (a pole with the comparator's input), Mf 1.8 mm and MP2 1.7 mm (+13%) | 339 | 373 | 6.34 mW |
+| attempt 3 with the comparator of R3-5 | the comparator's larger pair sets the Rsh pole lower | 318.9 | 360.9 | 6.42 mW |
+
+The last row is `signoff sim signoff/sabit.toml jitter --corner typ` and `--corner slow_hot` and
+`signoff sim ... power --corner typ`; slow_cold 284.4 ps and fast_cold 294.3 ps in the same way.
+
+- **Attempt 1.** Reuse makes MP2 a second transconductor: A = (gmf + k gmp2)(Rf || ro), k ~ 0.7
+  with CR 2.5 times MP2's gate load. Jitter fell from 529 to 452 ps at slow_hot against the same
+  design without it, but MP2's drain noise did not fall as the summed gm predicts: at slow_hot MP2 and
+  Mf still give 2.3 and 2.0 mV at `cin`, since the wider preamplifier (tia 121-138 MHz) integrates
+  noise to a higher frequency. Its gate noise and its 5.4 pF in series with its gate at `in` are in
+  the run.
+- **Attempt 2.** IB1 and IB2 at twice the current had added 0.99 and 0.71 mV at `cin`. Degenerating
+  them buys little: with the 0.35-0.5 V of headroom they have, a source resistor of 300 ohm takes
+  off a third of their noise power, and MN2's Vds is V(in) ~ 0.3 V. Their current was the lever:
+  back at 150 and 120 uA. IB1 0.70 -> 0.44 mV, IB2 0.55 -> 0.29 mV at slow_hot. The bias lines (R1,
+  R2: 0.18-0.20 mV) stay as filtered; R4 went from 118 to 30 kOhm so that MP2's gate settles in
+  0.2 us after power-up (at 118 kOhm the power bench still read a 10 mV error on the gate at 4 us).
+- **Attempt 3.** Shaping at `cin`: a pole in front of the comparator that does not load RL (the
+  tia row stays at `out`). A ladder of rppd and MIM between `out` and Cc lost half the mid-band
+  signal into Cc and Mb's 1/gm; an ideal buffer with two poles at 40-120 MHz showed that shaping
+  below ~120 MHz costs slope faster than noise here (592 ps at 40 MHz, 394 ps at 120 MHz, slow_hot).
+  A series resistor between Mb's node and `cin` is the one that loads nothing: Rsh = 2, 5, 10, 15 and
+  20 kOhm gave 431, 412, 401, 367 and 367 ps with the first-cut current; 10 kOhm keeps the 1-pe peak
+  at 14.3 mV at slow_hot. The 0.65 mW left under 6.5 went into Mf and MP2 (+13%).
+- **Noise sheet at slow_hot** (`signoff sim ... jitter --corner slow_hot`: 1.379 mV at `cin`, slope
+  3.82 mV/ns, 360.9 ps). 150 ps allows 0.573 mV at that slope. Targets are set so that they add to it
+  in quadrature.
+
+| term | now (mV rms) | target (mV rms) |
+|---|---|---|
+| MP2 (Mf's source, reused) | 0.79 | 0.30 |
+| Mf | 0.69 | 0.30 |
+| IB1 (MP1) | 0.44 | 0.18 |
+| M1 | 0.34 | 0.15 |
+| IB2 (MN2) | 0.29 | 0.15 |
+| M2 | 0.21 | 0.10 |
+| bias-line rhigh R1, R2 | 0.18, 0.20 | 0.08 each |
+| cascode bias MP4, MD | 0.19, 0.12 | 0.08 |
+| comparator tail and pair | 0.19, 0.18, 0.15 | 0.15 together |
+| R4, Rsh, Rf, threshold's 1 kOhm | 0.14, 0.13, 0.11, 0.11 | 0.08 together |
+| all else | < 0.10 each | 0.10 |
+| total | 1.379 | 0.573 |
+
+- **Where it stands.** Every attempt met the other rows it was tried with; the design kept is
+  attempt 3. The row misses by 2.4x at slow_hot. Mf and MP2 together would need 2.6x less noise
+  voltage at the same bandwidth, which at the same gm/I is 7x their current; the shaping that would
+  trade bandwidth for noise loses slope faster than noise on this pulse (tau1 = 1.22 ns). The row
+  stays in signoff/pending with its best figure and these three attempts; the limit stands.
+
+## Comparator at the working threshold
+
+Runs: hand runs of `benches/headroom.sp`, `benches/offset.sp` (no mismatch) and `benches/kick.sp` on
+candidate comparators, and `signoff sim signoff/sabit.toml offset --corner typ` (30 samples).
+
+- **The pair left saturation at the working threshold.** The pair (40u/0.5u at 140 uA) ran in strong
+  inversion (Vsg 0.64 V at slow_hot) on a long NMOS mirror at Vgs ~0.67 V; with `cin` at ~0.25 V there
+  was no room: pair -70 mV at slow_hot, tail -13 mV at slow_cold. A wider load added offset or, long,
+  a 4.5 ns delay; a PMOS second stage ran its tail out of headroom at slow_cold. Fix: a symmetrical
+  OTA: the pair (120u/0.5u, weak inversion) on two NMOS diodes (16u/1u), copied 2x by M5/M6 and turned
+  round by M10/M11. Pair >= +99 mV and tail >= +117 mV at every corner.
+- **The trip point moved with the supply** (+2.05, +1.70, -2.48 mV nominal at slow_cold, slow_hot,
+  fast_cold): the mirror node sits at avdd - Vsg(M10) while `out` trips at dvdd/2, and the drain
+  mismatch across the short M10/M11 and M5/M6 followed their difference at about 25 uV per mV. Fix:
+  cascodes M5c/M6c and a low-voltage cascode mirror M10c/M11c, their gates from their own 10 uA
+  branches; nominal offset -0.10 to -0.23 mV at every corner.
+- **With the cascodes' gain, `out` railed and the cascode gates kicked the tail** (vpc moved 80 mV,
+  kick 0.76 mV, 7.7 ns delay from the rail). Fix: the cascode gates off the tail's bias node, and a
+  clamp Mcl that holds `out` 0.12-0.2 V below the trip point at rest.
+- **Open: delay.** 2.7 ns at 5 mV of overdrive at slow_hot against the 2 ns budget (the d1/d2 pole of
+  the matched mirror gate area and ~10 uA of output current at that overdrive); the channel's 1-pe
+  arrival delay grew to ~6.5 ns. It gates no row.
+
+## Supply tank and supply ripple
+
+Runs: `signoff sim signoff/sabit.toml settle`, `supply` and `train` at each corner.
+
+- **Supply tank oscillation (R3-1).** 29.4 pF of MIM across avdd-avss on 2.25 nH of supply wire is a
+  600 MHz tank with Q ~ 40; the channel gave back more than its losses (loop gain 1.57 at slow_cold
+  from the AC power balance), so a ring grew after each event and the output stuck high at the cold
+  corners. Fix: `sabit_decap` in sabit_top, a damper across avdd-avss: rppd of 0.03 squares (9.6 ohm)
+  in series with 58.8 pF of MIM (twice the decoupling). The train gives one pulse per event at every
+  corner.
+- **Supply ripple fires the channel (R3-7), open.** With no event, 5 mV of ripple on the board's avdd
+  from 20 to 400 MHz reaches `cin - vth` with a gain of 17-46 and fires 55-78 pulses. Two paths: the
+  preamplifier's avdd-referred devices (MP2 with its gate on `in`, so current reuse gives avdd the
+  same gm as the signal; Rf, RL, MP1) and avss bounce against the SiPM's board return, which drives
+  Ct directly (~200 V/V near 90 MHz). Prototypes with ideal parts show both needed: the
+  preamplifier's avdd devices on a rail held against avss (a regulator: an RC is too large for ~4 mA)
+  and the SiPM's return on the chip's avss by its own wire; together they give <= 0.11 V/V from 50 to
+  600 MHz. Neither is built.
+
+## The drawn core
+
+Runs: `signoff run signoff/sabit_preamp.toml` and `signoff run signoff/sabit_comp.toml` (drc, lvs,
+pex and their rows, extracted), `make layout`, `make extracted`.
+
+- **The schematics held estimated wire loads,** which LVS reads as ideal elements that cannot be
+  drawn. Fix: once drawn, the preamplifier and comparator schematics lost their Cw loads; the
+  extraction supplies them.
+- **The extracted channel took hours.** Magic gives one device a finger: ~700 PSP instances in the
+  preamplifier alone, and a whole `signoff run` passed 25 minutes inside its first benches. Fix:
+  `layout/merge_fingers.tcl` merges fingers with the same nets and sizes into one device of ng
+  fingers with their junctions summed (all of Magic's capacitors kept), and `signoff/sabit.toml` names
+  the merged netlist as each drawn cell's `extracted`. The pe1 bench at slow_hot runs in 21 s.
+- **Device probes do not reach an extracted cell** (its devices are renumbered and split). Fix: the
+  headroom and zin benches read each device through a shadow: one finger at the leaf's finger size,
+  its four terminals driven by ideal bench sources to the channel's net voltages. On the schematic
+  the shadows give the preamplifier margins the probes gave, to the printed digits (`signoff sim ... headroom --corner
+  slow_hot`).
+- **The loop bench's breaks found one M1 and one M2;** the extraction has 24 and 2 fingers, with drain
+  and source in either order. Fix: benches/loop.tcl moves the gate of every device between the same
+  nets.
+- **R2-4.** From the drawn squares and vias (0.088 ohm/sq on metal2-5, 9 ohm a via cut; wcs 0.103 and
+  20): the input path from the pad to M1's sources 0.63 ohm (0.74 wcs) and to Mf's gates 0.89 ohm
+  (1.04 wcs), Mf's gate poly 0.07 ohm, g1 from MC's drains to M1's gates 1.97 ohm (2.31) and from
+  MP2's drains 2.30 ohm (2.70), nf 0.39 ohm (0.46), Mf's source line 0.17 ohm (0.20). The input path's
+  1.04 ohm is in series at `in` in every bench that uses benches/top.inc. Left out, by estimate: g1's
+  2.7 ohm with its ~1 pF is a pole near 60 GHz; Mf's source line degenerates gmf by gmf x 0.2 ohm ~ 1.4%.
+- **Area.** The core is 8,648 um^2 (preamplifier) + 1,978 um^2 (comparator) = 10,626 um^2 against the
+  8,000 um^2 target: CR (3,600 um^2 of MIM) and the cascode MC came with the jitter attempts.
+
+## Crossings
+
+Run: `make crossings` (`signoff run crossings/sabit_crossings.toml`, extracted core), once, outside CI:
+ss_cold (ss, 1.08 V, -20 C, nominal passives), ff_hot_low (ff, 1.08 V, 85 C), ss_bcs (ss, 1.08 V, 85 C,
+resistors and capacitors bcs), ff_wcs (ff, 1.32 V, -20 C, wcs), each block's shortest benches.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| zin (ohm) | <= 25 | 24.6 | ss_bcs | met, 0.4 ohm to spare |
+| tia_bw (MHz) | >= 100 | 110.6 | ss_bcs | met |
+| loop_pm (deg) | >= 50 | 60.2 | ff_wcs | met |
+| pe_peak (mV) | >= 10 | 12.9 | ff_hot_low | met |
+| base_track (mV) | <= 1 | 0.004 | ff_hot_low | met |
+| headroom (mV) | >= 0 | -38.6 | ff_hot_low | missed |
+| kick (mV) | <= 1 | 0.53 | ss_cold | met |
+
+- **Fast and hot at 1.08 V, IB2 and M2 leave saturation** (IB2 -38.6 mV, M2 -11.7 mV; every other
+  device >= +15 mV). Cause: their drains are `in`, which sits at Vgs(Mf); with fast, hot devices in
+  deep weak inversion Mf's Vgs falls, and vth (half a photoelectron below the baseline) sits at
+  173 mV. Not mended: the cure is a higher V(in) (a narrower Mf, about 30 mV per halving, at some
+  gm) or IB2 and M2 at a lower vdsat, each with its layout and the corners again. Listed in
+  `signoff/pending` as `crossings`.
