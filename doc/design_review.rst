@@ -121,7 +121,8 @@ Second review of the plan (R2)
      - medium
      - project rows over a 30-sample fixed-seed mismatch run of the whole channel, with sabit_bias and
        sabit_preamp: ``tia_bw_mismatch``, ``loop_pm_mismatch``, ``headroom_mismatch``
-     - those rows; open while the nominal rows miss
+     - those rows, met on the extracted core: tia_bw 127.4 MHz, loop_pm 60.3 deg, headroom 66.0 mV
+       least of 30 (``signoff run``)
    * - R2-3
      - the stated bias currents give twice the parallel noise that the jitter budget allows
      - high

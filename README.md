@@ -52,8 +52,9 @@ and the SiPM's return drives the SiPM's capacitance; return the SiPM to the chip
 
 Every block exists and the preamplifier and comparator are drawn; every channel bench simulates the
 extracted core. Met at every corner: zin, tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse,
-tot_rises and the project's rows. Not met: jitter (best figure after three recorded attempts) and
-supply rejection. The model and the datasheet are not built. CI prints what is open from
+tot_rises and the project's rows but one. Not met: jitter (best figure after three recorded attempts),
+supply rejection, and headroom at one crossing outside the lock's corners (fast and hot at 1.08 V,
+docs/design-notes.md, "Crossings"). The model and the datasheet are not built. CI prints what is open from
 `signoff/pending`.
 
 ## Results
@@ -64,20 +65,41 @@ schematics. signoff labels such a mixed run "on the schematic". Run: `signoff ru
 signoff/sabit.toml` (CI), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
 -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | slow_hot | fast_cold | state |
+|---|---|---|---|---|---|---|
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.9 | 15.4 | 21.1 | 14.7 | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 144.4 | 151.9 | 128.3 | 153.9 | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 15.2 | 14.9 | 14.3 | 15.2 | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 62.6 | 63.3 | 62.2 | 65.9 | met |
+| offset: comparator offset, sigma of 30 (mV) | <= 1.5 | 0.91 | | | | met (and the 1 mV stretch row) |
+| jitter at 1 pe, estimate (ps) | <= 150 | 315.5 | 281.6 | 356.8 | 291.3 | missed: best of three attempts |
+| power (mW) | <= 6.5 | 6.30 | | | | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 80.7 | 97.5 | 46.3 | 66.1 | met |
+| one_pulse: wrong pulses in the train | 0 | 0 | 0 | 0 | 0 | met |
+| tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 | 1 | met |
+| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.001 | 0.0003 | 0.0005 | 0.002 | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 1.31 | 1.58 | 1.47 | 1.22 | met (rings fall below the floor) |
+| supply_loop: supply loop gain | <= 0.5 | -0.066 | -0.095 | -0.113 | 0.003 | met |
+| kick: differential threshold kick (mV) | <= 1 | 0.45 | 0.57 | 0.47 | 0.42 | met |
+| supply_rejection: pulses under 5 mV ripple | 0 | 18 | 19 | 22 | 17 | missed |
+| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 127.4 | | | | met |
+| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 60.3 | | | | met |
+| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 66.0 | | | | met |
+| model_delay, dark_peak | <= 10 % | | | | | model not built |
 
-Mismatch rows run 30 fixed-seed samples at typ. The block rows run on the drawn block alone:
-`signoff run signoff/sabit_preamp.toml` (zin of the preamplifier, extracted, BLOCK_ZIN) and `signoff
-run signoff/sabit_comp.toml` (offset, extracted, BLOCK_OFFSET); both pass drc and lvs. The
-train at typ gives ToT TOT_TYP ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of
-DELAY_TYP ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing.
+The run is CI's on a clean clone (22 minutes on 8 cores, the whole of `.ci/run`). Mismatch rows run
+30 fixed-seed samples at typ. The block rows run on the drawn block alone:
+`signoff run signoff/sabit_preamp.toml` (zin of the preamplifier, extracted, at most 22.9 ohm at slow_hot) and `signoff
+run signoff/sabit_comp.toml` (offset, extracted, 0.91 mV sigma over 30 samples at typ); both pass drc and lvs. The
+train at typ gives ToT 9.82, 14.50 and 16.30 ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of
+7.37 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing.
 
 ## Layout
 
 ![the drawn core: sabit_preamp (left), sabit_comp (right)](doc/img/sabit_core_layout.png)
 
 `make layout` runs `layout/sabit_preamp.tcl` and `layout/sabit_comp.tcl` in Magic on the kit's
-device generators (shared helpers in `layout/draw.tcl`) and writes `build/layout/*.gds`. The
+device generators (shared drawing procedures in `layout/draw.tcl`) and writes `build/layout/*.gds`. The
 preamplifier is 8,648 um^2 and the comparator 1,978 um^2 (signoff's area figures): 10,626 um^2 for the
 core, against a target of 8,000. The comparator pair is in common centroid (ABBA/BAAB) with dummies,
 its loads interdigitated; M2-M3 is one interdigitated array with dummies; Mf and M1 sit beside the `in`

@@ -133,8 +133,12 @@ input-referred noise, over the slope at the threshold of a 1-pe transient (`benc
 | attempt 3 | shaping and current: Rsh 10 kOhm between Mb's node and `cin` (a pole with the comparator's input), Mf 1.8 mm and MP2 1.7 mm (+13%) | 339 | 373 | 6.34 mW |
 | attempt 3 with the comparator of R3-5 | the comparator's larger pair sets the Rsh pole lower | 318.9 | 360.9 | 6.42 mW |
 
-The last row is `signoff sim signoff/sabit.toml jitter --corner typ` and `--corner slow_hot` and
-`signoff sim ... power --corner typ`; slow_cold 284.4 ps and fast_cold 294.3 ps in the same way.
+| attempt 3, drawn and extracted (the design kept) | the core extracted, the input path's 1.04 ohm at `in`, the comparator's second round | 315.5 | 356.8 | 6.30 mW |
+
+The last two rows: `signoff sim signoff/sabit.toml jitter --corner typ` and `--corner slow_hot` and
+`signoff sim ... power --corner typ` on the schematic (slow_cold 284.4 ps and fast_cold 294.3 ps in
+the same way); then CI's `signoff run signoff/sabit.toml` on a clean clone, extracted core (slow_cold
+281.6 ps, fast_cold 291.3 ps).
 
 - **Attempt 1.** Reuse makes MP2 a second transconductor: A = (gmf + k gmp2)(Rf || ro), k ~ 0.7
   with CR 2.5 times MP2's gate load. Jitter fell from 529 to 452 ps at slow_hot against the same
