@@ -8,6 +8,19 @@ set ::shapes {}
 set ::markers {}
 set ::vias {}
 
+# a new top cell in Magic; returns the output folder (LAYOUT_OUT, or build/layout)
+proc start_cell {top} {
+    set ::top $top
+    set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+    file mkdir $out
+    cellname rename (UNNAMED) $top
+    load $top
+    return $out
+}
+
+# a size from the device table at the top of a cell's script
+proc d {name key} {return [dict get $::dev($name) $key]}
+
 proc snap {v} {return [expr {round($v * 200) / 200.0}]}
 
 # a rectangle of one layer

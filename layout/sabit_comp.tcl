@@ -40,13 +40,8 @@ set pair_gate {d1 inn d2 inp}
 set m1011_drains {s10 s11 s11 s10 s10 s11 s11 s10}
 
 source [file join [file dirname [info script]] draw.tcl]
-set ::top sabit_comp
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-cellname rename (UNNAMED) $::top
-load $::top
+set out [start_cell sabit_comp]
 
-proc d {name key} {return [dict get $::dev($name) $key]}
 proc rx {nf name} {return [expr {$nf * ([d $name l] + 0.38) / 2.0 + 0.66}]}
 proc ry {name} {return [expr {[d $name w] / 2.0 + 0.74}]}
 set XL 1.0

@@ -47,13 +47,8 @@ array set dev {
 #   avss: port (C2's plate) to Mf's sources            0.17     0.20 ohm
 
 source [file join [file dirname [info script]] draw.tcl]
-set ::top sabit_preamp
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
-cellname rename (UNNAMED) $::top
-load $::top
+set out [start_cell sabit_preamp]
 
-proc d {name key} {return [dict get $::dev($name) $key]}
 proc pitch {name} {return [expr {[d $name l] + 0.38}]}
 proc rx {name {nf {}}} {
     if {$nf eq ""} {set nf [d $name nf]}
