@@ -61,3 +61,38 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/
 .PHONY: crossings
 crossings: netlists layout extracted
 	signoff run crossings/sabit_crossings.toml
+
+# the datasheet's plots (doc/img/*.png, drawn by doc/plots.py): tia, zin and pe1 at typ on the
+# schematic and on the extracted core, one run at a time (runs in build/plots/BENCH.sch|ext), then the
+# ToT curve and the dark-count histogram from the records doc/data/tot_curve.csv and dark_hist.csv;
+# matplotlib goes into a venv of its own (build/venv) if it is missing
+PLOT_PY := build/venv/bin/python3
+.PHONY: plots
+plots: netlists layout extracted build/venv/matplotlib.ok
+	@for b in tia zin pe1; do \
+	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --schematic --out build/plots/$$b.sch || exit 1; \
+	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --out build/plots/$$b.ext || exit 1; \
+	done
+	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv
+
+build/venv/matplotlib.ok:
+	test -x $(PLOT_PY) || python3 -m venv build/venv
+	$(PLOT_PY) -c 'import matplotlib' 2>/dev/null || build/venv/bin/pip install matplotlib
+	$(PLOT_PY) -c 'import matplotlib' && touch $@
+
+# records (outside CI; written to doc/data and committed): the model at typ, its parameters from the
+# model bench's block runs (run in build/records/model), against one-event transistor runs of
+# benches/tot_pe.sp (extracted core). tot-curve: ToT from 1 to 20 photoelectrons, transistors at 1, 3,
+# 10 and 20 (doc/data/tot_curve.csv); dark-count: 2,000 dark counts at 200 kcounts/s with crosstalk, its
+# ToT histogram and first peak against the transistors' 1-pe ToT (doc/data/dark_hist.csv)
+RECORD_PARAMS := build/records/model/spec/model/typ/model_params.txt
+.PHONY: tot-curve dark-count
+tot-curve: netlists layout extracted
+	signoff sim signoff/sabit.toml model --corner typ --out build/records/model
+	signoff sim signoff/sabit.toml tot_pe -j 2 --corner typ --at npe=1,3,10,20 --out build/records/tot_pe
+	tclsh records/tot_curve.tcl $(RECORD_PARAMS) build/records/tot_pe/spec/tot_pe doc/data/tot_curve.csv
+
+dark-count: netlists layout extracted
+	signoff sim signoff/sabit.toml model --corner typ --out build/records/model
+	signoff sim signoff/sabit.toml tot_pe -j 2 --corner typ --at npe=1 --out build/records/tot_pe1
+	tclsh records/dark_count.tcl $(RECORD_PARAMS) build/records/tot_pe1/spec/tot_pe doc/data/dark_hist.csv

@@ -9,6 +9,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [pwd] meas wave.tcl]
+
 set dir $env(SIGNOFF_DIR)
 set f [open $env(SIGNOFF_NETLIST)]
 set cells [read $f]
@@ -78,13 +80,8 @@ close $f
 set f [open $log.err]
 set errors [read $f]
 close $f
-foreach line [split $text\n$errors \n] {
-    # a gmin-stepping method that gives way to the next is a note, not a failure
-    if {[regexp -nocase {gmin stepping failed} $line]} continue
-    if {[regexp -nocase {^\s*(error|fatal)|error:|failed|aborted|too small|no such|not available|undefined|cannot|can't|(upper|lower) limit|non-existent} $line]} {
-        fail "ngspice: [string trim $line]; see $log"
-    }
-}
+set line [wave::ngspice_error $text\n$errors]
+if {$line ne ""} { fail "ngspice: $line; see $log" }
 
 # the figures and the loop messages, as loop.sp echoes them
 set printed {}

@@ -11,6 +11,7 @@ op
 let vthv = v(base) + 0.05
 alter vvth dc = $&vthv
 tran 20p 150n
+wrdata pe1_curve.txt v(xdut.xch.cin) v(base)
 meas tran cin_rest find v(xdut.xch.cin) at=19n
 meas tran cin_min min v(xdut.xch.cin) from=20n to=150n
 meas tran pout_rest find v(xdut.xch.pout) at=19n

@@ -10,6 +10,7 @@ set num_threads=1
 op
 ac dec 40 1meg 2g
 let zt = mag(v(xdut.xch.pout))
+wrdata tia_curve.txt zt
 meas ac zt_mid_ohm max zt from=1meg to=2g
 let zl = zt_mid_ohm/sqrt(2)
 meas ac bw_hz when zt=zl fall=last

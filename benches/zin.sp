@@ -25,6 +25,7 @@ let gm2_ms = 2*@n.xs_m2.xm.nsg13_lv_nmos[gm]*1000
 print gm1_ms gds1_ms gm2_ms
 ac dec 40 1meg 100meg
 let zin = mag(v(in))
+wrdata zin_curve.txt zin
 meas ac zin_max_ohm max zin from=1meg to=100meg
 meas ac zin_1mhz_ohm find zin at=1meg
 let boost = mag(v(xdut.xch.xpre.g1)/v(in))

@@ -84,9 +84,12 @@ Review of the plan (DR)
    * - DR-9
      - large signals broke a linear model
      - high
-     - belongs to the real-number model (Mb as an exponential diode, slew-limited recharge, output
-       clip)
-     - not built yet: ``model`` and ``sabit:spec:model_delay`` in ``signoff/pending``
+     - the real-number model carries Mb as an exponential diode on its bias current (a large event turns
+       it off and ``cin`` recovers at the source's slew), the preamplifier's output clip fitted to a DC
+       run, and the comparator's nonlinear input capacitance
+     - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
+       ``doc/data/tot_curve.csv``: -1.38, -0.11, +3.09 and +5.23 %); rows ``model_delay`` and
+       ``dark_peak`` (bench ``model``) at every corner
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
@@ -191,10 +194,14 @@ Review of the first cut (R3)
    * - R3-7
      - supply ripple of a few millivolts fires the channel
      - high
-     - not built: the preamplifier's avdd devices on a rail held against avss, and the SiPM's return
-       on the chip's avss (both needed, from prototypes with ideal parts); the ripple is stated in
+     - not reached after three recorded attempts (current reuse off; the tank's current cut; MP2 on a
+       local rail with the SiPM returned on avss): 42-132 mV of ripple at ``cin`` against 220 mV kept;
+       what holds it (MP2, Rf and RL on a rail held against avss, the SiPM returned on avss: 1.1 mV,
+       no pulse, with an ideal rail) needs far more MIM than the core or a regulator past 400 MHz
+       (docs/design-notes.md, "Supply ripple: three attempts"); the ripple is stated in
        ``benches/supply.sp`` (5 mV, 20-400 MHz)
-     - project row ``supply_rejection`` (``benches/supply.sp``); open, in ``signoff/pending``
+     - project row ``supply_rejection`` (``benches/supply.sp``); open with its best figure, in
+       ``signoff/pending``
    * - R3-8
      - a settle row on ring amplitude passes an oscillator
      - medium

@@ -199,3 +199,15 @@ proc wave::read_raw {path} {
     }
     return [dict create plotname [dict get $head Plotname] names $names points $points]
 }
+
+# the first line of an ngspice log (stdout and stderr) that reports an error, or "" for none;
+# a gmin-stepping method that gives way to the next is a note, not a failure
+proc wave::ngspice_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {gmin stepping failed} $line]} continue
+        if {[regexp -nocase {^\s*(error|fatal)|error:|failed|aborted|too small|no such|not available|undefined|cannot|can't|(upper|lower) limit|non-existent} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}

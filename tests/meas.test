@@ -791,9 +791,29 @@ test tot-39 {five arguments fail} -body {
     fails [run tot.tcl $w $e $VL $w $w] {usage}
 } -result {1 1 1}
 
+# ---------------------------------------------------------------- wave::ngspice_error
+
+test ngspice-error-1 {a clean log reports no error} -body {
+    wave::ngspice_error "Circuit: deck\nDoing analysis at TEMP = 27\nNote: Simulation executed\n"
+} -result {}
+
+test ngspice-error-2 {the first error line is reported, trimmed} -body {
+    wave::ngspice_error "Circuit: deck\n  Error: no such vector v(x)\nError on line 3\n"
+} -result {Error: no such vector v(x)}
+
+test ngspice-error-3 {a gmin-stepping method giving way is not an error, a timestep too small is} -body {
+    wave::ngspice_error "Warning: gmin stepping failed\ndoAnalyses: TRAN:  Timestep too small\n"
+} -result {doAnalyses: TRAN:  Timestep too small}
+
+test ngspice-error-4 {a failed measure is an error} -body {
+    wave::ngspice_error "meas tran cin_min failed!\n"
+} -result {meas tran cin_min failed!}
+
+
 # ---------------------------------------------------------------- end
 
 file delete -force $tmp
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
+

@@ -1,0 +1,273 @@
+# SABIT datasheet plots
+
+import csv
+import math
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+USAGE = "usage: plots.py RUNS IMGDIR TOT_CSV DARK_CSV"
+VIEWS = (("schematic", "sch", "tab:blue", "--"), ("extracted", "ext", "tab:red", "-"))
+DPI = 100
+SIZE = (5.6, 3.3)
+MAX_BYTES = 150_000
+
+
+class PlotError(Exception):
+    pass
+
+
+# run folders: RUNS/BENCH.VIEW/spec/BENCH/typ (signoff sim --out RUNS/BENCH.VIEW)
+def run_dir(runs, bench, view):
+    d = os.path.join(runs, f"{bench}.{view}", "spec", bench, "typ")
+    if not os.path.isdir(d):
+        raise PlotError(f"{d}: no run folder (signoff sim {bench} --corner typ)")
+    return d
+
+
+# wrdata file: rows of (scale, value) pairs, one pair per vector
+def read_wrdata(path, nvec):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    rows = []
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            if not line.strip():
+                continue
+            try:
+                v = [float(x) for x in line.split()]
+            except ValueError:
+                raise PlotError(f"{path}:{n}: not a number: {line.strip()}")
+            if len(v) != 2 * nvec or not all(math.isfinite(x) for x in v):
+                raise PlotError(f"{path}:{n}: expected {2 * nvec} finite columns")
+            rows.append(v)
+    if len(rows) < 10:
+        raise PlotError(f"{path}: {len(rows)} rows, too few")
+    return [[r[0] for r in rows]] + [[r[2 * k + 1] for r in rows] for k in range(nvec)]
+
+
+# figures that ngspice printed in run.log: "name = value" (print, let) or "name = value at= ..." (meas)
+def read_figures(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    figs = {}
+    pat = re.compile(r"^([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)")
+    with open(path) as f:
+        for line in f:
+            m = pat.match(line.strip())
+            if m:
+                try:
+                    figs[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    pass
+    return figs
+
+
+def figure(d, name):
+    figs = read_figures(os.path.join(d, "run.log"))
+    if name not in figs:
+        raise PlotError(f"{d}/run.log: no figure {name}")
+    return figs[name]
+
+
+def save(fig, imgdir, name):
+    path = os.path.join(imgdir, name)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    size = os.path.getsize(path)
+    if size > MAX_BYTES:
+        raise PlotError(f"{path}: {size} bytes, over {MAX_BYTES}")
+    print(f"{path}: {size} bytes")
+
+
+def plot_tia(runs, imgdir):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for view, short, colour, style in VIEWS:
+        d = run_dir(runs, "tia", short)
+        f, zt = read_wrdata(os.path.join(d, "tia_curve.txt"), 1)
+        bw = figure(d, "bw_mhz")
+        ax.semilogx([x / 1e6 for x in f], [z / 1e3 for z in zt], style, color=colour,
+                    label=f"{view}: -3 dB at {bw:.1f} MHz")
+    ax.axvline(100, color="grey", lw=0.8, ls=":")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("|v(pout) / i(SiPM)| (kOhm)")
+    ax.set_title("Transimpedance, typ, with the SiPM and bond wires", fontsize=10)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    save(fig, imgdir, "sabit_tia.png")
+
+
+def plot_zin(runs, imgdir):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for view, short, colour, style in VIEWS:
+        d = run_dir(runs, "zin", short)
+        f, z = read_wrdata(os.path.join(d, "zin_curve.txt"), 1)
+        zmax = figure(d, "zin_max_ohm")
+        ax.semilogx([x / 1e6 for x in f], z, style, color=colour,
+                    label=f"{view}: largest {zmax:.1f} ohm")
+    ax.axhline(25, color="grey", lw=0.8, ls=":", label="limit 25 ohm")
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("|Zin| (ohm)")
+    ax.set_ylim(bottom=0)
+    ax.set_title("Input impedance at the pin in, typ, no SiPM", fontsize=10)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    save(fig, imgdir, "sabit_zin.png")
+
+
+def plot_pe1(runs, imgdir):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for view, short, colour, style in VIEWS:
+        d = run_dir(runs, "pe1", short)
+        t, cin, _base = read_wrdata(os.path.join(d, "pe1_curve.txt"), 2)
+        # the working threshold, as the train bench sets it: V(base) - (V(cin) at rest - min V(cin)) / 2
+        rest, low, base = (figure(d, k) for k in ("cin_rest", "cin_min", "base_rest"))
+        vth = base - (rest - low) / 2
+        ax.plot([x * 1e9 for x in t], [v * 1e3 for v in cin], style, color=colour,
+                label=f"{view}: peak {1e3 * (rest - low):.1f} mV")
+        ax.axhline(vth * 1e3, color=colour, lw=0.8, ls=":",
+                   label=f"{view}: threshold {vth * 1e3:.1f} mV")
+    ax.set_xlim(15, 100)
+    ax.set_xlabel("time (ns); the photoelectron starts at 20 ns")
+    ax.set_ylabel("v(cin) (mV)")
+    ax.set_title("One photoelectron at the comparator input, typ", fontsize=10)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="lower right")
+    save(fig, imgdir, "sabit_pe1.png")
+
+
+# a CSV record: '#' lines are comments; a first row with a non-number is the header
+def read_csv(path, ncols_min):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    header, rows = None, []
+    with open(path, newline="") as f:
+        lines = [ln for ln in f if ln.strip() and not ln.lstrip().startswith("#")]
+    for n, row in enumerate(csv.reader(lines), 1):
+        row = [c.strip() for c in row]
+        if len(row) < ncols_min:
+            raise PlotError(f"{path}: row {n} has {len(row)} columns, fewer than {ncols_min}")
+        if n == 1 and not _number(row[0]):
+            header = [c.lower() for c in row]
+            continue
+        rows.append(row)
+    if not rows:
+        raise PlotError(f"{path}: no data rows")
+    return header, rows
+
+
+def _number(s):
+    try:
+        return math.isfinite(float(s))
+    except ValueError:
+        return False
+
+
+def _num(path, s, what):
+    if not _number(s):
+        raise PlotError(f"{path}: {what} is not a number: '{s}'")
+    return float(s)
+
+
+def _column(header, words, default):
+    if header:
+        for i, h in enumerate(header):
+            if any(w in h for w in words):
+                return i
+    return default
+
+
+# tot_curve.csv: npe, model ToT, transistor ToT where run (empty elsewhere), error
+def read_tot(path):
+    header, rows = read_csv(path, 3)
+    i_npe = _column(header, ("npe",), 0)
+    i_mod = _column(header, ("model",), 1)
+    i_tr = _column(header, ("trans", "spice", "tr_"), 2)
+    npe, model, tr = [], [], []
+    for row in rows:
+        n = _num(path, row[i_npe], "npe")
+        npe.append(n)
+        model.append(_num(path, row[i_mod], f"model ToT at {n:g} pe"))
+        if row[i_tr] != "":
+            tt = _num(path, row[i_tr], f"transistor ToT at {n:g} pe")
+            tr.append((n, tt, 100 * (model[-1] - tt) / tt))
+    if any(b <= a for a, b in zip(npe, npe[1:])):
+        raise PlotError(f"{path}: npe does not rise row to row")
+    if not tr:
+        raise PlotError(f"{path}: no transistor ToT")
+    return npe, model, tr
+
+
+def plot_tot(tot_csv, imgdir):
+    npe, model, tr = read_tot(tot_csv)
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot(npe, model, "-", color="tab:green", marker=".", label="model")
+    ax.plot([p[0] for p in tr], [p[1] for p in tr], "o", mfc="none", color="tab:red",
+            label="transistors (model error beside)")
+    for n, tt, err in tr:
+        ax.annotate(f"{err:+.1f} %", (n, tt), textcoords="offset points", xytext=(4, -12), fontsize=7,
+                    color="tab:red")
+    ax.set_xlabel("photoelectrons")
+    ax.set_ylabel("time over threshold (ns)")
+    ax.set_xlim(0, max(npe) + 2)
+    ax.set_ylim(bottom=0)
+    ax.set_title("Time over threshold against charge, typ", fontsize=10)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8, loc="lower right")
+    save(fig, imgdir, "sabit_tot_curve.png")
+
+
+# dark_hist.csv: bin centre (ns), count
+def plot_dark(dark_csv, tot_csv, imgdir):
+    header, rows = read_csv(dark_csv, 2)
+    centre = [_num(dark_csv, r[0], "bin centre") for r in rows]
+    count = [_num(dark_csv, r[1], "count") for r in rows]
+    if len(centre) < 2 or any(b <= a for a, b in zip(centre, centre[1:])):
+        raise PlotError(f"{dark_csv}: bin centres do not rise row to row")
+    if any(c < 0 or c != int(c) for c in count):
+        raise PlotError(f"{dark_csv}: a count is negative or not whole")
+    if sum(count) == 0:
+        raise PlotError(f"{dark_csv}: empty histogram")
+    _npe, _model, tr = read_tot(tot_csv)
+    tot1 = [t for n, t, _err in tr if n == 1]
+    if not tot1:
+        raise PlotError(f"{tot_csv}: no transistor ToT at 1 pe")
+    width = min(b - a for a, b in zip(centre, centre[1:]))
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.bar(centre, count, width=width, color="tab:green", label=f"model, {int(sum(count))} pulses")
+    ax.axvline(tot1[0], color="tab:red", ls="--", lw=1.2,
+               label=f"transistors' 1-pe ToT {tot1[0]:.2f} ns")
+    ax.set_xlabel("time over threshold (ns)")
+    ax.set_ylabel("pulses per bin")
+    ax.set_title("Dark counts, 200 kcounts/s, typ (model)", fontsize=10)
+    ax.grid(True, axis="y", lw=0.3)
+    ax.legend(fontsize=8)
+    save(fig, imgdir, "sabit_dark_hist.png")
+
+
+def main(argv):
+    if len(argv) != 5:
+        print(USAGE, file=sys.stderr)
+        return 2
+    runs, imgdir, tot_csv, dark_csv = argv[1:]
+    os.makedirs(imgdir, exist_ok=True)
+    try:
+        plot_tia(runs, imgdir)
+        plot_zin(runs, imgdir)
+        plot_pe1(runs, imgdir)
+        plot_tot(tot_csv, imgdir)
+        plot_dark(dark_csv, tot_csv, imgdir)
+    except PlotError as e:
+        print(f"plots.py: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -5,7 +5,8 @@ It turns one avalanche of a 45.9 pF SiPM into a logic edge for a TDC, with a tar
 rms jitter at one photoelectron, from 1.08 to 1.32 V and -20 to 85 C. Leaf cells are xschem
 schematics on the kit's devices; the levels above them are SPICE; the preamplifier and comparator
 are drawn by Magic Tcl scripts; benches are plain ngspice decks; measurements are Tcl, tested with
-tcltest.
+tcltest; a real-number SystemVerilog model of the channel runs in Icarus. The datasheet is
+`doc/datasheet.md`.
 
 ```
  SiPM 45.9 pF || i(t) --[1.5 nH, 0.15 ohm]-- in                                      sabit_top
@@ -44,18 +45,20 @@ Set the threshold from `base`, never as a fixed voltage: the baseline follows Mb
 voltage, which falls by about 1 mV per degree, and `base` follows it (row `base_track`). The benches
 find half a photoelectron from a 1-pe run and set vth = V(base) - peak/2.
 
-Keep supply ripple off the channel: 5 mV on the board's avdd between 20 and 400 MHz fires it (row
-`supply_rejection`, not met). The preamplifier follows avdd, and any voltage between the chip's avss
-and the SiPM's return drives the SiPM's capacitance; return the SiPM to the chip's avss.
+Keep supply ripple off the channel. From the board's avdd to the comparator input the channel gains
+up to 34 V/V between 20 and 400 MHz (at 100 MHz, typ), so 0.23 mV of ripple there reaches half a
+photoelectron, and 5 mV fires it (row `supply_rejection`, not met; docs/design-notes.md, "Supply
+ripple: three attempts"). Feed avdd from a rail filtered next to the chip, and land the SiPM's return
+beside the chip's avss bond wires: a voltage between the two drives the SiPM's 45.9 pF.
 
 ## State
 
 Every block exists and the preamplifier and comparator are drawn; every channel bench simulates the
-extracted core. Met at every corner: zin, tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse,
-tot_rises and the project's rows but one. Not met: jitter (best figure after three recorded attempts),
-supply rejection, and headroom at one crossing outside the lock's corners (fast and hot at 1.08 V,
-docs/design-notes.md, "Crossings"). The model and the datasheet are not built. CI prints what is open from
-`signoff/pending`.
+extracted core, and the real-number model is held to it at every corner. Met at every corner: zin,
+tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse, tot_rises, model_delay, dark_peak and
+the project's rows but one. Not met: jitter and supply rejection (each the best figure after three
+recorded attempts), and headroom at one crossing outside the lock's corners (fast and hot at 1.08 V,
+docs/design-notes.md, "Crossings"). CI prints what is open from `signoff/pending`.
 
 ## Results
 
@@ -85,14 +88,31 @@ signoff/sabit.toml` (CI), at the corners of the lock: typ (tt, 1.2 V, 27 C), slo
 | tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 127.4 | | | | met |
 | loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 60.3 | | | | met |
 | headroom_mismatch, least of 30 at typ (mV) | >= 0 | 66.0 | | | | met |
-| model_delay, dark_peak | <= 10 % | | | | | model not built |
+| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 0.08 | 0.26 | 0.07 | 1.56 | met |
+| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 1.41 | 0.40 | 1.04 | 1.61 | met |
 
 The run is CI's on a clean clone (22 minutes on 8 cores, the whole of `.ci/run`). Mismatch rows run
 30 fixed-seed samples at typ. The block rows run on the drawn block alone:
 `signoff run signoff/sabit_preamp.toml` (zin of the preamplifier, extracted, at most 22.9 ohm at slow_hot) and `signoff
 run signoff/sabit_comp.toml` (offset, extracted, 0.91 mV sigma over 30 samples at typ); both pass drc and lvs. The
 train at typ gives ToT 9.82, 14.50 and 16.30 ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of
-7.37 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing.
+7.37 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing. The model rows'
+figures are from `signoff sim signoff/sabit.toml model --corner C`, one corner at a time (the same
+bench runs in CI): arrival delay model/transistors 7.353/7.359, 7.210/7.228, 7.770/7.775 and
+7.069/7.181 ns, dark-count peak/1-pe ToT 9.680/9.818, 11.579/11.625, 10.870/10.984 and 8.755/8.617 ns
+(typ, slow_cold, slow_hot, fast_cold).
+
+Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`):
+
+| photoelectrons | 1 | 3 | 10 | 20 |
+|---|---|---|---|---|
+| ToT, model (ns) | 9.683 | 16.305 | 21.472 | 24.579 |
+| ToT, transistors, extracted core (ns) | 9.818 | 16.323 | 20.828 | 23.359 |
+| error | -1.38 % | -0.11 % | +3.09 % | +5.23 % |
+
+The dark-count run (2,000 arrivals at 200 kcounts/s, 5 % optical crosstalk: 1,889, 107 and 4 events
+of 1, 2 and 3 photoelectrons) gives 1,992 pulses; the first peak of its ToT histogram (0.5 ns bins)
+is 9.680 ns against the transistors' 1-pe ToT of 9.818 ns (-1.41 %).
 
 ## Layout
 
@@ -109,10 +129,76 @@ length become one device of ng fingers with their junctions summed; it fails on 
 netlist with no MOS device); that netlist is what the channel benches simulate. `make layout-png`
 draws the picture above (KLayout's Python module, `$PYTHON_EXE`).
 
+## The model
+
+`model/sabit_channel.sv` is a real-number model of the channel that reads like its equations (its
+header lists them): the SiPM pulse, the preamplifier's transimpedance as poles and zeros with the SiPM
+and bond wire, its output clip, the coupling into Mb's node with Mb as an exponential diode on its
+bias current (a large event turns it off and `cin` recovers at the source's slew, DR-9), the shaping
+by Rsh with the comparator's state-dependent input capacitance, seeded noise at `cin` through two poles
+matched to the `.noise` spectrum, the comparator's DC transfer, offset and dynamics, and the buffer's
+delays. It steps finely from each event until the channel is back at rest and jumps the idle time
+exactly, so a dark-count run of 2,000 events over 10 ms takes about 40 s.
+
+Build and run it (Icarus):
+
+    iverilog -g2012 -o build/model/sabit_model model/sabit_channel.sv model/sabit_model_tb.sv
+    vvp -n build/model/sabit_model +params=P +events=E +out=O +seed=N [+noise=0] [+fine_ps=F] [+trace=T]
+
+- P: the parameters, one `name value` a line in SI units, `#` starts a comment; the model bench writes
+  them at each corner to `model_params.txt` in its run folder
+  (`build/signoff/sabit.sim.model/spec/model/typ/` after `signoff sim signoff/sabit.toml model --corner typ`).
+- E: the events, one `t_ns npe` a line in rising time; `tclsh model/arrivals.tcl RATE_HZ N XTALK SEED`
+  prints N seeded Poisson arrivals at RATE_HZ, each photoelectron firing one more with probability
+  XTALK (optical crosstalk).
+- O: the output pulses, a header `# rise_ns fall_ns`, then one line a pulse.
+- N: the noise's seed (needed with the noise on; `+noise=0` turns it off); F: the fine step in ps
+  (100 by default, a convergence check); T: the main run's trace, `t_ns pout_v cin_v cout_v out`.
+- The driver sets the threshold as the benches do, from a noiseless 1-pe pre-run: vth = rest - peak/2.
+  A missing, garbled, unknown or repeated input stops it through `$fatal`.
+
+The parameters: `sipm_q_c`, `sipm_tau1_s`, `sipm_tau2_s` (the bench SiPM); `pre_zt_ohm` (Zt(0) with
+the SiPM and bond wire), `pre_np`, `pre_pK_re_hz`, `pre_pK_im_hz`, `pre_nz`, `pre_zK_re_hz`,
+`pre_zK_im_hz` (its poles and zeros, a complex pair once with im > 0); `pre_clip_v`, `pre_clip_m`
+(the output clip, drop = x/(1+(x/Vc)^m)^(1/m), fitted to the DC drop against current); `acc_cc_f`,
+`acc_cpb_f`, `acc_rsh_ohm` (Cc, Mb's node, Rsh, from the pout -> cin AC run); `mb_ib_a`, `mb_v0_v`,
+`mb_vs_v` (Mb's rest current and its I-V, Is ln^2(1+exp((v-v0)/2vs)), fitted on the replica through
+`base`); `cin_rest_v`; `cmp_c1_f`, `cmp_c2_f`, `cmp_r2_ohm` (the comparator's input at rest: C1 in
+parallel with R2 in series with C2); `cmp_cb_f`, `cmp_vdr_v`, `cmp_wvd0_v`, `cmp_wvw_v` (how that
+capacitance changes with the pair's state, from AC runs in nine states); `noise_rms_v`, `noise_fc_hz`;
+`vth_pre_v` (the pre-run's threshold source); `cmp_vos_v` (nominal offset at the corner); `cmp_dc_n`,
+`cmp_dcK_x_v`, `cmp_dcK_out_v` (the comparator's DC transfer); `cmp_kr_hz`, `cmp_kf_hz`, `cmp_tau_s`,
+`cmp_vw_v` (its dynamics, tau dxa/dt = x - xa and dcout/dt = k vw tanh((xa - F^-1(cout))/vw));
+`buf_vm_rise_v`, `buf_td_rise_s`, `buf_vm_fall_v`, `buf_td_fall_s` (the buffer).
+
+The bench `model` (`benches/model.tcl`, with the decks `benches/model_tia.sp`, `model_acc.sp`,
+`model_tr.sp`, `model_cmp.sp`) runs at each corner through the corner's header and cells: the block
+runs and their fits give the parameters; the model and the transistors (the whole top with the SiPM,
+threshold at half a photoelectron) each run one photoelectron, and it prints `delay_err_pct`; the model
+runs 2,000 dark counts at 200 kcounts/s with 5 % crosstalk and its noise on, and `meas/hist.tcl`'s
+first peak against the transistors' 1-pe ToT gives `dark_peak_err_pct`. Any failed run, fit or
+measure exits non-zero; it caches nothing. About 100 s a corner.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` with the slip a designer could make; signoff applies it to a
+copy of the project, rebuilds, runs the row that the configuration names and expects that row to fail.
+
+| patch | the slip | caught by |
+|---|---|---|
+| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (10.3 mW) |
+| `mb_source_ratio.patch` | Mb's source XMs1 20 um wide instead of 2 um, its replica XMr1 left right: `cin` rests apart from `base` and the coupling corner moves with Mb's current | row `base_track` (90.3-124.5 mV over the corners) |
+| `layout_ring_tie.patch` | the guard-ring ties of the preamplifier's drawing left out | lvs of `signoff/sabit_preamp.toml` |
+
+Runs: `signoff run signoff/sabit.toml --only faults` (2 of 2 caught) and CI's `signoff run
+signoff/sabit_preamp.toml`.
+
 ## Tools this project needs
 
-`signoff` (the project's sign-off; on PATH), ngspice 45, xschem, Magic, tclsh with tcltest, make,
-patch, and the IHP SG13G2 kit under `PDK_ROOT`; KLayout's Python module for the layout picture. The
+`signoff` (the project's sign-off; on PATH), ngspice 45, xschem, Magic, Icarus Verilog (iverilog -g2012
+and vvp, for the model), tclsh with tcltest, make, patch, and the IHP SG13G2 kit under `PDK_ROOT`;
+KLayout's Python module for the layout picture; Python 3 with matplotlib for the datasheet's plots
+(`make plots` installs it into `build/venv`). The
 last line of `signoff run` is its verdict: only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
@@ -130,6 +216,25 @@ Pass the tests (builds, runs the sign-off on every configuration, the tcltest su
 Other targets: `make check` (signoff run on every configuration), `make test` (tcltest suite alone),
 `make crossings` (outside CI: the shortest benches at the crossings of the ranges,
 `crossings/sabit_crossings.toml`), `make layout-png`.
+
+`make tot-curve` records the model's time over threshold from 1 to 20 photoelectrons at typ. It runs
+the model bench (`signoff sim signoff/sabit.toml model --corner typ --out build/records/model`), whose
+block runs write the model's parameters, then `benches/tot_pe.sp` on transistors at 1, 3, 10 and 20
+photoelectrons (`--at npe=1,3,10,20`). `tclsh records/tot_curve.tcl PARAMS RUNS CSV` compiles the
+model with Icarus and feeds it one event of each size, 2 us apart, noise off; it prints each size's
+ToT and arrival delay, model against transistors with the error, lists every point more than 10 % off
+as a miss, and writes `doc/data/tot_curve.csv`. About 4 minutes.
+
+`make dark-count` records the model's dark-count run at typ: the model bench and `tot_pe` at 1 pe as
+above, then `tclsh records/dark_count.tcl PARAMS RUNS CSV` takes 2,000 arrivals from
+`tclsh model/arrivals.tcl 200e3 2000 0.05 1`, runs the model with its noise on (seed 1), writes the
+ToT histogram in 0.5 ns bins to `doc/data/dark_hist.csv` and prints its first peak (`meas/hist.tcl`)
+against the transistors' 1-pe ToT. About 3 minutes. Both records begin with a comment naming their
+generator and run; both scripts stop on a missing, garbled or out-of-date input.
+
+`make plots` draws the datasheet's curves: the tia, zin and pe1 benches at typ on the schematic and
+on the extracted core, then `doc/plots.py` makes `doc/img/*.png` from those runs and from
+`doc/data/*.csv` (it installs matplotlib into `build/venv` if it is missing).
 While you design, run one bench at one corner: `signoff sim signoff/sabit.toml BENCH --corner typ`.
 
 ## Benches
@@ -149,6 +254,8 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 | kick | the comparator with its real source impedances, one 1-pe event with and without switching | kick_mv |
 | settle | one 20-pe event: the decay of the avdd-avss ring; the supply loop's gain from an AC power balance | tau_ns, ring_decayed, supply_loop_gain |
 | supply | no event, 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz | ripple_pulses, ripple_cin_mv, rail_gain_max, ground_gain_max |
+| model | command bench (`benches/model.tcl`): block runs for the model's parameters, the model's and the transistors' 1-pe events, the model's dark-count run (see "The model") | delay_err_pct, dark_peak_err_pct, delay_model_ns, delay_tr_ns, tot_1pe_ns, hist_peak_ns |
+| tot_pe | the whole channel, one event of `npe` photoelectrons at 50 ns, threshold from a 1-pe pre-run (no row; for the records) | tot_ns, delay_ns, pulses |
 
 A shadow device is one finger of a device at the leaf's finger size, its four terminals driven by
 ideal bench sources to the voltages of the channel's nets: it reads vdsat and gm where an extracted
@@ -202,7 +309,34 @@ pulses of the supply bench's runs (`ripple_pulses`) and prints the ripple at the
 Both fail on a missing, garbled or truncated file.
 
 `meas/wave.tcl` holds the readers that both source (`wave::read`, `wave::names`, `wave::read_raw`,
-`wave::number`); every defect of a file is an error that names the file and line.
+`wave::number`); every defect of a file is an error that names the file and line. The command
+benches `loop` and `model` read ngspice's log through `wave::ngspice_error`, which gives the first line
+that reports an error (a gmin-stepping method that gives way to the next is not one).
+
+`tclsh meas/hist.tcl BIN_NS FILE` prints `hist_events` and `hist_peak_ns` from a model output file: a
+header `# rise_ns fall_ns`, then one `rise_ns fall_ns` line a pulse. Bin k holds ToTs in
+[k w, (k+1) w), and its centre is (k + 1/2) w. The first peak is the lowest bin that is the greatest
+within 1 ns either side (a tie goes to the lower bin) and whose +-1 ns holds at least 5 % of the
+events; a parabola through that bin and its two neighbours moves its centre by at most half a bin. It
+fails (exit 1, nothing on stdout) on a wrong argument count or a bin width that is not positive; on a
+missing or empty file, no header or no pulse; on a garbled line, a value that is not finite or a
+negative time; on a fall that is not after its rise, a pulse that starts before the last one ends, or
+no peak. As a Tcl library (namespace `hist`) it offers `read_pulses`, `tots`, `per_event`, `bin`,
+`centre` and `peak`.
+
+`meas/fit.tcl` holds the numerics and fits that `benches/model.tcl` sources (namespace `fit`): the
+table reader `fit::read_rows` (a header line, then rows of numbers), complex arithmetic on `{re im}`
+pairs, least squares by Householder QR (`fit::lsq`), polynomial roots (`fit::roots`), Nelder-Mead
+(`fit::nm`), level crossings with their direction (`fit::crossings`), linear interpolation
+(`fit::interp`, which holds the end value outside its table), and the fits of the model's
+parameters, each with its equation beside it: the transimpedance's rational fit (`fit::rational`),
+the output clip, Mb's current, the shaping and coupling networks, the comparator input's capacitance,
+the noise spectrum's total and median frequency, the buffer's thresholds and delays, and the
+comparator's dynamics and their cost (`fit::cmp_edges`, `fit::cmp_cost`). Every failure is a Tcl
+error with a message, which the bench turns into its non-zero exit: a missing file, a short row or a
+field that is not a finite number, fewer than three rows, a rank-deficient least-squares set, a root
+that does not check, a division by zero, tables of unequal length, a fit with no valid result or with
+parameters of the wrong sign.
 
 `tclsh tests/all.tcl ?tcltest options?` runs every `tests/*.test` in its own tclsh and ends with
 `all.tcl: N passed, M failed` (exit 1 on any failure); `tclsh tests/meas.test` runs the measurement
@@ -217,7 +351,10 @@ tests alone.
 - `benches/`: the ngspice decks, `parts.inc` (SiPM, bond wires, reference, threshold source) and
   `top.inc` (sabit_top on its board).
 - `meas/`: the measurement scripts; `tests/`: their tcltest suite, its cases and the planted faults.
-- `doc/img/`: the layout picture (generated by `make layout-png`).
+- `model/`: the real-number model, its driver and the dark-count arrivals; `records/`: the generators
+  of the model's records, whose results are `doc/data/tot_curve.csv` and `doc/data/dark_hist.csv`.
+- `doc/datasheet.md`: the datasheet; `doc/plots.py`: its plots (generated into `doc/img/` by
+  `make plots`); `doc/img/sabit_core_layout.png` is generated by `make layout-png`.
 - `signoff/`: the configuration, the locked limits (copied, never edited) and the pending list.
 - `doc/design_review.rst`: every review finding with the test or run that covers it.
 - `docs/design-notes.md`: each design failure met on the way, with its cause and fix.

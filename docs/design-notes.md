@@ -218,13 +218,45 @@ Runs: `signoff sim signoff/sabit.toml settle`, `supply` and `train` at each corn
   in series with 58.8 pF of MIM (twice the decoupling). The train gives one pulse per event at every
   corner.
 - **Supply ripple fires the channel (R3-7), open.** With no event, 5 mV of ripple on the board's avdd
-  from 20 to 400 MHz reaches `cin - vth` with a gain of 17-46 and fires 55-78 pulses. Two paths: the
-  preamplifier's avdd-referred devices (MP2 with its gate on `in`, so current reuse gives avdd the
-  same gm as the signal; Rf, RL, MP1) and avss bounce against the SiPM's board return, which drives
-  Ct directly (~200 V/V near 90 MHz). Prototypes with ideal parts show both needed: the
-  preamplifier's avdd devices on a rail held against avss (a regulator: an RC is too large for ~4 mA)
-  and the SiPM's return on the chip's avss by its own wire; together they give <= 0.11 V/V from 50 to
-  600 MHz. Neither is built.
+  from 20 to 400 MHz fires 17-22 pulses (extracted core, every corner). Three attempts and the
+  analysis are in "Supply ripple: three attempts" below.
+
+## Supply ripple: three attempts
+
+Runs: `signoff sim signoff/sabit.toml supply --corner typ` for the design kept; for the attempts, the
+same deck (`benches/supply.sp`, as signoff wrote it for typ) by hand with the schematic preamplifier
+changed as each row says, and an AC copy of it that prints the transfer from the board's avdd to
+`cin - vth` at 20, 50, 100, 200 and 400 MHz (V/V). Half a photoelectron is 7.8 mV at `cin`, so 5 mV of
+ripple must meet a transfer below ~1.5 V/V at every frequency.
+
+| design | change | V/V at 20 / 50 / 100 / 200 / 400 MHz | pulses | ripple at cin |
+|---|---|---|---|---|
+| kept (current reuse) | | 13.5 / 27.1 / 33.7 / 20.6 / 8.6 | 18 | 220 mV |
+| attempt 1 | MP2 a plain current source: CR from MP2's gate to avdd instead of `in` | 3.5 / 6.7 / 6.7 / 6.5 / 9.6 | 26 | 132 mV |
+| attempt 2 | attempt 1, and the supply tank's current cut: the decoupling a damper alone (30 ohm with 60 pF, no bare MIM) | 3.5 / 7.1 / 8.8 / 5.7 / 2.2 | 26 | 58 mV |
+| attempt 3 | current reuse kept; MP2 on a local rail fed from avdd by a PMOS current source (MP3's mirror, 1700u/0.5u) with 88 pF to avss on it, MP2's bias 150 mV lower; the SiPM returned through its own bond wire to a pad on avss | 5.2 / 7.6 / 6.7 / 3.1 / 0.5 | 31 | 42 mV |
+| bound (not buildable) | MP2, its bias diode, Rf and RL on an ideal rail held against avss; the SiPM returned through its own bond wire to a pad on avss | 0.21 / 0.20 / 0.17 / 0.16 / 0.13 | 0 | 1.1 mV |
+
+- **Three paths carry the ripple.** (1) Current reuse: MP2's gate sits on `in` and its source on
+  avdd, so avdd reaches the boost with MP2's gm (38 mS at typ against Mf's 67 mS): the input is held
+  against a mix of avss and avdd. (2) Rf and RL, and MP2's output conductance, feed avdd into g1 and
+  `out` (attempt 1 leaves 3.5 V/V at 20 MHz from these). (3) The ripple's current through the on-chip
+  decoupling returns through the avss bond wires; `in` follows avss, and the SiPM's 45.9 pF to board
+  ground turns that bounce into input current (0.6 V/V of avss bounce at 400 MHz in the kept design).
+- **Why the attempts stop short.** Attempt 2 cuts path 3 (avss bounce 0.06 V/V at 400 MHz) but not
+  path 2. Attempt 3 keeps the noise benefit of current reuse only if MP2's source is held against
+  avss at signal frequencies: with 88 pF its rail is 18 ohm at 100 MHz against 1/gm = 26 ohm, so MP2
+  is half degenerated there, and the rail still carries Rf's and RL's paths. The bound shows what
+  would hold: a rail for MP2, Rf and RL (4.5 mA at typ) that is held against avss from ~1 MHz to 400
+  MHz while isolated from avdd by about 30x. On chip that is either a capacitor well above 300 pF
+  (some 200,000 um^2 of MIM, twenty times the core) or a regulator whose loop reaches past 400 MHz;
+  a series element with its drop would also cost the 200 mV that MP2 has at slow_hot. Moving Rf and RL
+  off avdd onto avss-referenced current sources costs about 1.2 mA (7.7 mW against the 6.5 mW row).
+- **Where it stands.** Every attempt also misses the row, and attempts 1 and 2 give up current reuse
+  (jitter). The design kept is the current one, 17-22 pulses (extracted, signoff run); the row stays in
+  signoff/pending with its best figure and these attempts. At 33.7 V/V (100 MHz, typ), 0.23 mV of ripple on
+  the board's avdd reaches the threshold: the board must hold its analog rail well below that from 20
+  to 400 MHz, which the datasheet states.
 
 ## The drawn core
 
@@ -278,3 +310,39 @@ resistors and capacitors bcs), ff_wcs (ff, 1.32 V, -20 C, wcs), each block's sho
   173 mV. Not mended: the cure is a higher V(in) (a narrower Mf, about 30 mV per halving, at some
   gm) or IB2 and M2 at a lower vdsat, each with its layout and the corners again. Listed in
   `signoff/pending` as `crossings`.
+
+## The real-number model
+
+Runs: `signoff sim signoff/sabit.toml model --corner C` at each corner (the command bench
+`benches/model.tcl`: block runs, fits, the model's and the transistors' 1-pe events, the dark-count
+run), one corner at a time; the figures are in README.md's results table.
+
+- **Comparator fitted on steps.** Fitted on overdrive steps from saturated states, the comparator
+  model put the 1-pe trailing edge 0.4-0.7 ns late (ToT +5 to +12 %): in the channel its output never
+  reaches the rail, and the slow trailing edge rides its DC transfer. Fix: the output follows the
+  inverse of its DC table at a tanh-limited rate, behind an input lag, fitted on the front end's own
+  1, 2 and 4 pe pulses at `cin`; the fitted model gives the transistors' output edges within
+  0.06-0.08 ns rms.
+- **Threshold from the pre-run.** The pre-run's peak (comparator saturated, 15.1 mV) differs from the
+  peak in the run (13.4 mV): the pair's input capacitance falls from 0.34 to 0.18 pF as `cin`'s side
+  takes the tail current. With one fixed capacitance the model's threshold came out 0.8 mV off. Fix:
+  the input capacitance against the pair's differential voltage, from AC runs in nine states.
+- **The bootstrap form of that capacitance.** Moving the common source by beta(vd)(cin - vth) gave a
+  capacitance C2(1 - beta + vd beta'), not the measured C2(1 - beta), and the pre-run peak came out
+  10 % high (16.6 mV). Fix: a nonlinear capacitance, i = C(vd) dv/dt, fitted directly.
+- **The tanh fit extrapolated.** Within +-50 mV the capacitance data are nearly linear, so the fitted
+  width ran to its limit and the capacitance went negative beyond +100 mV. Fix: data to +-100 mV, and
+  the fit keeps the capacitance above a fifth of its resting value.
+- **Histogram bin.** With 0.1 ns bins the first peak scattered +-0.41 ns (1 sigma, bootstrap), about
+  4 % of the ToT, since noise spreads the 1-pe ToT by about 0.9 ns rms; the bin alone moved
+  dark_peak_err from 0.2 to 5 %. Fix: 0.5 ns bins, about half that spread; scatter +-0.09 ns.
+- **Run time.** The first model took about 110 us a fine step in Icarus: 137 s for the dark-count
+  run. Fix: the preamplifier stepped exactly by its modes, derivatives written out, a binary-search
+  table, a 100 ps fine step (an exponential step where the comparator is stiff) and noise poles with
+  an exact discrete variance: 33-42 s. 25 and 100 ps fine steps agree within 2 ps on the 1-pe edges.
+- **Icarus 13 trap.** Passing an array element as the `output` argument of an automatic task crashes
+  vvp (`vvp_vector4_t::copy_from_big_`), and `$display` output before the crash is lost. The model
+  writes into temporaries and assigns them.
+- **Left out.** Noise between events is not simulated (the channel is at rest and the model jumps
+  the idle time); the bench prints the expected number of noise triggers in that time instead: 0.11
+  at typ, 2.5 at slow_hot, 0.44 at slow_cold, 0.02 at fast_cold over the 10 ms run.
