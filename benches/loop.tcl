@@ -74,14 +74,9 @@ set log [file join $dir loop.log]
 if {[catch {exec ngspice -b $deck > $log 2> $log.err}]} {
     fail "ngspice failed; see $log"
 }
-set f [open $log]
-set text [read $f]
-close $f
-set f [open $log.err]
-set errors [read $f]
-close $f
-set line [wave::ngspice_error $text\n$errors]
+if {[catch {wave::ngspice_log_error $log} line]} { fail "ngspice: $line" }
 if {$line ne ""} { fail "ngspice: $line; see $log" }
+set text [wave::slurp $log]
 
 # the figures and the loop messages, as loop.sp echoes them
 set printed {}

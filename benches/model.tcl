@@ -71,16 +71,10 @@ proc run_deck {name {subst {}}} {
     cd $dir
     set status [catch {exec ngspice -b $deck > $log 2> $log.err}]
     cd $here
-    set f [open $log]
-    set text [read $f]
-    close $f
-    set f [open $log.err]
-    set errors [read $f]
-    close $f
-    set line [wave::ngspice_error $text\n$errors]
+    if {[catch {wave::ngspice_log_error $log} line]} { fail "ngspice, $name.sp: $line" }
     if {$line ne ""} { fail "ngspice, $name.sp: $line; see $log" }
     if {$status} { fail "ngspice failed on $name.sp; see $log" }
-    return $text
+    return [wave::slurp $log]
 }
 
 # a finite number printed as "name = value" in text

@@ -211,3 +211,12 @@ proc wave::ngspice_error {text} {
     }
     return ""
 }
+
+# the first error line of an ngspice run whose stdout went to LOG and stderr to LOG.err, or ""
+proc wave::ngspice_log_error {log} {
+    set text ""
+    foreach path [list $log $log.err] {
+        append text [slurp $path] \n
+    }
+    return [ngspice_error $text]
+}

@@ -810,6 +810,17 @@ test ngspice-error-4 {a failed measure is an error} -body {
 } -result {meas tran cin_min failed!}
 
 
+test ngspice-log-1 {a run's log and its stderr are read together} -body {
+    set log [wfile run.log "Circuit: deck\nNote: Simulation executed\n"]
+    wfile run.log.err "Error: unknown subckt: xdut\n"
+    wave::ngspice_log_error $log
+} -result {Error: unknown subckt: xdut}
+
+test ngspice-log-2 {a missing stderr file is an error} -body {
+    set log [wfile lonely.log "Circuit: deck\n"]
+    wave::ngspice_log_error $log
+} -returnCodes error -match glob -result {wave: file not found: *lonely.log.err}
+
 # ---------------------------------------------------------------- end
 
 file delete -force $tmp

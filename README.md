@@ -310,7 +310,7 @@ Both fail on a missing, garbled or truncated file.
 
 `meas/wave.tcl` holds the readers that both source (`wave::read`, `wave::names`, `wave::read_raw`,
 `wave::number`); every defect of a file is an error that names the file and line. The command
-benches `loop` and `model` read ngspice's log through `wave::ngspice_error`, which gives the first line
+benches `loop` and `model` read ngspice's log and its stderr through `wave::ngspice_log_error` (`wave::ngspice_error` on a text), which gives the first line
 that reports an error (a gmin-stepping method that gives way to the next is not one).
 
 `tclsh meas/hist.tcl BIN_NS FILE` prints `hist_events` and `hist_peak_ns` from a model output file: a
