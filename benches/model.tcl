@@ -337,12 +337,14 @@ set pwl [list [format "+ 0 %.9g" $cin_rest]]
 set last -1.0
 set st_t {0.0}; set st_c {0.0}
 foreach line $trace {
-    lassign $line tn po ci
-    if {![string is double -strict $tn] || ![string is double -strict $ci]} { fail "model trace: '$line'" }
+    lassign $line tn po ci co ou pb
+    if {![string is double -strict $tn] || ![string is double -strict $ci] || ![string is double -strict $pb]} {
+        fail "model trace: '$line'"
+    }
     if {$tn <= $last + 1e-6} continue
     if {$tn * 1e-9 > $stim_stop} break
     set last $tn
-    lappend pwl [format "+ %.6fn %.9g" $tn [expr {$cin_rest + $ci}]]
+    lappend pwl [format "+ %.6fn %.9g" $tn [expr {$cin_rest + $pb}]]
     lappend st_t [expr {$tn * 1e-9}]; lappend st_c $ci
 }
 if {[llength $pwl] < 100} { fail "model trace: [llength $pwl] points" }
@@ -351,6 +353,7 @@ set vth_abs [expr {$cin_rest + $vth_dev}]
 # ---------------------------------------------------------------------------------------------- comparator
 lap "the model's cin"
 set log [run_deck model_cmp [list VCM [format %.9g $cin_rest] VTH [format %.9g $vth_abs] PWL [join $pwl \n] \
+                                 RSH [format %.6g $rsh] \
                                  VLO [format %.6g [expr {$vth_abs - 0.08}]] VHI [format %.6g [expr {$vth_abs + 0.08}]] \
                                  TSTOP [format %.6gn [expr {$stim_stop * 1e9}]]]]
 lap "model_cmp.sp"

@@ -1,6 +1,7 @@
 * model_acc: the coupling and shaping, pout -> cin, with the comparator as cin's load. Run by
 * benches/model.tcl with the corner's header and cells in front.
-* sabit_bias from 10 uA; pout driven by a source (its DC does not reach pb through Cc); the comparator's
+* sabit_bias from 10 uA; pout driven by a source (its DC does not reach pb through Cc): the model takes
+* v(pout) from model_tia.sp, where the whole channel loads pout, so the two transfers multiply; the comparator's
 * threshold through its 1 kOhm, its output into the kit's buffer as in the channel.
 * AC, 100 kHz to 2 GHz, v(cin) and v(pb) against v(pout): at rest (threshold half a photoelectron below,
 * model_acc_ac_rest.txt) and with the threshold at cin + vd for vd = -100, -50, -20, -7.5, 7.5, 20, 50, 100 mV

@@ -88,7 +88,7 @@ Review of the plan (DR)
        it off and ``cin`` recovers at the source's slew), the preamplifier's output clip fitted to a DC
        run, and the comparator's nonlinear input capacitance
      - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
-       ``doc/data/tot_curve.csv``: -1.38, -0.11, +3.09 and +5.23 %); rows ``model_delay`` and
+       ``doc/data/tot_curve.csv``: +0.15, -0.61, +2.12 and +4.23 %); rows ``model_delay`` and
        ``dark_peak`` (bench ``model``) at every corner
    * - DR-10
      - the headroom row missed the devices that run out first

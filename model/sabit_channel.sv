@@ -630,7 +630,7 @@ module sabit_channel;
   // the events in ev_t, ev_n; the output's edges go to rise_t, fall_t
   task automatic run(input real t_after);
     integer i, ne, fine, was_fine;
-    real t_last, t_end, h;
+    real t_last, t_end, h, p;
     ne = ev_t.size();
     i = 0;
     fine = 0;
@@ -661,7 +661,10 @@ module sabit_channel;
       if (i < ne && t + h > ev_t[i]) h = ev_t[i] - t;
       if (h < 1e-18) h = 1e-18;
       if (fine) step_fine(h); else step_coarse(h);
-      if (trace_fd != 0) $fdisplay(trace_fd, "%.5f %.6e %.6e %.6f %0d", t * 1e9, pout_now(), cin, cout, out);
+      if (trace_fd != 0) begin
+        p = pout_now();
+        $fdisplay(trace_fd, "%.5f %.6e %.6e %.6f %0d %.6e", t * 1e9, p, cin, cout, out, u + k_cc * p);
+      end
       if (t > t_end) $fatal(1, "sabit_channel: not at rest %g s after the last event (output stuck?)", t_after);
     end
   endtask

@@ -88,8 +88,8 @@ signoff/sabit.toml` (CI), at the corners of the lock: typ (tt, 1.2 V, 27 C), slo
 | tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 127.4 | | | | met |
 | loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 60.3 | | | | met |
 | headroom_mismatch, least of 30 at typ (mV) | >= 0 | 66.0 | | | | met |
-| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 0.08 | 0.26 | 0.07 | 1.56 | met |
-| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 1.41 | 0.40 | 1.04 | 1.61 | met |
+| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 0.87 | 0.99 | 1.11 | 2.01 | met |
+| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 0.29 | 0.30 | 1.72 | 2.85 | met |
 
 The run is CI's on a clean clone (22 minutes on 8 cores, the whole of `.ci/run`). Mismatch rows run
 30 fixed-seed samples at typ. The block rows run on the drawn block alone:
@@ -98,21 +98,21 @@ run signoff/sabit_comp.toml` (offset, extracted, 0.91 mV sigma over 30 samples a
 train at typ gives ToT 9.82, 14.50 and 16.30 ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of
 7.37 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing. The model rows'
 figures are from `signoff sim signoff/sabit.toml model --corner C`, one corner at a time (the same
-bench runs in CI): arrival delay model/transistors 7.353/7.359, 7.210/7.228, 7.770/7.775 and
-7.069/7.181 ns, dark-count peak/1-pe ToT 9.680/9.818, 11.579/11.625, 10.870/10.984 and 8.755/8.617 ns
+bench runs in CI): arrival delay model/transistors 7.295/7.359, 7.157/7.228, 7.689/7.775 and
+7.037/7.181 ns, dark-count peak/1-pe ToT 9.847/9.818, 11.660/11.625, 11.173/10.984 and 8.862/8.617 ns
 (typ, slow_cold, slow_hot, fast_cold).
 
 Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`):
 
 | photoelectrons | 1 | 3 | 10 | 20 |
 |---|---|---|---|---|
-| ToT, model (ns) | 9.683 | 16.305 | 21.472 | 24.579 |
+| ToT, model (ns) | 9.833 | 16.224 | 21.270 | 24.346 |
 | ToT, transistors, extracted core (ns) | 9.818 | 16.323 | 20.828 | 23.359 |
-| error | -1.38 % | -0.11 % | +3.09 % | +5.23 % |
+| error | +0.15 % | -0.61 % | +2.12 % | +4.23 % |
 
 The dark-count run (2,000 arrivals at 200 kcounts/s, 5 % optical crosstalk: 1,889, 107 and 4 events
-of 1, 2 and 3 photoelectrons) gives 1,992 pulses; the first peak of its ToT histogram (0.5 ns bins)
-is 9.680 ns against the transistors' 1-pe ToT of 9.818 ns (-1.41 %).
+of 1, 2 and 3 photoelectrons) gives 1,993 pulses; the first peak of its ToT histogram (0.5 ns bins)
+is 9.847 ns against the transistors' 1-pe ToT of 9.818 ns (+0.29 %).
 
 ## Layout
 
@@ -153,7 +153,8 @@ Build and run it (Icarus):
   XTALK (optical crosstalk).
 - O: the output pulses, a header `# rise_ns fall_ns`, then one line a pulse.
 - N: the noise's seed (needed with the noise on; `+noise=0` turns it off); F: the fine step in ps
-  (100 by default, a convergence check); T: the main run's trace, `t_ns pout_v cin_v cout_v out`.
+  (100 by default, a convergence check); T: the main run's trace, `t_ns pout_v cin_v cout_v out pb_v`
+  (deviations from rest, cout absolute).
 - The driver sets the threshold as the benches do, from a noiseless 1-pe pre-run: vth = rest - peak/2.
   A missing, garbled, unknown or repeated input stops it through `$fatal`.
 

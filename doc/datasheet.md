@@ -150,22 +150,22 @@ doc/data/tot_curve.csv and doc/data/dark_hist.csv.
 
 | figure | limit | model | transistors | error | state |
 |---|---|---|---|---|---|
-| model_delay: arrival delay of the 1-pe edge (ns) | error <= 10 % | 7.353 | 7.359 | -0.08 % | met; 1.56 % at worst (fast_cold) |
-| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 9.680 | 9.818 | -1.41 % | met; 1.61 % at worst (fast_cold) |
-| ToT at 1 pe (ns) | | 9.683 | 9.818 | -1.38 % | |
-| ToT at 3 pe (ns) | | 16.305 | 16.323 | -0.11 % | |
-| ToT at 10 pe (ns) | | 21.472 | 20.828 | +3.09 % | |
-| ToT at 20 pe (ns) | | 24.579 | 23.359 | +5.23 % | |
-| dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,992 pulses | | | |
+| model_delay: arrival delay of the 1-pe edge (ns) | error <= 10 % | 7.295 | 7.359 | -0.87 % | met; 2.01 % at worst (fast_cold) |
+| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 9.847 | 9.818 | +0.29 % | met; 2.85 % at worst (fast_cold) |
+| ToT at 1 pe (ns) | | 9.833 | 9.818 | +0.15 % | |
+| ToT at 3 pe (ns) | | 16.224 | 16.323 | -0.61 % | |
+| ToT at 10 pe (ns) | | 21.270 | 20.828 | +2.12 % | |
+| ToT at 20 pe (ns) | | 24.346 | 23.359 | +4.23 % | |
+| dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,993 pulses | | | |
 
 At every corner (run B, the model bench; model against transistors):
 
 | corner | arrival delay, model / transistors (ns) | error | dark-count peak / 1-pe ToT (ns) | error |
 |---|---|---|---|---|
-| typ | 7.353 / 7.359 | 0.08 % | 9.680 / 9.818 | 1.41 % |
-| slow_cold | 7.210 / 7.228 | 0.26 % | 11.579 / 11.625 | 0.40 % |
-| slow_hot | 7.770 / 7.775 | 0.07 % | 10.870 / 10.984 | 1.04 % |
-| fast_cold | 7.069 / 7.181 | 1.56 % | 8.755 / 8.617 | 1.61 % |
+| typ | 7.295 / 7.359 | 0.87 % | 9.847 / 9.818 | 0.29 % |
+| slow_cold | 7.157 / 7.228 | 0.99 % | 11.660 / 11.625 | 0.30 % |
+| slow_hot | 7.689 / 7.775 | 1.11 % | 11.173 / 10.984 | 1.72 % |
+| fast_cold | 7.037 / 7.181 | 2.01 % | 8.862 / 8.617 | 2.85 % |
 
 The model reads its parameters from block runs at the same corner: the transimpedance's poles and
 zeros with the SiPM and bond wire, the output clip, the coupling and shaping, Mb's current against
@@ -256,15 +256,15 @@ plots`, the pe1 bench at typ, with and without `--schematic` (run P).*
 
 *Time over threshold from 1 to 20 photoelectrons at typ: the model (line), and the transistors
 (extracted core) at 1, 3, 10 and 20 photoelectrons with the model's error beside each. Data:
-doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -1.4 to +5.2 % of the
+doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -0.6 to +4.2 % of the
 transistors at the four points.*
 
 ![dark-count histogram](img/sabit_dark_hist.png)
 
 *ToT histogram of a dark-count run at 200 kcounts/s on the bench SiPM, with optical crosstalk, typ,
 from the model with its noise on; the dashed line is the transistors' 1-pe ToT (extracted core).
-Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,992 pulses, first peak 9.680 ns
-against the transistors' 9.818 ns (-1.41 %).*
+Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,993 pulses, first peak 9.847 ns
+against the transistors' 9.818 ns (+0.29 %).*
 
 ## Runs
 

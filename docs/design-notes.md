@@ -321,8 +321,13 @@ run), one corner at a time; the figures are in README.md's results table.
   model put the 1-pe trailing edge 0.4-0.7 ns late (ToT +5 to +12 %): in the channel its output never
   reaches the rail, and the slow trailing edge rides its DC transfer. Fix: the output follows the
   inverse of its DC table at a tanh-limited rate, behind an input lag, fitted on the front end's own
-  1, 2 and 4 pe pulses at `cin`; the fitted model gives the transistors' output edges within
-  0.06-0.08 ns rms.
+  1, 2 and 4 pe pulses; the fitted model gives the transistors' output edges within 0.05-0.07 ns rms.
+- **The comparator's block run drove `cin` from an ideal source.** The pair's input capacitance and
+  its kick then had no source impedance to work against, unlike the channel, where `cin` hangs on Rsh
+  (10 kOhm) from Mb's node. Fix: `benches/model_cmp.sp` drives the model's own Mb node (the trace's
+  `pb`) and feeds `cin` through Rsh as fitted; pb itself, on Cc into the preamplifier's ~1 kOhm output,
+  is about 1.5 kOhm at 100 MHz. The rows moved from 0.07-1.56 % to 0.87-2.01 % (model_delay) and from
+  0.40-1.61 % to 0.29-2.85 % (dark_peak); the fit is now on the input the channel gives.
 - **Threshold from the pre-run.** The pre-run's peak (comparator saturated, 15.1 mV) differs from the
   peak in the run (13.4 mV): the pair's input capacitance falls from 0.34 to 0.18 pF as `cin`'s side
   takes the tail current. With one fixed capacitance the model's threshold came out 0.8 mV off. Fix:
