@@ -57,7 +57,7 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
-# (crossings/sabit_crossings.toml); the results are recorded in docs/design-notes.md
+# (crossings/sabit_crossings.toml); the results are recorded in doc/design-notes.md
 .PHONY: crossings
 crossings: netlists layout extracted
 	signoff run crossings/sabit_crossings.toml

@@ -12,7 +12,7 @@ vvth vth_b 0 0.3
 rvth vth_b vth 1k
 * the drawn input path inside sabit_preamp, from the pad to Mf's gates (metal, vias, contacts; wcs, from
 * the drawn squares and vias: layout/sabit_preamp.tcl, R2-4), in series here at every corner, since the
-* extraction is capacitance only; g1 (2.7 ohm) and Mf's source line (0.2 ohm) are left out (docs/design-notes.md)
+* extraction is capacitance only; g1 (2.7 ohm) and Mf's source line (0.2 ohm) are left out (doc/design-notes.md)
 .param r_inpath = 1.04
 rinpath in in_core {r_inpath}
 xdut in_core vth iref out base avdd avss dvdd dvss sabit_top

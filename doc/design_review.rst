@@ -132,7 +132,7 @@ Second review of the plan (R2)
      - attempt 2: with the boost restored (cascode, current reuse), IB1 and IB2 went back to 150 and
        120 uA; degeneration was weighed and left out (a third of the noise power for the headroom it
        has); IB1 0.44 mV and IB2 0.29 mV at ``cin`` at slow_hot
-     - ``benches/jitter.sp``'s contributors and the noise sheet in docs/design-notes.md; open:
+     - ``benches/jitter.sp``'s contributors and the noise sheet in doc/design-notes.md; open:
        ``sabit:spec:jitter``
    * - R2-4
      - capacitance-only extraction leaves out resistance that matters to jitter and zin
@@ -141,7 +141,7 @@ Second review of the plan (R2)
        g1 2.0-2.7 ohm, Mf's source line 0.17-0.20 ohm; the input path's 1.04 ohm is in series at
        ``in`` in benches/top.inc (zin, tia, loop, jitter and every channel bench); g1 and Mf's source
        are left out by estimate (a 60 GHz pole, 1.4% of gmf)
-     - docs/design-notes.md, "The drawn core"; ``benches/top.inc``
+     - doc/design-notes.md, "The drawn core"; ``benches/top.inc``
 
 Review of the first cut (R3)
 ----------------------------
@@ -172,7 +172,7 @@ Review of the first cut (R3)
      - jitter 2.5x over
      - high
      - three cumulative attempts (current reuse, parallel terms, shaping with Rsh and the last
-       0.65 mW into Mf), each in docs/design-notes.md with its figures and the noise sheet
+       0.65 mW into Mf), each in doc/design-notes.md with its figures and the noise sheet
      - ``benches/jitter.sp``; open: ``sabit:spec:jitter``, best figure in ``signoff/pending``
    * - R3-4
      - the jitter bench printed no figure
@@ -198,7 +198,7 @@ Review of the first cut (R3)
        local rail with the SiPM returned on avss): 42-132 mV of ripple at ``cin`` against 220 mV kept;
        what holds it (MP2, Rf and RL on a rail held against avss, the SiPM returned on avss: 1.1 mV,
        no pulse, with an ideal rail) needs far more MIM than the core or a regulator past 400 MHz
-       (docs/design-notes.md, "Supply ripple: three attempts"); the ripple is stated in
+       (doc/design-notes.md, "Supply ripple: three attempts"); the ripple is stated in
        ``benches/supply.sp`` (5 mV, 20-400 MHz)
      - project row ``supply_rejection`` (``benches/supply.sp``); open with its best figure, in
        ``signoff/pending``

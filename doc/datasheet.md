@@ -206,8 +206,8 @@ These rows stand in `signoff/pending` with their best figures.
 - **Jitter at one photoelectron.** 315.5 ps rms at typ, 356.8 ps at slow_hot, 281.6 ps at
   slow_cold and 291.3 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). This is the
   best of three recorded attempts (current reuse, the parallel noise terms, shaping and current;
-  docs/design-notes.md, "Jitter: three attempts"). The figure is an estimate: integrated `.noise`
-  over the slope of a 1-pe transient at the threshold. The noise sheet in docs/design-notes.md
+  doc/design-notes.md, "Jitter: three attempts"). The figure is an estimate: integrated `.noise`
+  over the slope of a 1-pe transient at the threshold. The noise sheet in doc/design-notes.md
   (slow_hot, schematic, 360.9 ps) has 1.38 mV at `cin` against the 0.57 mV that 150 ps allows at that
   slope; Mf and MP2 give most of it and would need about 7x their current at this bandwidth.
 - **Supply rejection.** With 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz and no
@@ -217,17 +217,17 @@ These rows stand in `signoff/pending` with their best figures.
   to 400 MHz. A voltage between the chip's ground landing and the SiPM's return drives the SiPM's
   capacitance into `in`: 153 V/V at 105 MHz to the comparator's input (typ, schematic, run S), so
   land the SiPM's return beside the chip's avss bond wires. Three recorded attempts on chip missed
-  (docs/design-notes.md, "Supply ripple: three attempts"); what would hold the row, a rail for the
+  (doc/design-notes.md, "Supply ripple: three attempts"); what would hold the row, a rail for the
   preamplifier held against avss from 1 to 400 MHz, needs far more MIM than the core or a regulator
   with a loop past 400 MHz.
 - **Headroom, fast and hot at 1.08 V.** At ff, 1.08 V, 85 C the current source IB2 and M2 leave
   saturation (least Vds - vdsat -38.6 mV; `make crossings`, extracted), a case inside the operating
-  ranges but outside CI's corners. The other rows run at the crossings are met (docs/design-notes.md,
+  ranges but outside CI's corners. The other rows run at the crossings are met (doc/design-notes.md,
   "Crossings").
 - **Core area.** 10,626 um^2 against the 8,000 um^2 target (the input MIM of the current reuse, 3,600
   um^2, and the cascode came with the jitter attempts).
 - **Comparator delay.** 2.7 ns at 5 mV of overdrive at slow_hot against a 2 ns budget (no row gates
-  it; docs/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
+  it; doc/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
   delay, 7.37 ns at typ.
 
 ## Curves
