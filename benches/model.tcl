@@ -4,8 +4,8 @@
 # Block runs, each a deck of its own with the corner's header ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST,
 # the extracted core where drawn) in front, run by ngspice in $SIGNOFF_DIR:
 #   model_tia.sp  the preamplifier's transimpedance with the SiPM and bond wire (AC) and its output clip (DC)
-#   model_acc.sp  the coupling and shaping pout -> cin (AC, the comparator's input in nine states) and Mb's
-#                 current against its voltage (DC, on its replica)
+#   model_acc.sp  the coupling and shaping pout -> cin (AC, the comparator's input in nine states) and the
+#                 baseline restorer's current against pb's voltage (DC, pb on a source)
 #   model_tr.sp   the whole channel, one photoelectron at half a photoelectron's threshold: the arrival
 #                 delay and ToT on transistors; the noise at cin (.noise)
 #   model_cmp.sp  the comparator and the buffer: DC transfer and offset; the delay against overdrive for
@@ -158,27 +158,29 @@ lap "the clip fit"
 set log [run_deck model_acc]
 lap "model_acc.sp"
 
-# Mb: I(v) = I_src - i(vbase), v from rest (where i = 0); Is ln^2(1 + exp((v - v0)/(2 vs))) with I(0) = I_src,
-# v0 and vs by a grid over the log error from 150 mV below rest to 200 mV above
+# the restorer's pull-down: I(v) = I_src - i(vpbs), v from rest (where i = 0), I_src the pull-up's current (pb at
+# 0 V, the pull-down off); Is ln^2(1 + exp((v - v0)/(2 vs))) with I(0) = I_src, v0 and vs by a grid over the log
+# error from 60 mV below rest to 30 mV above, at each millivolt (beyond +30 mV the pull-down's gain stage
+# saturates and the square law no longer holds; an overshoot stays well inside)
 set mbd [fit read_rows [file join $dir model_mb_dc.txt] 2]
 set isrc [lindex $mbd 0 1]
-if {!($isrc > 0)} { fail "Mb's replica: no source current at base = 0 ($isrc A)" }
+if {!($isrc > 0)} { fail "the restorer: no pull-up current at pb = 0 ($isrc A)" }
 set vs {}; set is {}
 foreach r $mbd { lappend vs [lindex $r 0]; lappend is [lindex $r 1] }
 set vrest ""
 foreach c [fit crossings $vs $is 0.0] { if {$vrest eq ""} { set vrest [lindex $c 0] } }
-if {$vrest eq ""} { fail "Mb's replica: no rest point in the sweep" }
+if {$vrest eq ""} { fail "the restorer: no rest point in the sweep" }
 set pts {}
 foreach v $vs i $is {
     set x [expr {$v - $vrest}]
     set imb [expr {$isrc - $i}]
-    if {$x >= -0.15 && $x <= 0.2 && $imb > 1e-10 && abs($x - 0.005 * round($x / 0.005)) < 0.0005} {
+    if {$x >= -0.06 && $x <= 0.03 && $imb > 1e-10 && abs($x - 0.001 * round($x / 0.001)) < 0.0001} {
         lappend pts [list $x $imb]
     }
 }
 lassign [fit mb $pts $isrc] e mb_vs mb_v0
 set mb_rms [expr {sqrt($e / [llength $pts])}]
-if {$mb_rms > 0.1} { fail "Mb's fit misses by [format %.3f $mb_rms] rms in log current" }
+if {$mb_rms > 0.1} { fail "the restorer's fit misses by [format %.3f $mb_rms] rms in log current" }
 set l0 [fit::softplus [expr {-$mb_v0 / (2 * $mb_vs)}]]
 set isp [expr {$isrc / ($l0 * $l0)}]
 set gmb [expr {$isp * ([fit::softplus [expr {(1e-4 - $mb_v0) / (2 * $mb_vs)}]] ** 2 - [fit::softplus [expr {(-1e-4 - $mb_v0) / (2 * $mb_vs)}]] ** 2) / 2e-4}]
@@ -268,11 +270,11 @@ set k 0
 foreach p $zeros { incr k; param pre_z${k}_re_hz [lindex $p 0]; param pre_z${k}_im_hz [lindex $p 1] }
 param pre_clip_v $clip_v "output clip (model_tia DC, [format %.1f $clip_rms_mv] mV rms)"
 param pre_clip_m $clip_m
-param_comment "coupling: Cc, pb's own capacitance, Rsh (model_acc AC); Mb on its replica (model_acc DC, [format %.3f $mb_rms] rms log error)"
+param_comment "coupling: Cc, pb's own capacitance, Rsh (model_acc AC); the restorer's pull-down on pb (model_acc DC, [format %.3f $mb_rms] rms log error)"
 param acc_cc_f $cc
 param acc_cpb_f $cpb
 param acc_rsh_ohm $rsh
-param mb_ib_a $isrc "the source's current, Mb's at rest"
+param mb_ib_a $isrc "the pull-up's current, the pull-down's at rest"
 param mb_v0_v $mb_v0
 param mb_vs_v $mb_vs "gm at rest [format %.4g $gmb] S"
 param cin_rest_v $cin_rest "whole channel at rest (model_tia op)"

@@ -6,8 +6,9 @@
 * AC, 100 kHz to 2 GHz, v(cin) and v(pb) against v(pout): at rest (threshold half a photoelectron below,
 * model_acc_ac_rest.txt) and with the threshold at cin + vd for vd = -100, -50, -20, -7.5, 7.5, 20, 50, 100 mV
 * (model_acc_ac_VD, VD as written in the loop): the pair's input capacitance against its state.
-* DC: Mb's current against its voltage, read on its replica Mbr (same size, same source) through the
-* `base` pin: a source on base from 0 to 0.6 V takes the replica source's current less Mbr's (model_mb_dc.txt).
+* DC: the baseline restorer's current against pb's voltage: a source on pb (through 1 TOhm in the AC runs,
+* 1 mOhm in the sweep) from 0 to 0.6 V takes the pull-up's current less the pull-down's, with the restorer's
+* pair and gain stage answering as at DC (model_mb_dc.txt).
 .include $ROOT/benches/parts.inc
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -21,8 +22,8 @@ xcmp vth cin cout vbp vbpc avdd 0 sabit_comp
 xbuf out cout dvdd 0 sg13g2_buf_2
 xtdc tdc out dvdd 0 sg13g2_buf_1
 cout out 0 10f
-vbase bsrc 0 0.25
-rbase bsrc base 1e12
+vpbs pbsrc 0 0.25
+rpbs pbsrc xacc.pb 1e12
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,9 +44,9 @@ foreach vd -100m -50m -20m -7.5m 7.5m 20m 50m 100m
   ac dec 20 100k 2g
   wrdata model_acc_ac_$vd v(cin) v(xacc.pb)
 end
-* the replica on a source
-alter rbase 1e-3
-dc vbase 0 0.6 1m
-wrdata model_mb_dc.txt i(vbase)
+* pb on a source
+alter rpbs 1e-3
+dc vpbs 0 0.6 1m
+wrdata model_mb_dc.txt i(vpbs)
 .endc
 .end

@@ -359,12 +359,13 @@ proc fit::mb_err {pts isrc s v0} {
     return $e
 }
 
-# vs and v0 by a grid (vs 10 to 80 mV by 2 mV, v0 -200 to 200 mV by 10 mV), then a finer one (0.1 mV,
+# vs and v0 by a grid (vs 1 to 80 mV by 1 mV, v0 -200 to 200 mV by 10 mV), then a finer one (0.1 mV,
 # 0.5 mV) around its best. -> {sum of squared log errors, vs, v0}
 proc fit::mb {pts isrc} {
     if {[llength $pts] == 0} { error "Mb: no points" }
     set best {}
-    for {set s 0.010} {$s <= 0.080} {set s [expr {$s + 0.002}]} {
+    for {set i 1} {$i <= 80} {incr i} {
+        set s [expr {0.001 * $i}]
         for {set v0 -0.2} {$v0 <= 0.2} {set v0 [expr {$v0 + 0.01}]} {
             set e [mb_err $pts $isrc $s $v0]
             if {$best eq "" || $e < [lindex $best 0]} { set best [list $e $s $v0] }

@@ -7,7 +7,8 @@
 //   preamplifier pout_lin(s) = -Zt(s) i(s),   Zt(s) = Z0 prod(1 - s/z) / prod(1 - s/p)   (SiPM, bond wire, preamp)
 //                pout = -clip(-pout_lin),     clip(x) = x / (1 + (x/Vc)^m)^(1/m) for a falling pout
 //   coupling     (Cc + Cpb) dpb/dt = Cc dpout/dt + Ib - Imb(pb) - (pb - cin)/Rsh
-//                Imb(v) = Is ln^2(1 + exp((v - v0) / (2 vs)))   (Mb: exponential below v0, square law above)
+//                Imb(v) = Is ln^2(1 + exp((v - v0) / (2 vs)))   (the restorer's pull-down against its pull-up Ib:
+//                exponential below v0, square law above; vs is n Vt over the gain to Mb's gate, its dynamics left out)
 //   shaping      (C1 + dC(vd)) dcin/dt = (pb - cin)/Rsh - i2,  i2 = (cin - vc2)/R2,  C2 dvc2/dt = i2
 //                (the comparator's input: C1, and R2 in series with C2, fitted at vd = vdr)
 //                dC(vd) = Cb (w(vdr) - w(vd)),  w(vd) = (1 + tanh((vd - wvd0)/wvw)) / 2,  vd = vth - cin

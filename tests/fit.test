@@ -434,6 +434,19 @@ test fit-mb-3 {strong inversion at rest (v0 below zero)} -body {
     list [within $s 0.021 1e-4] [within $v0 -0.118 5e-4]
 } -result {ok ok}
 
+test fit-mb-3b {a gain-boosted pull-down: vs a few millivolts, points at each millivolt from -60 to +30 mV} -body {
+    set l0 [fit::softplus [expr {-0.0042 / (2 * 0.0029)}]]
+    set is [expr {4.2e-7 / ($l0 * $l0)}]
+    set pts {}
+    for {set k -60} {$k <= 30} {incr k} {
+        set v [expr {$k * 0.001}]
+        set l [fit::softplus [expr {($v - 0.0042) / (2 * 0.0029)}]]
+        lappend pts [list $v [expr {$is * $l * $l}]]
+    }
+    lassign [fit::mb $pts 4.2e-7] e s v0
+    list [within $s 0.0029 1e-4] [within $v0 0.0042 5e-4]
+} -result {ok ok}
+
 test fit-mb-4 {no points fails} -body {
     fit::mb {} 1e-6
 } -returnCodes error -result {Mb: no points}
