@@ -26,8 +26,8 @@ xsipm a in 0 sipm_in
 bsipm 0 a i = {sipm_i0} * npe * f1(time,20n)
 * AC injection across the chip's supply pins
 iinj avss avdd dc 0 ac 0
-* the passive decoupling alone, for its admittance
-xdcp dp 0 sabit_decap
+* the passive decoupling alone, for its avdd-avss admittance (its dvdd-dvss MIMs shorted to ground)
+xdcp dp 0 0 0 sabit_decap
 vdcp dp 0 dc 0 ac 0
 .control
 set num_threads=1
