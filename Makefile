@@ -64,7 +64,8 @@ crossings: netlists layout extracted
 
 # the datasheet's plots (doc/img/*.png, drawn by doc/plots.py): tia, zin and pe1 at typ on the
 # schematic and on the extracted core, one run at a time (runs in build/plots/BENCH.sch|ext), then the
-# ToT curve and the dark-count histogram from the records doc/data/tot_curve.csv and dark_hist.csv;
+# ToT curve, the dark-count histogram and the supply budget from the records doc/data/tot_curve.csv,
+# dark_hist.csv and supply_transfer.csv;
 # matplotlib goes into a venv of its own (build/venv) if it is missing
 PLOT_PY := build/venv/bin/python3
 .PHONY: plots
@@ -73,7 +74,7 @@ plots: netlists layout extracted build/venv/matplotlib.ok
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --schematic --out build/plots/$$b.sch || exit 1; \
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --out build/plots/$$b.ext || exit 1; \
 	done
-	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv
+	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv doc/data/supply_transfer.csv
 
 build/venv/matplotlib.ok:
 	test -x $(PLOT_PY) || python3 -m venv build/venv
@@ -96,3 +97,16 @@ dark-count: netlists layout extracted
 	signoff sim signoff/sabit.toml model --corner typ --out build/records/model
 	signoff sim signoff/sabit.toml tot_pe -j 2 --corner typ --at npe=1 --out build/records/tot_pe1
 	tclsh records/dark_count.tcl $(RECORD_PARAMS) build/records/tot_pe1/spec/tot_pe doc/data/dark_hist.csv
+
+# the board designer's supply budget (outside CI; written to doc/data and committed): the supply bench at
+# typ and slow_hot (extracted core, runs in build/records/supply), its AC transfer from the board's avdd to
+# cin - vth from 1 MHz to 1 GHz and the ripple amplitude that reaches half a photoelectron there
+# (records/supply_transfer.tcl -> doc/data/supply_transfer.csv). The bench's rows are not met, so
+# signoff's exit status is not read here: the generator stops on a missing, garbled or stale AC run
+# or an ngspice error in its log.
+SUPPLY_RUNS := build/records/supply/spec/supply
+.PHONY: supply-curve
+supply-curve: netlists layout extracted
+	-signoff sim signoff/sabit.toml supply -j 2 --corner typ,slow_hot --out build/records/supply
+	tclsh records/supply_transfer.tcl doc/data/supply_transfer.csv typ $(SUPPLY_RUNS)/typ/supply_ac.txt \
+	  slow_hot $(SUPPLY_RUNS)/slow_hot/supply_ac.txt

@@ -1,6 +1,7 @@
 # SABIT datasheet plots
 
 import csv
+import io
 import math
 import os
 import re
@@ -11,11 +12,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-USAGE = "usage: plots.py RUNS IMGDIR TOT_CSV DARK_CSV"
+USAGE = "usage: plots.py RUNS IMGDIR TOT_CSV DARK_CSV SUPPLY_CSV"
 VIEWS = (("schematic", "sch", "tab:blue", "--"), ("extracted", "ext", "tab:red", "-"))
 DPI = 100
 SIZE = (5.6, 3.3)
 MAX_BYTES = 150_000
+SUPPLY_MAX_BYTES = 45_000
 
 
 class PlotError(Exception):
@@ -75,14 +77,24 @@ def figure(d, name):
     return figs[name]
 
 
-def save(fig, imgdir, name):
+# colours: a palette of that many colours in place of full RGB (Pillow, which matplotlib needs), for a
+# smaller file
+def save(fig, imgdir, name, max_bytes=MAX_BYTES, colours=None):
     path = os.path.join(imgdir, name)
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
+    if colours:
+        from PIL import Image
+
+        buf = io.BytesIO()
+        fig.savefig(buf, dpi=DPI)
+        buf.seek(0)
+        Image.open(buf).convert("RGB").quantize(colors=colours).save(path, format="PNG", optimize=True)
+    else:
+        fig.savefig(path, dpi=DPI)
     plt.close(fig)
     size = os.path.getsize(path)
-    if size > MAX_BYTES:
-        raise PlotError(f"{path}: {size} bytes, over {MAX_BYTES}")
+    if size > max_bytes:
+        raise PlotError(f"{path}: {size} bytes, over {max_bytes}")
     print(f"{path}: {size} bytes")
 
 
@@ -251,11 +263,59 @@ def plot_dark(dark_csv, tot_csv, imgdir):
     save(fig, imgdir, "sabit_dark_hist.png")
 
 
+# supply_transfer.csv: freq_mhz, then h_<corner>_vv and ripple_half_pe_<corner>_mv for each corner
+def read_supply(path):
+    header, rows = read_csv(path, 3)
+    if not header or header[0] != "freq_mhz":
+        raise PlotError(f"{path}: no header starting with freq_mhz")
+    corners = []
+    for i in range(1, len(header), 2):
+        m = re.fullmatch(r"h_(\w+)_vv", header[i])
+        if not m or i + 1 >= len(header) or header[i + 1] != f"ripple_half_pe_{m.group(1)}_mv":
+            raise PlotError(f"{path}: columns {header[i:i + 2]} are not h_C_vv, ripple_half_pe_C_mv")
+        corners.append((m.group(1), i))
+    if not corners:
+        raise PlotError(f"{path}: no corner")
+    freq = [_num(path, r[0], "frequency") for r in rows]
+    if len(freq) < 10 or any(b <= a for a, b in zip(freq, freq[1:])):
+        raise PlotError(f"{path}: fewer than 10 frequencies, or not rising")
+    curves = []
+    for name, i in corners:
+        h = [_num(path, r[i], f"|H| at {name}") for r in rows if len(r) > i + 1]
+        rip = [_num(path, r[i + 1], f"ripple at {name}") for r in rows if len(r) > i + 1]
+        if len(h) != len(freq) or min(h) <= 0 or min(rip) <= 0:
+            raise PlotError(f"{path}: {name}: a short row, or a value that is not positive")
+        curves.append((name, h, rip))
+    return freq, curves
+
+
+def plot_supply(supply_csv, imgdir):
+    freq, curves = read_supply(supply_csv)
+    colours = ("tab:blue", "tab:red", "tab:green", "tab:purple")
+    fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(5.6, 4.6))
+    for (name, h, rip), colour in zip(curves, colours):
+        k = max(range(len(h)), key=h.__getitem__)
+        ax1.loglog(freq, h, "-", color=colour, label=f"{name}: largest {h[k]:.1f} V/V at {freq[k]:.0f} MHz")
+        ax2.loglog(freq, rip, "-", color=colour, label=f"{name}: least {rip[k]:.2f} mV")
+    for ax in (ax1, ax2):
+        ax.axvspan(20, 400, color="0.92", lw=0)
+        ax.grid(True, which="both", lw=0.3)
+        ax.legend(fontsize=7)
+    ax2.axhline(5, color="grey", lw=0.8, ls=":")
+    ax2.annotate("5 mV, the supply bench", (1.2, 5), textcoords="offset points", xytext=(0, 3), fontsize=7,
+                 color="grey")
+    ax1.set_ylabel("|H|: cin - vth over avdd (V/V)")
+    ax2.set_ylabel("ripple at half a pe (mV)")
+    ax2.set_xlabel("ripple frequency on the board's avdd (MHz); shaded: 20-400 MHz")
+    ax1.set_title("Supply ripple to the comparator input, extracted core", fontsize=10)
+    save(fig, imgdir, "sabit_supply.png", SUPPLY_MAX_BYTES, colours=128)
+
+
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 6:
         print(USAGE, file=sys.stderr)
         return 2
-    runs, imgdir, tot_csv, dark_csv = argv[1:]
+    runs, imgdir, tot_csv, dark_csv, supply_csv = argv[1:]
     os.makedirs(imgdir, exist_ok=True)
     try:
         plot_tia(runs, imgdir)
@@ -263,6 +323,7 @@ def main(argv):
         plot_pe1(runs, imgdir)
         plot_tot(tot_csv, imgdir)
         plot_dark(dark_csv, tot_csv, imgdir)
+        plot_supply(supply_csv, imgdir)
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

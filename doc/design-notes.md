@@ -351,3 +351,38 @@ run), one corner at a time; the figures are in README.md's results table.
 - **Left out.** Noise between events is not simulated (the channel is at rest and the model jumps
   the idle time); the bench prints the expected number of noise triggers in that time instead: 0.11
   at typ, 2.5 at slow_hot, 0.44 at slow_cold, 0.02 at fast_cold over the 10 ms run.
+
+## The decoupling leaf and the supply bench's time high (R4-4, R4-5)
+
+Runs: `signoff sim signoff/sabit.toml settle`, `power`, `train` and `supply --corner typ -j 1`, before
+and after; `signoff sim signoff/sabit.toml supply --corner C -j 1` at each corner; `make supply-curve`.
+Extracted core (sabit_preamp and sabit_comp), the other leaves schematic.
+
+- **Devices in a SPICE level (R4-4).** `spice/sabit_top.spice` held the decoupling's 12 MIMs and its
+  rppd damper as a subcircuit, and the two dvdd-dvss MIMs as device lines. Fix: the leaf
+  `xschem/sabit_decap.sch` (ports avdd avss dvdd dvss) holds the same devices and sizes with their
+  reasons; sabit_top only instantiates it, and the settle bench measures it alone with its dvdd-dvss
+  MIMs shorted. Nothing moved at typ: settle tau_ns 1.31 (decayed), supply_loop_gain -0.0658, power
+  6.3003 mW, train wrong_pulses 0, ToT 9.8179 / 14.501 / 16.297 ns, delay_1pe_ns 7.3718, the same
+  digits before and after.
+- **A latched output read as one pulse (R4-5).** The supply bench counted rising edges of `out`; from
+  50 MHz up, 5 mV of ripple leaves `out` high from 30-130 ns after the ripple starts to the end of the
+  run (at 200 and 400 MHz within the first cycles), so a dead channel scored one pulse. Fix: the bench
+  also prints `ripple_high_frac`, the largest share of a run's window that `out` is high, and the row
+  `supply_rejection_high` holds it at 0. The window starts with the ripple, 20 ns after the
+  transient's start from the operating point, and ends with the run. With the ripple now starting
+  at 20 ns, slow_hot counts 21 pulses (22 in the last whole signoff run, ripple from 0); the other
+  corners count what they did.
+
+| corner | ripple_pulses | ripple_high_frac | high at 20 / 50 / 100 / 200 / 400 MHz |
+|---|---|---|---|
+| typ | 18 | 0.943 | 0.568 / 0.635 / 0.846 / 0.943 / 0.935 |
+| slow_cold | 19 | 0.944 | 0.585 / 0.638 / 0.833 / 0.942 / 0.943 |
+| slow_hot | 21 | 0.914 | 0.570 / 0.614 / 0.796 / 0.896 / 0.914 |
+| fast_cold | 17 | 0.958 | 0.561 / 0.646 / 0.873 / 0.948 / 0.958 |
+
+- **The board's budget.** `make supply-curve` (the supply bench's AC run at typ and slow_hot,
+  `doc/data/supply_transfer.csv`, `doc/img/sabit_supply.png`): |H| from the board's avdd to
+  `cin - vth` peaks at 31.5 V/V at 95 MHz (typ) and 32.3 V/V at 87 MHz (slow_hot), so 0.24 mV and
+  0.22 mV of ripple there reach half a photoelectron (7.61 and 7.12 mV). Both rows stay open with the
+  attempts of "Supply ripple: three attempts".
