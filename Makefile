@@ -64,7 +64,8 @@ crossings: netlists layout extracted
 
 # the datasheet's plots (doc/img/*.png, drawn by doc/plots.py): tia, zin and pe1 at typ on the
 # schematic and on the extracted core, one run at a time (runs in build/plots/BENCH.sch|ext), then the
-# ToT curve and the dark-count histogram from the records doc/data/tot_curve.csv and dark_hist.csv;
+# ToT curve, the dark-count histogram and the timing curve with its floors from the records
+# doc/data/tot_curve.csv, dark_hist.csv, timing_curve.csv and jitter_floor.csv;
 # matplotlib goes into a venv of its own (build/venv) if it is missing
 PLOT_PY := build/venv/bin/python3
 .PHONY: plots
@@ -73,7 +74,8 @@ plots: netlists layout extracted build/venv/matplotlib.ok
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --schematic --out build/plots/$$b.sch || exit 1; \
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --out build/plots/$$b.ext || exit 1; \
 	done
-	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv
+	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv \
+	  doc/data/timing_curve.csv doc/data/jitter_floor.csv
 
 build/venv/matplotlib.ok:
 	test -x $(PLOT_PY) || python3 -m venv build/venv
@@ -96,3 +98,27 @@ dark-count: netlists layout extracted
 	signoff sim signoff/sabit.toml model --corner typ --out build/records/model
 	signoff sim signoff/sabit.toml tot_pe -j 2 --corner typ --at npe=1 --out build/records/tot_pe1
 	tclsh records/dark_count.tcl $(RECORD_PARAMS) build/records/tot_pe1/spec/tot_pe doc/data/dark_hist.csv
+
+# the jitter floor (outside CI; design review R4-1; doc/data/jitter_floor.csv): the jitter bench at slow_hot
+# (extracted core) gives the design's input noise, en_nv_rthz and in_pa_rthz; then benches/jitter_floor.sp,
+# ngspice alone on ideal elements, prints the floor of (a) the ideal 6.5 mW front end and (b) that noise.
+# signoff sim exits 1 while the jitter row is missed (it stands out of reach): its run must then have
+# left its post script's output, and records/jitter_floor.tcl fails on a run that did not complete.
+# About 2 minutes.
+JITTER_RUN := build/records/jitter_floor/spec/jitter/slow_hot
+.PHONY: jitter-floor timing-curve
+jitter-floor: netlists layout extracted
+	rm -rf build/records/jitter_floor
+	signoff sim signoff/sabit.toml jitter --corner slow_hot -j 1 --out build/records/jitter_floor \
+	  || test -s $(JITTER_RUN)/post.log
+	tclsh records/jitter_floor.tcl $(JITTER_RUN) doc/data/jitter_floor.csv
+
+# the timing curve (outside CI; doc/data/timing_curve.csv): rms jitter at 1, 2, 3, 5, 10 and 20
+# photoelectrons, threshold at half a photoelectron, typ and slow_hot, extracted core (bench timing).
+# About 10 minutes.
+TIMING_AT := npe=1,2,3,5,10,20
+timing-curve: netlists layout extracted
+	rm -rf build/records/timing_typ build/records/timing_slow_hot
+	signoff sim signoff/sabit.toml timing -j 2 --corner typ --at $(TIMING_AT) --out build/records/timing_typ
+	signoff sim signoff/sabit.toml timing -j 2 --corner slow_hot --at $(TIMING_AT) --out build/records/timing_slow_hot
+	tclsh records/timing_curve.tcl doc/data/timing_curve.csv build/records/timing_typ/spec/timing build/records/timing_slow_hot/spec/timing

@@ -9,12 +9,21 @@
 * ngspice's devices are silent in transient, so this is an estimate from .noise, and says so.
 * Post script meas/jitter.tcl: jitter_wave.txt, jitter_noise.txt and the per-device totals at cin
 * (jitter_cin_noise.raw, from the points-per-summary argument of .noise) give sigma_ps and the largest
-* noise contributors.
+* noise contributors; the noise at cin referred to the SiPM current (jitter_in_noise.txt, inoise_spectrum)
+* with the SiPM's Ct, pad and bond wire (read from the devices into jitter_noise.txt) gives the input's
+* series and parallel noise, en_nv_rthz and in_pa_rthz (benches/jitter_floor.sp takes them).
+* npe (default 1): the timed transient carries npe photoelectrons, the threshold and the noise stay those
+* of one (bench timing: --at npe=1,2,3,5,10,20); anything but 1 reloads the circuit for that transient and
+* runs it to 100 ns.
 .include $ROOT/benches/parts.inc
 .include $ROOT/benches/top.inc
+.param npe=1
+.csparam npe_timed = {npe}
+* photoelectrons of the SiPM's pulse: one, then npe for the timed transient
+.param npe_now=1
 xsipm a in 0 sipm_in
 .func f1(t,t0) {(t>t0) ? (1-exp(-(t-t0)/sipm_tau1))*exp(-(t-t0)/sipm_tau2) : 0}
-bsipm 0 a i = {sipm_i0} * f1(time,20n)
+bsipm 0 a i = {sipm_i0*npe_now} * f1(time,20n)
 isipm 0 a dc 0 ac 1
 * comparator noise sub-bench: its own bias and comparator on bench supplies (its noise stays out of cin),
 * inputs through 1 kOhm, output into the buffer
@@ -62,6 +71,11 @@ let scin = onoise_total
 set scinval = "$&scin"
 set filetype=ascii
 write jitter_cin_noise.raw
+* the same noise referred to the SiPM current, A/rtHz
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata jitter_in_noise.txt inoise_spectrum
 * comparator noise at its trip point, referred to its input by its gain at 10 kHz
 noise v(cout2) vinp2 dec 20 10k 10g
 let scout = onoise_total
@@ -74,16 +88,31 @@ if comp_gain < 10
   echo "Error: jitter: comparator gain at its trip point below 10"
 end
 * 1-pe transient at the threshold, fine steps near the crossing for the slope fit
-tran 10p 60n 0 10p
-set wr_singlescale
-set wr_vecnames
+* (npe photoelectrons: the circuit reloaded with them, the threshold set again)
+set tstop = 60n
+if npe_timed ne 1
+  if npe_timed < 1
+    echo "Error: jitter: npe below 1"
+  end
+  set npeval = "$&npe_timed"
+  alterparam npe_now = $npeval
+  reset
+  alter vvth dc = $vthval
+  set tstop = 100n
+end
+tran 10p $tstop 0 10p
 wrdata jitter_wave.txt v(xdut.xch.cin)
 * figures for the post script, in a plot of their own
 setplot new
 let vth = $vthval
 let sigma_cin_v = $scinval
 let sigma_comp_v = $scoutval/$gainval
-print vth sigma_cin_v sigma_comp_v > jitter_noise.txt
+* the SiPM's network as simulated, for the fit of the input's noise
+let sipm_ct_f = @c.xsipm.ct[capacitance]
+let pad_c_f = @c.xsipm.cpad[capacitance]
+let bw_l_h = @l.xsipm.xbw.lw[inductance]
+let bw_r_ohm = @r.xsipm.xbw.rw[resistance]
+print vth sigma_cin_v sigma_comp_v sipm_ct_f pad_c_f bw_l_h bw_r_ohm > jitter_noise.txt
 print vth sigma_cin_v sigma_comp_v
 .endc
 .end

@@ -11,11 +11,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-USAGE = "usage: plots.py RUNS IMGDIR TOT_CSV DARK_CSV"
+USAGE = "usage: plots.py RUNS IMGDIR TOT_CSV DARK_CSV TIMING_CSV FLOOR_CSV"
 VIEWS = (("schematic", "sch", "tab:blue", "--"), ("extracted", "ext", "tab:red", "-"))
 DPI = 100
 SIZE = (5.6, 3.3)
 MAX_BYTES = 150_000
+TIMING_MAX_BYTES = 45_000
 
 
 class PlotError(Exception):
@@ -75,14 +76,14 @@ def figure(d, name):
     return figs[name]
 
 
-def save(fig, imgdir, name):
+def save(fig, imgdir, name, max_bytes=MAX_BYTES):
     path = os.path.join(imgdir, name)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
     size = os.path.getsize(path)
-    if size > MAX_BYTES:
-        raise PlotError(f"{path}: {size} bytes, over {MAX_BYTES}")
+    if size > max_bytes:
+        raise PlotError(f"{path}: {size} bytes, over {max_bytes}")
     print(f"{path}: {size} bytes")
 
 
@@ -251,11 +252,73 @@ def plot_dark(dark_csv, tot_csv, imgdir):
     save(fig, imgdir, "sabit_dark_hist.png")
 
 
+# timing_curve.csv: npe, then sigma_<corner>_ps for each corner (slopes after them)
+def read_timing(path):
+    header, rows = read_csv(path, 2)
+    if not header or header[0] != "npe":
+        raise PlotError(f"{path}: no header beginning with npe")
+    cols = [(i, h[len("sigma_"):-len("_ps")]) for i, h in enumerate(header)
+            if h.startswith("sigma_") and h.endswith("_ps")]
+    if not cols:
+        raise PlotError(f"{path}: no sigma_<corner>_ps column")
+    npe = [_num(path, r[0], "npe") for r in rows]
+    if any(b <= a for a, b in zip(npe, npe[1:])) or npe[0] != 1:
+        raise PlotError(f"{path}: npe does not start at 1 and rise row to row")
+    curves = {}
+    for i, corner in cols:
+        ys = [_num(path, r[i], f"sigma at {corner}") for r in rows]
+        if any(y <= 0 for y in ys):
+            raise PlotError(f"{path}: a sigma at {corner} is not positive")
+        curves[corner] = ys
+    return npe, curves
+
+
+# jitter_floor.csv: case (a, b), e_n, i_n, floor_ps, the poles, evals
+def read_floor(path):
+    header, rows = read_csv(path, 4)
+    if not header or header[0] != "case" or "floor_ps" not in header:
+        raise PlotError(f"{path}: no header 'case,...,floor_ps,...'")
+    i_en, i_in, i_fl = header.index("en_nv_rthz"), header.index("in_pa_rthz"), header.index("floor_ps")
+    floors = {}
+    for r in rows:
+        floors[r[0]] = tuple(_num(path, r[i], f"case {r[0]} {header[i]}") for i in (i_en, i_in, i_fl))
+    if set(floors) != {"a", "b"}:
+        raise PlotError(f"{path}: cases {sorted(floors)}, want a and b")
+    return floors
+
+
+def plot_timing(timing_csv, floor_csv, imgdir):
+    npe, curves = read_timing(timing_csv)
+    floors = read_floor(floor_csv)
+    styles = {"typ": ("tab:blue", "o"), "slow_hot": ("tab:red", "s")}
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner, ys in curves.items():
+        colour, marker = styles.get(corner, ("tab:green", "^"))
+        ax.semilogx(npe, ys, "-", color=colour, marker=marker, ms=4,
+                    label=f"{corner}: {ys[0]:.0f} ps at 1 pe")
+    _en, _in, fa = floors["a"]
+    ax.axhline(fa, color="black", ls="--", lw=1,
+               label=f"floor (a), ideal 6.5 mW, 1 pe: {fa:.0f} ps")
+    _en, _in, fb = floors["b"]
+    ax.axhline(fb, color="tab:red", ls=":", lw=1.2,
+               label=f"floor (b), own e_n, i_n at slow_hot, 1 pe: {fb:.0f} ps")
+    ax.set_xticks(npe)
+    ax.set_xticklabels([f"{n:g}" for n in npe])
+    ax.minorticks_off()
+    ax.set_xlabel("photoelectrons (threshold at half of one)")
+    ax.set_ylabel("rms jitter (ps)")
+    ax.set_ylim(0, 1.1 * max(max(max(ys) for ys in curves.values()), fa, fb))
+    ax.set_title("Jitter against charge, extracted core (estimate)", fontsize=10)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    save(fig, imgdir, "sabit_timing.png", TIMING_MAX_BYTES)
+
+
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) != 7:
         print(USAGE, file=sys.stderr)
         return 2
-    runs, imgdir, tot_csv, dark_csv = argv[1:]
+    runs, imgdir, tot_csv, dark_csv, timing_csv, floor_csv = argv[1:]
     os.makedirs(imgdir, exist_ok=True)
     try:
         plot_tia(runs, imgdir)
@@ -263,6 +326,7 @@ def main(argv):
         plot_pe1(runs, imgdir)
         plot_tot(tot_csv, imgdir)
         plot_dark(dark_csv, tot_csv, imgdir)
+        plot_timing(timing_csv, floor_csv, imgdir)
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

@@ -9,10 +9,41 @@ namespace eval jitter {
     variable TOP 5
     # devices against the whole
     variable SUM_TOLERANCE 1e-3
+    # input noise: the SiPM's network in the noise file, the fit's band (Hz) and its least point count
+    variable NET_KEYS {sipm_ct_f pad_c_f bw_l_h bw_r_ohm}
+    variable IN_BAND {10e6 300e6}
+    variable IN_MIN_POINTS 10
 }
 
 proc jitter::read_noise {path} {
     variable NOISE_KEYS
+    set d [read_values $path]
+    foreach key $NOISE_KEYS {
+        if {![dict exists $d $key]} { error "noise file $path: no value for $key" }
+    }
+    foreach key {sigma_cin_v sigma_comp_v} {
+        if {[dict get $d $key] <= 0} {
+            error "noise file $path: $key = [dict get $d $key] must be > 0"
+        }
+    }
+    return [dict filter $d key {*}$NOISE_KEYS]
+}
+
+# the SiPM's network: dict of NET_KEYS, each > 0
+proc jitter::read_network {path} {
+    variable NET_KEYS
+    set d [read_values $path]
+    foreach key $NET_KEYS {
+        if {![dict exists $d $key]} { error "noise file $path: no value for $key" }
+        if {[dict get $d $key] <= 0} {
+            error "noise file $path: $key = [dict get $d $key] must be > 0"
+        }
+    }
+    return [dict filter $d key {*}$NET_KEYS]
+}
+
+# "name = number" lines -> dict
+proc jitter::read_values {path} {
     if {![file exists $path]} { error "noise file not found: $path" }
     if {[catch {open $path r} fh]} { error "cannot open noise file $path: $fh" }
     set lines [split [read $fh] \n]
@@ -35,15 +66,7 @@ proc jitter::read_noise {path} {
         }
         dict set d $name $x
     }
-    foreach key $NOISE_KEYS {
-        if {![dict exists $d $key]} { error "noise file $path: no value for $key" }
-    }
-    foreach key {sigma_cin_v sigma_comp_v} {
-        if {[dict get $d $key] <= 0} {
-            error "noise file $path: $key = [dict get $d $key] must be > 0"
-        }
-    }
-    return [dict filter $d key {*}$NOISE_KEYS]
+    return $d
 }
 
 # the cin column: v(cin) or a hierarchical v(....cin)
@@ -209,6 +232,95 @@ proc jitter::contributors {rawfile} {
     return [list $total [lsort -real -decreasing -index 1 $list]]
 }
 
+# the SiPM's network at f: {|T|^2 |Y|^2}
+#   source current i into Ct, through the bond wire (L, R) to `in`, pad Cp there:
+#   T = 1 / (1 - w^2 L Ct + j w R Ct)   share of i that reaches `in` shorted
+#   Y = j w Cp + j w Ct T               admittance of the source, seen from `in`
+proc jitter::network_terms {net f} {
+    set ct [dict get $net sipm_ct_f]
+    set cp [dict get $net pad_c_f]
+    set l  [dict get $net bw_l_h]
+    set r  [dict get $net bw_r_ohm]
+    set w [expr {2.0 * acos(-1) * $f}]
+    set dr [expr {1.0 - $w * $w * $l * $ct}]
+    set di [expr {$w * $r * $ct}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    # j w Ct / (dr + j di) = w Ct (di + j dr) / d2
+    set yr [expr {$w * $ct * $di / $d2}]
+    set yi [expr {$w * $cp + $w * $ct * $dr / $d2}]
+    return [list [expr {1.0 / $d2}] [expr {$yr * $yr + $yi * $yi}]]
+}
+
+# series and parallel noise at `in` from the input-referred noise (A/rtHz against the SiPM current):
+#   S^2 = (i_n^2 + e_n^2 |Y|^2) / |T|^2, below the bond wire's resonance i_n^2 + (w (Ct + Cp) e_n)^2;
+#   least squares on S^2 |T|^2 = i_n^2 + e_n^2 |Y|^2 in relative terms over the band
+#   -> dict en_v in_a dev (largest |model / S - 1| in the band) points
+proc jitter::fit_input_noise {freqs dens net {band {}} {minpts {}}} {
+    variable IN_BAND
+    variable IN_MIN_POINTS
+    if {$band eq ""} { set band $IN_BAND }
+    if {$minpts eq ""} { set minpts $IN_MIN_POINTS }
+    lassign $band lo hi
+    if {[lindex $freqs 0] > $lo} {
+        error "input noise starts at [lindex $freqs 0] Hz, above the band's [format %g $lo] Hz"
+    }
+    if {[lindex $freqs end] < $hi} {
+        error "truncated input noise: ends at [lindex $freqs end] Hz, below the band's [format %g $hi] Hz"
+    }
+    set ys {}; set gs {}
+    foreach f $freqs s $dens {
+        if {$f < $lo || $f > $hi} { continue }
+        if {$s <= 0} { error "input noise $s A/rtHz at $f Hz is not positive" }
+        lassign [network_terms $net $f] t2 g
+        lappend ys [expr {$s * $s * $t2}]
+        lappend gs $g
+    }
+    if {[llength $ys] < $minpts} {
+        error "only [llength $ys] points of input noise in [format %g $lo]-[format %g $hi] Hz, need $minpts"
+    }
+    # scaled: a = i_n^2 / y0, b = e_n^2 g0 / y0
+    set y0 [lindex $ys 0]
+    set g0 [lindex $gs end]
+    set a11 0.0; set a12 0.0; set a22 0.0; set b1 0.0; set b2 0.0
+    foreach y $ys g $gs {
+        set u [expr {$y0 / $y}]
+        set v [expr {$g / $g0 * $y0 / $y}]
+        set a11 [expr {$a11 + $u * $u}]
+        set a12 [expr {$a12 + $u * $v}]
+        set a22 [expr {$a22 + $v * $v}]
+        set b1 [expr {$b1 + $u}]
+        set b2 [expr {$b2 + $v}]
+    }
+    set det [expr {$a11 * $a22 - $a12 * $a12}]
+    if {$det <= 1e-12 * $a11 * $a22} {
+        error "input noise: the series and parallel terms cannot be told apart in the band"
+    }
+    set a [expr {($b1 * $a22 - $b2 * $a12) / $det}]
+    set b [expr {($a11 * $b2 - $a12 * $b1) / $det}]
+    set in2 [expr {$a * $y0}]
+    set en2 [expr {$b * $y0 / $g0}]
+    if {!($in2 > 0) || !($en2 > 0)} {
+        error "input noise does not fit i_n^2 + e_n^2 |Y|^2 in [format %g $lo]-[format %g $hi] Hz\
+            (i_n^2 = $in2 A^2/Hz, e_n^2 = $en2 V^2/Hz)"
+    }
+    set dev 0.0
+    foreach y $ys g $gs {
+        set d [expr {abs(sqrt(($in2 + $en2 * $g) / $y) - 1.0)}]
+        if {$d > $dev} { set dev $d }
+    }
+    return [dict create en_v [expr {sqrt($en2)}] in_a [expr {sqrt($in2)}] dev $dev points [llength $ys]]
+}
+
+# input noise file (wrdata: frequency, inoise_spectrum) and the noise file's network -> fit dict
+proc jitter::input_noise {infile noisefile} {
+    set net [read_network $noisefile]
+    if {"inoise_spectrum" ni [wave::names $infile]} {
+        error "wave: $infile: no vector 'inoise_spectrum' in its header"
+    }
+    set w [wave::read $infile {inoise_spectrum}]
+    return [fit_input_noise [dict get $w time] [dict get $w inoise_spectrum] $net]
+}
+
 # figure name: type tag off, [a-z0-9_]
 proc jitter::figure_name {device} {
     regsub {^[a-z]\.(?=.)} [string tolower $device] "" d
@@ -219,10 +331,11 @@ proc jitter::figure_name {device} {
 proc jitter::main {argv} {
     variable TOP
     variable SUM_TOLERANCE
-    if {[llength $argv] ni {2 3}} {
-        error "usage: tclsh meas/jitter.tcl WAVEFILE NOISEFILE ?NOISETOTALS?"
+    variable IN_BAND
+    if {[llength $argv] ni {2 3 4}} {
+        error "usage: tclsh meas/jitter.tcl WAVEFILE NOISEFILE ?NOISETOTALS? ?INPUTNOISE?"
     }
-    lassign $argv wavefile noisefile rawfile
+    lassign $argv wavefile noisefile rawfile infile
     set r [measure $wavefile $noisefile]
     set lines {}
     foreach key {slope_mv_ns sigma_v_uv sigma_ps} {
@@ -243,6 +356,15 @@ proc jitter::main {argv} {
             lappend seen $f
             lappend lines [format "%s = %.6g" $f [expr {$x * 1e6}]]
         }
+    }
+    if {$infile ne ""} {
+        set fit [input_noise $infile $noisefile]
+        lassign $IN_BAND lo hi
+        lappend lines [format "input noise at in, series and parallel, fit over %g-%g MHz:" \
+                           [expr {$lo / 1e6}] [expr {$hi / 1e6}]]
+        lappend lines [format "en_nv_rthz = %.6g" [expr {[dict get $fit en_v] * 1e9}]]
+        lappend lines [format "in_pa_rthz = %.6g" [expr {[dict get $fit in_a] * 1e12}]]
+        lappend lines [format "in_fit_dev_pct = %.6g" [expr {[dict get $fit dev] * 100}]]
     }
     puts [join $lines \n]
 }

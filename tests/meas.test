@@ -514,8 +514,123 @@ test jitter-37 {garbled noise totals file fails} -body {
     fails [run jitter.tcl $linwave $noise [wfile garb.raw $t]] {not a finite number}
 } -result {1 1 1}
 
+# input noise at `in`: series e_n and parallel i_n from the noise referred to the SiPM current.
+# The bench SiPM's network; a spectrum made here from its impedances (Zct = 1/(j w Ct), Zb = R + j w L):
+#   S = |i_n + e_n Y| / |T|,  T = Zct / (Zct + Zb),  Y = j w Cp + 1 / (Zct + Zb)
+# (i_n and e_n uncorrelated: S^2 = (i_n^2 + e_n^2 |Y|^2) / |T|^2), dec 20 from 10 kHz to 10 GHz.
+set net {sipm_ct_f 45.9e-12 pad_c_f 0.15e-12 bw_l_h 1.5e-9 bw_r_ohm 0.15}
+proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}] }
+proc cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    list [expr {($ar*$br + $ai*$bi) / $d}] [expr {($ai*$br - $ar*$bi) / $d}]
+}
+proc cabs2 {a} { lassign $a ar ai; expr {$ar*$ar + $ai*$ai} }
+proc sipm_s {net en in f} {
+    set w [expr {2 * acos(-1) * $f}]
+    set zct [list 0.0 [expr {-1.0 / ($w * [dict get $net sipm_ct_f])}]]
+    set zb [list [dict get $net bw_r_ohm] [expr {$w * [dict get $net bw_l_h]}]]
+    set zs [list [expr {[lindex $zct 0] + [lindex $zb 0]}] [expr {[lindex $zct 1] + [lindex $zb 1]}]]
+    set t [cdiv $zct $zs]
+    set y [cdiv {1.0 0.0} $zs]
+    set y [list [lindex $y 0] [expr {[lindex $y 1] + $w * [dict get $net pad_c_f]}]]
+    expr {sqrt(($in * $in + $en * $en * [cabs2 $y]) / [cabs2 $t])}
+}
+# SCALE: a command prefix given f and s, returning the density written (default: s)
+proc in_spectrum {name en in {fmax 1e10} {scale {}}} {
+    set text " frequency        inoise_spectrum\n"
+    for {set k 0} {$k <= 120} {incr k} {
+        set f [expr {1e4 * pow(10, $k / 20.0)}]
+        if {$f > $fmax * 1.0001} { break }
+        set s [sipm_s $::net $en $in $f]
+        if {$scale ne ""} { set s [{*}$scale $f $s] }
+        append text [format " %.12e  %.12e \n" $f $s]
+    }
+    wfile $name $text
+}
+proc fit_of {file {net {}}} {
+    if {$net eq ""} { set net $::net }
+    set w [wave::read $file {inoise_spectrum}]
+    jitter::fit_input_noise [dict get $w time] [dict get $w inoise_spectrum] $net
+}
+set inok [in_spectrum in_ok.txt 0.6e-9 7e-12]
+set nnet [wfile nnet.txt "vth = 0.29\nsigma_cin_v = $ntotal\nsigma_comp_v = 0.5e-3\nsipm_ct_f = 4.59e-11\npad_c_f = 1.5e-13\nbw_l_h = 1.5e-9\nbw_r_ohm = 0.15\n"]
+
 test jitter-38 {too many arguments fail} -body {
-    fails [run jitter.tcl $linwave $noise [noise_raw six.raw] extra] {usage}
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] $inok extra] {usage}
+} -result {1 1 1}
+
+test jitter-39 {input noise: e_n and i_n of a known spectrum} -body {
+    set r [fit_of $inok]
+    list [near [dict get $r en_v] 0.6e-9 1e-6] [near [dict get $r in_a] 7e-12 1e-6] \
+        [expr {[dict get $r dev] < 1e-6}] [dict get $r points]
+} -result {1 1 1 30}
+
+test jitter-40 {input noise: the terms the other way round (e_n 0.3, i_n 14 pA)} -body {
+    set r [fit_of [in_spectrum in_swap.txt 0.3e-9 14e-12]]
+    list [near [dict get $r en_v] 0.3e-9 1e-6] [near [dict get $r in_a] 14e-12 1e-6]
+} -result {1 1}
+
+test jitter-41 {input noise: below the bond wire's resonance |T| ~ 1, |Y| ~ w (Ct + Cp)} -body {
+    lassign [jitter::network_terms $net 1e6] t2 g
+    list [near $t2 1.0 1e-3] [near $g [expr {pow(2 * acos(-1) * 1e6 * 46.05e-12, 2)}] 1e-3]
+} -result {1 1}
+
+# ten times the density below 5 MHz and above 1 GHz
+proc outside {f s} { expr {($f < 5e6 || $f > 1e9) ? 10 * $s : $s} }
+test jitter-42 {input noise: what lies outside 10-300 MHz does not count} -body {
+    set r [fit_of [in_spectrum in_out.txt 0.6e-9 7e-12 1e10 outside]]
+    list [near [dict get $r en_v] 0.6e-9 1e-6] [near [dict get $r in_a] 7e-12 1e-6]
+} -result {1 1}
+
+test jitter-43 {input noise: Ct taken twice as large gives about half the e_n} -body {
+    set r [fit_of $inok [dict replace $net sipm_ct_f 91.8e-12]]
+    near [dict get $r en_v] 0.3e-9 0.1
+} -result 1
+
+# 20 % more in the middle of the band: the fit's deviation shows it
+proc bump {f s} { expr {($f > 5e7 && $f < 1e8) ? 1.2 * $s : $s} }
+test jitter-44 {input noise: a spectrum off the model reports its deviation} -body {
+    set r [fit_of [in_spectrum in_bump.txt 0.6e-9 7e-12 1e10 bump]]
+    expr {[dict get $r dev] > 0.05 && [dict get $r dev] < 0.2}
+} -result 1
+
+test jitter-45 {four arguments: en_nv_rthz, in_pa_rthz and in_fit_dev_pct besides the rest} -body {
+    lassign [run jitter.tcl $linwave $nnet [noise_raw six.raw] $inok] status out err
+    list $status [near [fig $out en_nv_rthz] 0.6 1e-5] [near [fig $out in_pa_rthz] 7.0 1e-5] \
+        [expr {[fig $out in_fit_dev_pct] < 1e-3}] [near [fig $out sigma_ps] 142.9 1e-3]
+} -result {0 1 1 1 1}
+
+test jitter-46 {input noise that ends inside the band fails (truncated)} -body {
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] [in_spectrum in_short.txt 0.6e-9 7e-12 1e8]] {truncated}
+} -result {1 1 1}
+
+# falling as 1/f through the band: no positive e_n^2
+proc flicker {f s} { expr {1e-11 * 1e7 / $f} }
+test jitter-47 {input noise that falls with frequency fails (no positive series term)} -body {
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] [in_spectrum in_fl.txt 0.6e-9 7e-12 1e10 flicker]] {does not fit}
+} -result {1 1 1}
+
+test jitter-48 {a garbled input noise row fails} -body {
+    set t [string map {"e-12 \n" "e-12x \n"} [read [set fh [open $inok]]]][close $fh]
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] [wfile in_garb.txt $t]] {not a finite number}
+} -result {1 1 1}
+
+proc zero {f s} { expr {($f > 1e8 && $f < 1.2e8) ? 0.0 : $s} }
+test jitter-49 {a zero density in the band fails} -body {
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] [in_spectrum in_zero.txt 0.6e-9 7e-12 1e10 zero]] {not positive}
+} -result {1 1 1}
+
+test jitter-50 {four arguments with a noise file that lacks the SiPM's network fail} -body {
+    fails [run jitter.tcl $linwave $nsix [noise_raw six.raw] $inok] {no value for sipm_ct_f}
+} -result {1 1 1}
+
+test jitter-51 {input noise without an inoise_spectrum vector fails} -body {
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] [wfile in_name.txt " frequency onoise_spectrum\n 1e4 1e-9\n 1e5 1e-9\n"]] {inoise_spectrum}
+} -result {1 1 1}
+
+test jitter-52 {a missing input noise file fails} -body {
+    fails [run jitter.tcl $linwave $nnet [noise_raw six.raw] [file join $tmp nosuch_in.txt]] {not found}
 } -result {1 1 1}
 
 # ---------------------------------------------------------------- tot.tcl

@@ -351,3 +351,47 @@ run), one corner at a time; the figures are in README.md's results table.
 - **Left out.** Noise between events is not simulated (the channel is at rest and the model jumps
   the idle time); the bench prints the expected number of noise triggers in that time instead: 0.11
   at typ, 2.5 at slow_hot, 0.44 at slow_cold, 0.02 at fast_cold over the 10 ms run.
+
+## Jitter floor and timing curve (R4-1)
+
+`benches/jitter_floor.sp` (ngspice alone, ideal elements, 85 C): the bench SiPM and bond wire into
+Rin = 20 ohm, e_n in series and i_n across the input from two noise resistors read through noiseless
+controlled sources, four real poles placed by a grid search, threshold at half the shaped 1-pe peak.
+`make jitter-floor` (the jitter bench at slow_hot, extracted core, then the deck):
+
+| case | e_n (nV/rtHz) | i_n (pA/rtHz) | poles (MHz) | sets tried | floor (ps) |
+|---|---|---|---|---|---|
+| (a) ideal, 6.5 mW: 5.147 mA in an NMOS and a PMOS at gm/I = 25 /V, k = 1 | 0.223 | 5 | 200, 200, 238, 238 | 280 | 140.1 |
+| (b) the design's own, slow_hot (fit over 10-300 MHz, within 7.8 %) | 0.704 | 7.87 | 119, 141, 141, 141 | 435 | 333.9 |
+
+The jitter bench gives 356.8 ps at slow_hot: the channel's shaping is within 7 % of the best four real
+poles for its own input noise, and the distance to 150 ps is in that noise, e_n 3.2 times and i_n 1.6
+times the ideal front end's. Rin from 17 to 25 ohm moves (a) from 140.09 to 140.40 ps and (b) from
+334.06 to 333.90 ps (hand runs of the deck with rin changed).
+
+`make timing-curve` (bench timing: the jitter deck with npe photoelectrons in its timed transient,
+noise and threshold those of one; extracted core), rms jitter in ps:
+
+| photoelectrons | 1 | 2 | 3 | 5 | 10 | 20 |
+|---|---|---|---|---|---|---|
+| typ | 315.5 | 168.8 | 130.9 | 100.7 | 74.6 | 58.2 |
+| slow_hot | 356.8 | 195.9 | 154.1 | 119.8 | 89.3 | 69.4 |
+
+- **`save` stops `.noise`.** `save out`, to keep the search's transients small, left `.noise` with "no
+  data saved for Noise analysis; analysis not run". Fix: no `save`; each set's plots are destroyed and
+  the search keeps its state in control variables.
+- **`meas ... deriv` is not supported in a control block** (ngspice 45). Fix: `let dv =
+  deriv(v(out))`, then `meas tran sl find dv when v(out)=LEVEL rise=1`. A measure's vector lives in
+  its transient's plot and is out of reach after `.noise`: each is copied to a string at once.
+- **Poles placed for each pulse size.** A first version of the deck placed the poles again for 2 to
+  20 pe (a hand run, e_n and i_n of slow_hot): beyond 1 pe the best sets ran to the grid's ends (one pole at 35 MHz, the others at 4.5 GHz),
+  and at 20 pe floor (b) came out 60.9 ps with those poles and 73.7 ps with the 1-pe poles, against
+  the channel's 69.4 ps: neither bounds a channel with one shaping. Fix: the floor is stated at 1 pe,
+  where the row is, and the timing plot draws it as lines at that level.
+- **The fit's band.** Over 1-100 MHz the two-term model misses the input-referred noise by 73 %: the
+  coupling's high-pass and flicker noise raise it below 10 MHz. 10-300 MHz holds 90 % of the noise
+  power at `cin` at slow_hot and fits within 7.8 % (20-200 MHz: within 1.9 %, e_n 0.705 and i_n 7.55,
+  but 79 % of the power). These from the slow_hot run's spectrum, fitted and integrated by hand.
+- **`signoff sim` exits 1 while the jitter row is missed.** `make jitter-floor` stopped after the
+  bench. Fix: exit 1 is taken only with the post script's output written, and
+  records/jitter_floor.tcl fails on a run that did not complete.
