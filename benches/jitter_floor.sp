@@ -29,9 +29,9 @@
 * Figures, for (a) and, given en_b and in_b, (b) (T = a, b): floor_T_ps, the poles floor_T_p1..p4_mhz,
 * floor_T_evals (sets tried), floor_T_other_noise_pct (the share of the output noise power that is not
 * from the two noise resistors: an error above 0.1 %), floor_T_en_check_nv_rthz and
-* floor_T_in_check_pa_rthz (the noise that .noise finds across een and at the input at 100 kHz), and
-* floor_T_Npe_ps at N = 1, 2, 3, 5, 10 and 20 photoelectrons (the same noise, the slope of each pulse
-* where it crosses the 1-pe threshold). Any failure prints a line that begins with "Error".
+* floor_T_in_check_pa_rthz (the noise that .noise finds across een and at the input at 100 kHz). Any
+* failure prints a line that begins with "Error". The floor is that of one photoelectron, where the row
+* is: poles placed for larger pulses bound no channel of one shaping (doc/design-notes.md).
 .include parts.inc
 .temp 85
 .param kb = 1.380649e-23
@@ -56,10 +56,9 @@
 .param in_pa = {in_a}
 .param rin = 20
 .csparam rin_ohm = {rin}
-* the SiPM: i0 per photoelectron, times v(sc) photoelectrons; isipm is the .noise input
+* the SiPM: one photoelectron at 1 ns; isipm is the .noise input
 .func f1(t, t0) {(t > t0) ? (1 - exp(-(t - t0) / sipm_tau1)) * exp(-(t - t0) / sipm_tau2) : 0}
-bsipm 0 a i = {sipm_i0} * v(sc) * f1(time, 1n)
-vsc sc 0 dc 1
+bsipm 0 a i = {sipm_i0} * f1(time, 1n)
 isipm 0 a dc 0 ac 1
 ct a 0 {sipm_ct}
 lw a m {bw_l}
