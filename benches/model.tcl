@@ -160,8 +160,9 @@ lap "model_acc.sp"
 
 # the restorer's pull-down: I(v) = I_src - i(vpbs), v from rest (where i = 0), I_src the pull-up's current (pb at
 # 0 V, the pull-down off); Is ln^2(1 + exp((v - v0)/(2 vs))) with I(0) = I_src, v0 and vs by a grid over the log
-# error from 60 mV below rest to 30 mV above, at each millivolt (beyond +30 mV the pull-down's gain stage
-# saturates and the square law no longer holds; an overshoot stays well inside)
+# error from 60 mV below rest to 20 mV above, every point of the 1 mV sweep where the pull-down carries at least
+# 5 % of the pull-up's current (below that the difference is the pull-up's own output conductance; above +20 mV
+# the gain stage's pair saturates and the square law no longer holds: an overshoot stays well inside)
 set mbd [fit read_rows [file join $dir model_mb_dc.txt] 2]
 set isrc [lindex $mbd 0 1]
 if {!($isrc > 0)} { fail "the restorer: no pull-up current at pb = 0 ($isrc A)" }
@@ -174,7 +175,7 @@ set pts {}
 foreach v $vs i $is {
     set x [expr {$v - $vrest}]
     set imb [expr {$isrc - $i}]
-    if {$x >= -0.06 && $x <= 0.03 && $imb > 1e-10 && abs($x - 0.001 * round($x / 0.001)) < 0.0001} {
+    if {$x >= -0.06 && $x <= 0.02 && $imb > 0.05 * $isrc} {
         lappend pts [list $x $imb]
     }
 }
@@ -196,7 +197,8 @@ lassign [shaping [file join $dir model_acc_ac_rest.txt]] t1 t2 t3
 
 # pb's node: s Cc (pb - pout) + s Cpb pb + gmb pb + (pb - cin)/Rsh = 0 -> with B = pb/pout, T = cin/pb:
 # s Cc (1 - 1/B) + s Cpb + G (1 - T) = -gmb, linear in Cc, Cpb, G; 100 kHz to 1 GHz
-lassign [fit coupling [fit read_rows [file join $dir model_acc_ac_rest.txt] 5] $gmb] cc cpb gsh
+# the restorer's conductance at pb has a pole (its gain stage): gmb / (1 + s taur), taur by a grid
+lassign [fit coupling_tau [fit read_rows [file join $dir model_acc_ac_rest.txt] 5] $gmb] cc cpb gsh taur
 set rsh [expr {1.0 / $gsh}]
 set c1 [expr {$t1 / $rsh}]
 
@@ -270,7 +272,7 @@ set k 0
 foreach p $zeros { incr k; param pre_z${k}_re_hz [lindex $p 0]; param pre_z${k}_im_hz [lindex $p 1] }
 param pre_clip_v $clip_v "output clip (model_tia DC, [format %.1f $clip_rms_mv] mV rms)"
 param pre_clip_m $clip_m
-param_comment "coupling: Cc, pb's own capacitance, Rsh (model_acc AC); the restorer's pull-down on pb (model_acc DC, [format %.3f $mb_rms] rms log error)"
+param_comment "coupling: Cc, pb's own capacitance, Rsh (model_acc AC, with the restorer's gain-stage pole at [format %.3g [expr {$taur * 1e9}]] ns, which the model leaves out); the restorer's pull-down on pb (model_acc DC, [format %.3f $mb_rms] rms log error)"
 param acc_cc_f $cc
 param acc_cpb_f $cpb
 param acc_rsh_ohm $rsh

@@ -416,7 +416,15 @@ proc fit::shaping {rows {whole 1}} {
 # pb's node: s Cc (pb - pout) + s Cpb pb + gmb pb + (pb - cin)/Rsh = 0 -> with B = pb/pout, T = cin/pb:
 # s Cc (1 - 1/B) + s Cpb + G (1 - T) = -gmb, linear in Cc, Cpb, G; up to 1 GHz. rows as for shaping.
 # -> {Cc Cpb G}, each positive
-proc fit::coupling {rows gmb} {
+proc fit::coupling {rows gmb {taur 0.0}} {
+    lassign [coupling_res $rows $gmb $taur] cc cpb gsh
+    if {!($cc > 0 && $cpb > 0 && $gsh > 0)} { error "coupling fit: Cc $cc, Cpb $cpb, 1/Rsh $gsh" }
+    return [list $cc $cpb $gsh]
+}
+
+# the same with pb's conductance gmb / (1 + s taur) (a restorer whose gain stage has a pole) -> {Cc Cpb 1/Rsh
+# sum of squared residuals}
+proc fit::coupling_res {rows gmb taur} {
     variable PI
     set A {}; set b {}
     foreach r $rows {
@@ -427,12 +435,33 @@ proc fit::coupling {rows gmb} {
         set s [list 0.0 [expr {2 * $PI * $f}]]
         set k1 [c* $s [c- {1.0 0.0} [c/ {1.0 0.0} $B]]]
         set k3 [c- {1.0 0.0} $T]
+        set y [c/ [list [expr {-$gmb}] 0.0] [list 1.0 [expr {2 * $PI * $f * $taur}]]]
         lappend A [list [lindex $k1 0] [lindex $s 0] [lindex $k3 0]] [list [lindex $k1 1] [lindex $s 1] [lindex $k3 1]]
-        lappend b [expr {-$gmb}] 0.0
+        lappend b [lindex $y 0] [lindex $y 1]
     }
-    lassign [lsq $A $b] cc cpb gsh
-    if {!($cc > 0 && $cpb > 0 && $gsh > 0)} { error "coupling fit: Cc $cc, Cpb $cpb, 1/Rsh $gsh" }
-    return [list $cc $cpb $gsh]
+    set x [lsq $A $b]
+    set e 0.0
+    foreach row $A bb $b {
+        set p 0.0
+        foreach a $row xx $x { set p [expr {$p + $a * $xx}] }
+        set e [expr {$e + ($p - $bb) ** 2}]
+    }
+    return [list {*}$x $e]
+}
+
+# pb's conductance with a pole: taur by a grid (0, then 0.5 ns to 200 ns, 20 points a decade) for the least
+# residual of fit::coupling_res with Cc, Cpb and 1/Rsh all positive -> {Cc Cpb 1/Rsh taur}
+proc fit::coupling_tau {rows gmb} {
+    set best {}
+    set taus [list 0.0]
+    for {set k 0} {$k <= 52} {incr k} { lappend taus [expr {0.5e-9 * 10 ** ($k / 20.0)}] }
+    foreach tau $taus {
+        lassign [coupling_res $rows $gmb $tau] cc cpb gsh e
+        if {!($cc > 0 && $cpb > 0 && $gsh > 0)} continue
+        if {$best eq "" || $e < [lindex $best 4]} { set best [list $cc $cpb $gsh $tau $e] }
+    }
+    if {$best eq ""} { error "coupling fit: no pole of pb's conductance gives Cc, Cpb and 1/Rsh all positive" }
+    return [lrange $best 0 3]
 }
 
 # the comparator input's low-frequency capacitance against vd = vth - cin, cpts {vd C}:
