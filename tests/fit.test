@@ -503,6 +503,32 @@ test fit-coupling-1 {Cc, Cpb and 1/Rsh back (1 pF, 0.2 pF, 10 kOhm; gm 50 uS)} -
     near [fit::coupling [acc_rows 2e-9 5e-9 1e-9 1e-12 0.2e-12 1e-4 50e-6] 50e-6] {1e-12 0.2e-12 1e-4} 1e-6
 } -result ok
 
+# rows as acc_rows with pb's conductance gmb / (1 + s taur)
+proc acc_rows_tau {t1 t2 t3 cc cpb g gmb taur} {
+    set out {}
+    foreach f [logspace 1e5 1e9 61] {
+        set T [shaping_T $f $t1 $t2 $t3]
+        set s [list 0.0 [expr {2 * $::PI * $f}]]
+        set y [fit::c/ [list $gmb 0.0] [list 1.0 [expr {2 * $::PI * $f * $taur}]]]
+        set den [fit::c+ [fit::c* $s [list [expr {$cc + $cpb}] 0.0]] \
+                     [fit::c+ [fit::c* [list $g 0.0] [fit::c- {1.0 0.0} $T]] $y]]
+        set B [fit::c/ [fit::c* $s [list $cc 0.0]] $den]
+        lappend out [list $f {*}[fit::c* $T $B] {*}$B]
+    }
+    return $out
+}
+
+test fit-coupling-1b {with a pole in pb's conductance (gm 100 uS, 10 ns): the pole found on its grid, Cc, Cpb, 1/Rsh back} -body {
+    set taur [expr {0.5e-9 * 10 ** (26 / 20.0)}]
+    lassign [fit::coupling_tau [acc_rows_tau 2e-9 5e-9 1e-9 3e-12 0.1e-12 1e-4 100e-6 $taur] 100e-6] cc cpb g t
+    list [near [list $cc $cpb $g] {3e-12 0.1e-12 1e-4} 1e-6] [expr {abs($t / $taur - 1) < 1e-9}]
+} -result {ok 1}
+
+test fit-coupling-1c {the pole left out where there is one misfits: the residual is larger without it} -body {
+    set rows [acc_rows_tau 2e-9 5e-9 1e-9 3e-12 0.1e-12 1e-4 100e-6 1e-8]
+    expr {[lindex [fit::coupling_res $rows 100e-6 0.0] 3] > 100 * [lindex [fit::coupling_res $rows 100e-6 1e-8] 3]}
+} -result 1
+
 test fit-coupling-2 {a negative capacitance fails} -body {
     fit::coupling [acc_rows 2e-9 5e-9 1e-9 1e-12 -0.2e-12 1e-4 50e-6] 50e-6
 } -returnCodes error -match glob -result {coupling fit: Cc *}
