@@ -450,7 +450,8 @@ pout from a source through 1 kOhm). Extracted preamplifier and comparator, the c
   pull-up recharges Cc, ten times less than before; above rest Mb turns on exponentially in
   12 (pb - base). At rest the loop is a first-order high-pass of 3.1-5.3 MHz, about where the diode's was.
   Reference: the former replica Mbr on its own source is now the level the loop holds pb at, so `base`
-  is what sets the rest level. Power falls by 3 uA.
+  is what sets the rest level. The restorer draws ~10 uA (its tail 9.4 uA and the pull-up) where the
+  diode's source drew 4.7 uA; power at typ reads 6.296 mW (6.300 before).
 - **The gain is held by the mirror's output resistance.** Mn2 at L = 1-4 um kept gds near 2.3-2.8 uS
   in weak inversion at 4.7 uA (Vds 0.28 V), so Rg above ~0.5 MOhm adds little: the gain is ~12, not
   the 20-30 of Rg alone. A self-cascoded mirror moved the rest level by 3.9 mV and gained nothing.
