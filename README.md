@@ -11,11 +11,12 @@ tcltest; a real-number SystemVerilog model of the channel runs in Icarus. The da
 ```
  SiPM 45.9 pF || i(t) --[1.5 nH, 0.15 ohm]-- in                                      sabit_top
    sabit_preamp --pout--> sabit_acc ---cin--> sabit_comp --> sg13g2_buf_2 --> out (TDC input)
-   FVF M1 M2 IB1, IB2     Cc (MIM), Mb, Rsh    PMOS pair on     on dvdd/dvss
-   Mf + cascode MC        replica of Mb        diode loads,    <-- vth (threshold, 1 kOhm)
-   MP2 (gate on in), Rf   -> base              cascoded OTA
-   M3 = 15 x M2, RL
- iref 10 uA -> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc;  sabit_decap on avdd-avss
+   FVF M1 M2 IB1, IB2     Cc (MIM), Rsh,       PMOS pair on     on dvdd/dvss
+   Mf + cascode MC        baseline restorer    diode loads,    <-- vth (threshold, 1 kOhm)
+   MP2 (gate on in), Rf   held to base         cascoded OTA
+   M3 = 15 x M2, RL       (reference diode)
+ iref 10 uA -> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
+ sabit_decap (xschem leaf): damped decoupling on avdd-avss, decoupling on dvdd-dvss
 ```
 
 The preamplifier is a flipped voltage follower whose input device M1 is boosted by the Mf-Rf path,
@@ -27,6 +28,13 @@ IB2 < IB1 at the input lets M2 run on IB1 - IB2, so the output mirror M3 = 15 x 
 N RL without more output current. Rsh in sabit_acc shapes the pulse with the comparator's input
 capacitance before it is compared.
 
+The coupling's baseline restorer holds the comparator input at `base` between events: a 0.4 uA pull-up
+against a pull-down whose gate is driven from `pb - base` with a gain of about 12. A pulse cuts the
+pull-down off, so only the small pull-up recharges the coupling capacitor while the pulse lasts, and what
+it leaves behind (2-5 mV after a large event) is taken back within tens of nanoseconds: a photoelectron
+50 ns after 20 pe, or 80 ns after a clipped 200 pe, gives its own pulse (rows `recovery` and
+`recovery_clipped`).
+
 ## Using the channel
 
 `sabit_top` has the pins `in vth iref out base avdd avss dvdd dvss`.
@@ -37,12 +45,13 @@ capacitance before it is compared.
 | vth | analog | in | comparator threshold: set it to V(base) minus half a photoelectron (about 7 mV) |
 | iref | analog | in | 10 uA reference current into the chip |
 | out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT) |
-| base | analog | out | replica of the comparator input's baseline (DC only, about 0.24-0.32 V over corners) |
+| base | analog | out | the comparator input's rest level: the restorer holds `cin` there (DC only, about 0.24-0.32 V over corners) |
 | avdd, avss | supply | | analog supply, 1.08-1.32 V; two bond wires on avss |
 | dvdd, dvss | supply | | the output buffer's supply, equal to avdd |
 
-Set the threshold from `base`, never as a fixed voltage: the baseline follows Mb's gate-source
-voltage, which falls by about 1 mV per degree, and `base` follows it (row `base_track`). The benches
+Set the threshold from `base`, never as a fixed voltage: the rest level is the reference diode's
+gate-source voltage, which falls by about 1 mV per degree, and the restorer holds `cin` to it (row
+`base_track`). The benches
 find half a photoelectron from a 1-pe run and set vth = V(base) - peak/2.
 
 Keep supply ripple off the channel. From the board's avdd to the comparator input the channel gains
