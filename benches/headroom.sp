@@ -29,11 +29,11 @@ xm dd gg ss bb sg13_lv_pmos w={w} l={l} ng=1
 * sabit_preamp: M1 (x g1 in), M2 (in x avss), Mf (nf in avss), MC (g1 vcf nf), MP1 (x vbpf avdd),
 * MN2 (in vbnf avss), MP2 (g1 pg avdd); finger sizes as in xschem/sabit_preamp.sch
 xs_m1  xdut.xch.xpre.x  xdut.xch.xpre.g1   in   avss shadow_n w=5u  l=0.5u
-xs_m2  in               xdut.xch.xpre.x    avss avss shadow_n w=1u  l=0.3u
+xs_m2  in               xdut.xch.xpre.x    avss avss shadow_n w=1.25u l=0.25u
 xs_mf  xdut.xch.xpre.nf in                 avss avss shadow_n w=10u l=0.5u
 xs_mc  xdut.xch.xpre.g1 xdut.xch.xpre.vcf  xdut.xch.xpre.nf avss shadow_n w=10u l=0.3u
 xs_mp1 xdut.xch.xpre.x  xdut.xch.xpre.vbpf avdd avdd shadow_p w=2u  l=1u
-xs_mn2 in               xdut.xch.xpre.vbnf avss avss shadow_n w=1u  l=1u
+xs_mn2 in               xdut.xch.xpre.vbnf avss avss shadow_n w=2u  l=1u
 xs_mp2 xdut.xch.xpre.g1 xdut.xch.xpre.pg   avdd avdd shadow_p w=5u  l=0.5u
 * sabit_comp: pair M1 (d1 inn cs1, body cs1) and M2 (d2 inp cs1), tail MT (cs1 pb avdd); inn = cin, inp = vth
 xs_p1  xdut.xch.xcmp.d1 xdut.xch.cin       xdut.xch.xcmp.cs1 xdut.xch.xcmp.cs1 shadow_p w=5u l=0.5u

@@ -15,7 +15,7 @@ eb bb 0 b 0 1
 xm dd gg ss bb sg13_lv_nmos w={w} l={l} ng=1
 .ends
 xs_m1 xdut.xch.xpre.x xdut.xch.xpre.g1 in   avss shadow_n w=5u l=0.5u
-xs_m2 in              xdut.xch.xpre.x  avss avss shadow_n w=1u l=0.3u
+xs_m2 in              xdut.xch.xpre.x  avss avss shadow_n w=1.25u l=0.25u
 .control
 set num_threads=1
 op

@@ -1,8 +1,8 @@
 # SABIT preamplifier layout
 
 # Writes build/layout/sabit_preamp.gds. Units um. Floorplan, from the left: bias resistors; the `in`
-# trunk (the pad side); NMOS rows: M1 | Mf, Mf | MN3 MN4 MD, Mc | M2-M3 | IB2 (MN2); PMOS rows:
-# MP1 MP3 MP4, MP2 x 4. MIMs lie over the transistors on metal5/TopMetal1 in two tiers with the
+# trunk (the pad side); NMOS rows: M1 | Mf, Mf | MN3 MN4 MD MN5, Mc | M2-M3 | IB2 (MN2); PMOS rows:
+# MP1 with MP5 as its last finger, MP3 MP4; MP2 x 4. MIMs lie over the transistors on metal5/TopMetal1 in two tiers with the
 # routing band between them: Cr (four units, bottom plate on `in`, tops joined on TopMetal1), C2 C6
 # below, C1 C3 above. Metal3 straps run across each device, metal4 lanes along the core, metal5
 # tracks in the band.
@@ -12,12 +12,13 @@ array set dev {
     MF  {w 10  l 0.5 nf 90 rows 2}
     MC  {w 10  l 0.3 nf 80}
     M1  {w 5   l 0.5 nf 24}
-    M23 {w 1   l 0.3 nf 34}
-    MN2 {w 1   l 1   nf 12}
-    MN3 {w 1   l 1   nf 2}
+    M23 {w 1.25 l 0.25 nf 34}
+    MN2 {w 2   l 1   nf 10}
+    MN3 {w 2   l 1   nf 2}
     MN4 {w 1   l 1   nf 2}
     MD  {w 1   l 3   nf 1}
-    MP1 {w 2   l 1   nf 15}
+    MN5 {w 2   l 1   nf 1}
+    MP1 {w 2   l 1   nf 13}
     MP3 {w 5   l 0.5 nf 2}
     MP4 {w 2   l 1   nf 1}
     MP2 {w 5   l 0.5 nf 85 rows 4}
@@ -29,8 +30,9 @@ array set dev {
     C6  {w 20}
     C3  {w 10}
 }
-# M2-M3: 32 fingers of 1 um, M2 the two fingers on the middle drain strip, a dummy at each end
-# (gate, source and drain on avss). Cr 60 x 60 um is drawn as four 30 x 30 um units (the generator's
+# M2-M3: 32 fingers of 1.25 um, M2 the two fingers on the middle drain strip, a dummy at each end
+# (gate, source and drain on avss). MP5 (nb2) is one more finger at the right end of the MP1 array.
+# MN2 and MP3 keep the places they had beside a 0.3 um M2-M3 and a 15-finger MP1. Cr 60 x 60 um is drawn as four 30 x 30 um units (the generator's
 # largest), side by side on one bottom plate.
 
 # Series resistance of the drawn paths (R2-4): Magic's resistance extraction of this layout (extresist,
@@ -77,6 +79,8 @@ set bf1 [mos xmf1 sg13_lv_nmos [d MF w] [d MF l] $nf [expr {$XL + [rx MF]}] $y2 
 set b3 [mos xmn3 sg13_lv_nmos [d MN3 w] [d MN3 l] 2 [expr {[lindex $bf1 2] + $G + [rx MN3]}] $y2 vbnf {avss ndc avss} {avss ndc}]
 set b4 [mos xmn4 sg13_lv_nmos [d MN4 w] [d MN4 l] 2 [expr {[lindex $b3 2] + $G + [rx MN4]}] $y2 vbncf {ndc pd ndc} {pd ndc}]
 set bd [mos xmd sg13_lv_nmos [d MD w] [d MD l] 1 [expr {[lindex $b4 2] + $G + [rx MD]}] $y2 vcf {vcf avss}]
+# MN5: the diode of nb2, its source strip under the avss lane at x = 116.6 and its drain under the nb2 lane
+set b5 [mos xmn5 sg13_lv_nmos [d MN5 w] [d MN5 l] 1 [expr {116.6 + [pitch MN5] / 2.0}] $y2 nb2 {avss nb2}]
 # ---- row 3: Mc (drains G1, sources nf, gates vcf), M2-M3, IB2
 set y3 [expr {$y2 + 2 * [ry MF] + $G}]
 set nf [d MC nf]
@@ -92,12 +96,15 @@ lappend strips avss
 # the middle drain strip (M2) under the `in` lane at x = 85.1
 set b23 [mos xm23 sg13_lv_nmos [d M23 w] [d M23 l] $nf [expr {85.1 + [pitch M23]}] $y3 $gates $strips {avss {out in}}]
 set nf [d MN2 nf]
-set bn2 [mos xmn2 sg13_lv_nmos [d MN2 w] [d MN2 l] $nf [expr {[lindex $b23 2] + $G + [rx MN2]}] $y3 vbnf [alt $nf in avss]]
+set bn2 [mos xmn2 sg13_lv_nmos [d MN2 w] [d MN2 l] $nf [expr {98.4 + [rx MN2 12]}] $y3 vbnf [alt $nf in avss]]
 # ---- PMOS: the n-well 1.5 um clear of the NMOS rings; row 4: MP1, MP3, MP4; then MP2
 set nwb [expr {[lindex $bc 3] + 1.5}]
 set y4 [expr {$nwb + 0.31 + [ry MP3]}]
-set bp1 [mos xmp1 sg13_lv_pmos [d MP1 w] [d MP1 l] [d MP1 nf] [expr {$XL + [rx MP1]}] $y4 vbpf [alt [d MP1 nf] avdd x] {x avdd}]
-set bp3 [mos xmp3 sg13_lv_pmos [d MP3 w] [d MP3 l] 2 [expr {[lindex $bp1 2] + $G + [rx MP3]}] $y4 pd {pd avdd pd}]
+# MP1's 13 fingers and MP5's one: strips x avdd ... avdd nb2; the nb2 strap reaches the lane beyond the ring
+set nf [expr {[d MP1 nf] + 1}]
+set ::sext(xmp1) 0.7
+set bp1 [mos xmp1 sg13_lv_pmos [d MP1 w] [d MP1 l] $nf [expr {$XL + [rx MP1 $nf]}] $y4 vbpf [concat [alt [d MP1 nf] x avdd] nb2] {x nb2 avdd}]
+set bp3 [mos xmp3 sg13_lv_pmos [d MP3 w] [d MP3 l] 2 [expr {$XL + 2 * [rx MP1 15] + $G + [rx MP3]}] $y4 pd {pd avdd pd}]
 set bp4 [mos xmp4 sg13_lv_pmos [d MP4 w] [d MP4 l] 1 [expr {[lindex $bp3 2] + $G + [rx MP4]}] $y4 vbpf {vcf avdd}]
 set y [expr {$y4 + [ry MP3] + $G + [ry MP2]}]
 set mp2y {}
@@ -113,7 +120,7 @@ rect nwell [expr {$XL - 0.31}] $nwb [expr {[lindex $bm 2] + 0.31}] $ytop
 set rbx {1.0 3.5 6.0}
 set rby [expr {0.3 + [d RB l] / 2.0 + 0.99}]
 set rt [expr {[d RB l] / 2.0 + 0.24}]
-foreach i {0 1 2} x $rbx nets {{vbpf vbp} {vbnf vbn} {vbncf vbnc}} {
+foreach i {0 1 2} x $rbx nets {{vbpf vbp} {vbnf nb2} {vbncf vbnc}} {
     res xr[expr {$i + 1}] rhigh [d RB w] [d RB l] $x $rby {*}$nets
 }
 set r4x 8.5
@@ -130,9 +137,9 @@ set ft [expr {[d RF l] / 2.0 + 0.24}]
 set cw [d CB w]
 set band0 [expr {0.3 + $cw + 1.2}]
 set tr {}
-for {set i 0} {$i < 9} {incr i} {lappend tr [expr {$band0 + 0.9 + 0.8 * $i + ($i > 3 ? 0.3 : 0)}]}
-lassign $tr t_out t_g1 t_vbnf t_vbncf t_vcf t_pd t_x t_vbpf t_pg
-set ctop [expr {$t_pg + 1.0}]
+for {set i 0} {$i < 10} {incr i} {lappend tr [expr {$band0 + 0.9 + 0.8 * $i + ($i > 3 ? 0.3 : 0)}]}
+lassign $tr t_out t_g1 t_vbnf t_vbncf t_vcf t_pd t_x t_vbpf t_pg t_nb2
+set ctop [expr {$t_nb2 + 1.0}]
 set u [expr {[d CR w] + 0.6}]
 foreach {i x y} [list a 0.3 0.3 b [expr {0.3 + $u}] 0.3 c 0.3 $ctop d [expr {0.3 + $u}] $ctop] {
     mim xcr$i [d CR w] $x $y pg in
@@ -219,7 +226,14 @@ for {set k 0} {$k < 14} {incr k} {
 wire vcf 4 [expr {[lindex $bp4 0] + 0.1}] $yw [expr {[lindex $bp4 0] + 1.0}] $yr4
 set xs3 [expr {[lindex $b3 0] + 0.66}]
 wire avss 4 [expr {$xs3 - 0.3}] 0.3 [expr {$xs3 + 0.3}] $y2t
-wire avss 4 [expr {18.0 + 7 * 14}] 0.3 [expr {18.0 + 7 * 14 + 1.2}] $y1t
+wire avss 4 [expr {18.0 + 7 * 14}] 0.3 [expr {18.0 + 7 * 14 + 1.2}] $y2t
+# nb2: R2's foot (left column), MP5's drain (row 4) and MN5 (row 2) on their lanes to the nb2 track
+set rfoot [expr {$rby - $rt}]
+wire nb2 3 [lindex $rbx 1] [expr {$rfoot - 0.3}] 5.0 [expr {$rfoot + 0.3}]
+wire nb2 4 4.4 [expr {$rfoot - 0.3}] 5.0 [expr {$t_nb2 + 0.5}]
+wire nb2 4 37.25 [expr {$t_nb2 - 0.5}] 38.45 [expr {$y4 + 0.4}]
+set xn5 [expr {116.6 + [pitch MN5]}]
+wire nb2 4 [expr {$xn5 - 0.3}] [expr {$y2 - [d MN5 w] / 2.0 - 0.5}] [expr {$xn5 + 0.3}] [expr {$t_nb2 + 0.5}]
 
 # ---- metal5 tracks in the band (net, y, from x, to x)
 foreach {net t a b} [list \
@@ -231,7 +245,8 @@ foreach {net t a b} [list \
         pd $t_pd 8.2 [expr {18.0 + 7 * 12 + 2.95}] \
         x $t_x [expr {18.0 + 7 * 1 + 5.25}] [expr {18.0 + 7 * 8 + 6.45}] \
         vbpf $t_vbpf 0.7 88.5 \
-        pg $t_pg 9.7 [expr {18.0 + 7 * 10 + 4.7}]] {
+        pg $t_pg 9.7 [expr {18.0 + 7 * 10 + 4.7}] \
+        nb2 $t_nb2 4.4 [expr {$xn5 + 0.3}]] {
     wire $net 5 $a [expr {$t - 0.15}] $b [expr {$t + 0.15}]
 }
 
@@ -255,7 +270,7 @@ join3 avdd xmp3 xmp4
 set xs [expr {$XL + 0.15}]
 rect m1 [expr {$xs - 0.08}] $y1 [expr {$xs + 0.08}] $y3
 rect m1 [expr {$xs - 0.08}] $y4 [expr {$xs + 0.08}] [lindex $mp2y end]
-foreach {a b y} [list $b1 $bf0 $y1 $bf1 $b3 $y2 $b3 $b4 $y2 $b4 $bd $y2 $bc $b23 $y3 $b23 $bn2 $y3 $bp1 $bp3 $y4 $bp3 $bp4 $y4] {
+foreach {a b y} [list $b1 $bf0 $y1 $bf1 $b3 $y2 $b3 $b4 $y2 $b4 $bd $y2 $bd $b5 $y2 $bc $b23 $y3 $b23 $bn2 $y3 $bp1 $bp3 $y4 $bp3 $bp4 $y4] {
     rect m1 [expr {[lindex $a 2] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $b 0] + 0.15}] [expr {$y + 0.15}]
 }
 foreach i {0 1} {

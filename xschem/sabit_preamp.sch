@@ -14,7 +14,7 @@ C {iopin.sym} -400 -280 0 0 {name=p7 lab=avdd}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=avss}
 T {sabit_preamp: flipped voltage follower (M1, M2, IB1) with the Mf-Rf boost of M1 (LUCAS, "A CMOS-Based Fast Readout ASIC for SiPMs - Measurement and Performance Evaluation", Sec. II, eq. 1).} -400 -520 0 0 0.3 0.3 {}
 T {Rin = 1/(gm1 gm2 RB1 (1 + A)), A = (gmf + k gmp2) (Rf||ro(MP2)): MP2 is the second transconductor (current reuse, gate on in through CR, k = 0.7); gain v(out)/i(in) = -N RL, N = M3/M2 = 15. SiPM current into in; out falls.} -400 -490 0 0 0.3 0.3 {}
-T {vbpc is not used here: no PMOS cascode fits avdd - V(x) ~ 0.4 V at slow_cold (1.08 V); the port keeps the bias bus uniform.} -400 -460 0 0 0.3 0.3 {}
+T {vbpc and vbn are not used here: no PMOS cascode fits avdd - V(x) ~ 0.4 V at slow_cold (1.08 V), and IB2 and the Mf-source feed take their gate from the local diode MN5 (half the bias unit's current density); the ports keep the bias bus uniform.} -400 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vbpf}
@@ -24,9 +24,9 @@ C {lab_pin.sym} 0 70 0 0 {name=l3 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 0 130 0 0 {name=l4 sig_type=std_logic lab=avdd}
 T {1.35 pF MIM to avdd: holds Vsg of IB1 against supply steps} 40 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=vbnf}
-T {118 kOhm: 1 MHz filter on vbn (IB2 and the Mf-source feed)} 340 -10 0 0 0.2 0.2 {}
+T {118 kOhm: 1 MHz filter on the MN5 diode's gate line nb2 (IB2 and the Mf-source feed)} 340 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 0 {name=l7 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 300 130 0 0 {name=l8 sig_type=std_logic lab=avss}
@@ -39,18 +39,18 @@ C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m
 C {lab_pin.sym} 600 70 0 0 {name=l11 sig_type=std_logic lab=vbncf}
 C {lab_pin.sym} 600 130 0 0 {name=l12 sig_type=std_logic lab=avss}
 T {150 fF: a cascode gate needs little filtering} 640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=1u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP1 l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 400 0 0 {name=l14 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 370 0 1 {name=l15 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 400 0 1 {name=l16 sig_type=std_logic lab=avdd}
-T {IB1 = 150 uA: 15 PMOS units of the bias (2u/1u each); long L for output resistance RB1 (FVF loop gain gm2 RB1)} 90 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MN3 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {IB1 = 130 uA: 13 PMOS units of the bias (2u/1u each), in one array with MP5, so IB2 tracks IB1; long L for output resistance RB1 (FVF loop gain gm2 RB1); 130 uA, not 150, for less parallel noise at in (gm1 RB1 and so Rin hold: M1 is near weak inversion)} 90 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MN3 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l17 sig_type=std_logic lab=ndc}
 C {lab_pin.sym} 380 400 0 0 {name=l18 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 420 430 0 1 {name=l19 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 400 0 1 {name=l20 sig_type=std_logic lab=avss}
-T {20 uA (2 NMOS units) feeding the Mf-source diode MP3} 490 380 0 0 0.2 0.2 {}
+T {20 uA (2 units of MN5's size, 2u/1u) feeding the Mf-source diode MP3} 490 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MN4 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l21 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 380 250 0 0 {name=l22 sig_type=std_logic lab=vbncf}
@@ -92,25 +92,25 @@ C {lab_pin.sym} 1420 670 0 1 {name=l43 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1380 700 0 0 {name=l44 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1420 730 0 1 {name=l45 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1420 700 0 1 {name=l46 sig_type=std_logic lab=avss}
-T {M1: IB1 = 150 uA at 1.25 uA/um, near weak inversion, so Vgs1 is low and g1 = V(in) + Vgs1 leaves MP2 its headroom; 120 um keeps its Cgd at x small (x sets the transimpedance bandwidth gm2/C(x))} 1490 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M2 l=0.3u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1: IB1 = 130 uA at 1.1 uA/um, near weak inversion, so Vgs1 is low and g1 = V(in) + Vgs1 leaves MP2 its headroom; 120 um keeps its Cgd at x small (x sets the transimpedance bandwidth gm2/C(x))} 1490 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M2 l=0.25u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l47 sig_type=std_logic lab=in}
 C {lab_pin.sym} 980 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 1030 0 1 {name=l49 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1020 1000 0 1 {name=l50 sig_type=std_logic lab=avss}
-T {M2: IB1 - IB2 = 30 uA at higher overdrive, so V(x) - V(in) keeps M1 saturated; L = 0.3u for gm2 against C(x)} 1090 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=M3 l=0.3u w=30u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2: IB1 - IB2 = 30 uA; V(x) = Vgs(M2) must hold Vds of M1, and V(in) = Vgs(Mf) must hold Vds of M2: W/L 10 (not 6.7) lowers M2's vdsat by ~35 mV at ff, 1.08 V, 85 C, where V(in) is least, and L = 0.25u (a higher threshold than 0.3u) gives back part of V(x), so M1 keeps ~60 mV; gm2 against C(x); 1.25 um fingers} 1090 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=M3 l=0.25u w=37.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 1000 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 1030 0 1 {name=l53 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l54 sig_type=std_logic lab=avss}
-T {M3 = 15 x M2 (N = 15): 0.5 mA output branch, gain N RL = 16 kOhm; L = 0.3u as M2, with less gate load on x} 1490 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN2 l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3 = 15 x M2 (N = 15): 0.5 mA output branch, gain N RL = 16 kOhm; as M2, L = 0.25u} 1490 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN2 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l55 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 1000 0 0 {name=l56 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 620 1030 0 1 {name=l57 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 620 1000 0 1 {name=l58 sig_type=std_logic lab=avss}
-T {IB2 = 120 uA: 12 NMOS units sink at in, so M2 runs at 30 uA while M1 keeps 150 uA} 690 980 0 0 0.2 0.2 {}
+T {IB2 = 100 uA: 10 x MN5 (2u/1u at 10 uA, half the bias unit's density) sink at in, so M2 runs at 30 uA while M1 keeps 130 uA; the low density keeps vdsat ~55 mV under V(in) = Vgs(Mf) at ff, 1.08 V, 85 C (1u/1u units left it 39 mV short)} 690 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R6 w=2e-6 l=8e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l59 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1800 1030 0 0 {name=l60 sig_type=std_logic lab=out}
@@ -137,3 +137,15 @@ C {sg13g2_pr/cap_cmim.sym} 2400 800 0 0 {name=C6 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 2400 770 0 0 {name=l83 sig_type=std_logic lab=vcf}
 C {lab_pin.sym} 2400 830 0 0 {name=l84 sig_type=std_logic lab=avss}
 T {0.6 pF MIM: holds the cascode gate against MC's Cgs} 2440 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MP5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l85 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} -20 1300 0 0 {name=l86 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 20 1270 0 1 {name=l87 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 1300 0 1 {name=l88 sig_type=std_logic lab=avdd}
+T {10 uA: one PMOS unit, drawn as the last finger of the MP1 array, feeds the local diode MN5} 90 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1300 0 0 {name=MN5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1270 0 1 {name=l89 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} 380 1300 0 0 {name=l90 sig_type=std_logic lab=nb2}
+C {lab_pin.sym} 420 1330 0 1 {name=l91 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 420 1300 0 1 {name=l92 sig_type=std_logic lab=avss}
+T {local diode 2u/1u at 10 uA: half the current density of the bias's 1u/1u unit, so its copies MN2 and MN3 (same finger, same L) run at a lower vdsat; through R2 and C2 (1 MHz) to their gates} 490 1280 0 0 0.2 0.2 {}
