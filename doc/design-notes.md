@@ -134,11 +134,14 @@ input-referred noise, over the slope at the threshold of a 1-pe transient (`benc
 | attempt 3 with the comparator of R3-5 | the comparator's larger pair sets the Rsh pole lower | 318.9 | 360.9 | 6.42 mW |
 
 | attempt 3, drawn and extracted (the design kept) | the core extracted, the input path's 1.04 ohm at `in`, the comparator's second round | 315.5 | 356.8 | 6.30 mW |
+| attempt 3 after the fast-hot crossing (R4-3) | IB2 and MN3 on a local diode at half density, IB1 130 uA and IB2 100 uA, M2-M3 at W/L 10 and L = 0.25 um; extracted | 315.7 | 356.4 | 6.19 mW |
 
-The last two rows: `signoff sim signoff/sabit.toml jitter --corner typ` and `--corner slow_hot` and
-`signoff sim ... power --corner typ` on the schematic (slow_cold 284.4 ps and fast_cold 294.3 ps in
-the same way); then CI's `signoff run signoff/sabit.toml` on a clean clone, extracted core (slow_cold
-281.6 ps, fast_cold 291.3 ps).
+The rows "with the comparator of R3-5" and "drawn and extracted": `signoff sim signoff/sabit.toml
+jitter --corner typ` and `--corner slow_hot` and `signoff sim ... power --corner typ` on the schematic
+(slow_cold 284.4 ps and fast_cold 294.3 ps in the same way); then CI's `signoff run
+signoff/sabit.toml` on a clean clone, extracted core (slow_cold 281.6 ps, fast_cold 291.3 ps).
+The row after the crossing: `signoff sim signoff/sabit.toml jitter --corner C -j 2` at each corner
+and `power --corner typ`, extracted core (slow_cold 282.1 ps, fast_cold 290.8 ps); "Crossings" below.
 
 - **Attempt 1.** Reuse makes MP2 a second transconductor: A = (gmf + k gmp2)(Rf || ro), k ~ 0.7
   with CR 2.5 times MP2's gate load. Jitter fell from 529 to 452 ps at slow_hot against the same
@@ -290,9 +293,13 @@ pex and their rows, extracted), `make layout`, `make extracted`.
 
 ## Crossings
 
-Run: `make crossings` (`signoff run crossings/sabit_crossings.toml`, extracted core), once, outside CI:
-ss_cold (ss, 1.08 V, -20 C, nominal passives), ff_hot_low (ff, 1.08 V, 85 C), ss_bcs (ss, 1.08 V, 85 C,
-resistors and capacitors bcs), ff_wcs (ff, 1.32 V, -20 C, wcs), each block's shortest benches.
+Run: `make crossings` (`signoff run crossings/sabit_crossings.toml -j 2` after `make netlists layout
+extracted`; the preamplifier and comparator extracted, signoff labels the mixed run "on the schematic"),
+once, outside CI: ss_cold (ss, 1.08 V, -20 C, nominal passives), ff_hot_low (ff, 1.08 V, 85 C), ss_bcs
+(ss, 1.08 V, 85 C, resistors and capacitors bcs), ff_wcs (ff, 1.32 V, -20 C, wcs), each block's
+shortest benches.
+
+First run, the design before R4-3 (worst of the four only):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -304,12 +311,84 @@ resistors and capacitors bcs), ff_wcs (ff, 1.32 V, -20 C, wcs), each block's sho
 | headroom (mV) | >= 0 | -38.6 | ff_hot_low | missed |
 | kick (mV) | <= 1 | 0.53 | ss_cold | met |
 
-- **Fast and hot at 1.08 V, IB2 and M2 leave saturation** (IB2 -38.6 mV, M2 -11.7 mV; every other
-  device >= +15 mV). Cause: their drains are `in`, which sits at Vgs(Mf); with fast, hot devices in
-  deep weak inversion Mf's Vgs falls, and vth (half a photoelectron below the baseline) sits at
-  173 mV. Not mended: the cure is a higher V(in) (a narrower Mf, about 30 mV per halving, at some
-  gm) or IB2 and M2 at a lower vdsat, each with its layout and the corners again. Listed in
-  `signoff/pending` as `crossings`.
+Second run, the design as it stands (SIGNOFF PASS, 7 of 7 rows):
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | state |
+|---|---|---|---|---|---|---|
+| zin (ohm) | <= 25 | 15.40 | 20.59 | 23.28 | 12.74 | met |
+| tia_bw (MHz) | >= 100 | 169.9 | 141.4 | 134.4 | 177.7 | met |
+| loop_pm (deg) | >= 50 | 58.6 | 57.8 | 59.9 | 56.5 | met |
+| pe_peak (mV) | >= 10 | 14.79 | 13.90 | 14.23 | 16.08 | met |
+| base_track (mV) | <= 1 | 0.0003 | 0.0039 | 0.0004 | 0.0022 | met |
+| headroom (mV) | >= 0 | 88.2 | 12.2 | 78.2 | 60.1 | met |
+| kick (mV) | <= 1 | 0.529 | 0.224 | 0.394 | 0.465 | met |
+
+Headroom at ff_hot_low by device (mV): M1 59.0, M2 22.9, Mf 137.1, MC 12.2, IB1 312.7, IB2 17.7,
+MP2 402.5, comparator pair 32.3 and 18.4, tail 353.0.
+
+- **Fast and hot at 1.08 V, IB2 and M2 left saturation** (first run: IB2 -38.6 mV, M2 -11.7 mV;
+  every other device >= +15 mV). Cause: their drains are `in`, which sits at Vgs(Mf), 236 mV there
+  (fast, hot devices); IB2 (1u/1u units at 10 uA) had a vdsat of 274 mV and M2 (2u/0.3u at 41 uA)
+  247 mV. V(in) has a window: above vdsat of IB2 and M2, below V(x) - vdsat(M1) = Vgs(M2) -
+  vdsat(M1); at ff_hot_low M1 and M2 together had 88 mV, so V(in) could not simply be raised.
+  Fix (kept): IB2 and the Mf-source feed MN3 on a local diode MN5 (2u/1u at 10 uA, half the bias
+  unit's current density), fed by MP5, a PMOS unit drawn as the last finger of the MP1 array; R2 and
+  C2 filter its line (the `vbn` port is no longer used). IB2's vdsat falls by ~55 mV. M2 and M3 at
+  W/L 10 (2.5u/0.25u and 37.5u/0.25u, not 2u/0.3u and 30u/0.3u): M2's vdsat falls by ~35 mV, and
+  the shorter L's higher threshold gives back part of V(x) for M1. IB1 130 uA and IB2 100 uA (M2
+  still 30 uA) for the noise below. Power 6.19 mW at typ.
+- **Try 1: IB2 at half density alone** (IB1 150, IB2 120 uA; M2 unchanged). IB2 +16.9 mV at
+  ff_hot_low, M2 still -3.1 mV, and jitter 372.1 ps at slow_hot against 367.2 ps for the design before
+  (schematic): IB2's larger gm raised its own noise at `cin` from 293 to 328 uV and passed more of
+  R2's, 200 to 239 uV. Fix: IB1 and IB2 lowered by 20 uA each (M2's current kept): 130 and 100 uA
+  give back 7.2 ps; gm1 RB1, and so Rin, holds with M1 near weak inversion.
+- **Try 2: M2 and M3 at L = 0.2 um** (same W). M2 +15.4 mV and M1 +99 mV at ff_hot_low, but the
+  transimpedance widened to 160 MHz at slow_hot and carried more of Mf's and MP2's noise (jitter +4 ps
+  over try 1, 376.1 ps with IB1 150), and the kit's generator draws each finger's gate contact pad
+  0.43 um wide at the 0.58 um pitch of L = 0.2: 0.15 um of metal1 between pads (DRC M1.b, 66
+  errors in the M2-M3 array). Fix: L = 0.25 um (0.63 um pitch) at W/L 10: M2 +22.9 mV, M1 +59 mV.
+- **Try 3: a narrower Mf** (1500 um instead of 1800, with try 1). V(in) +12.5 mV at ff_hot_low, but
+  M1 lost 30 mV of its margin with it and jitter rose to 375.5 ps at slow_hot. Not kept.
+- **Try 4: the bias's NMOS unit at 2u/1u** (in sabit_bias, so that IB2 and MN3 need no diode of
+  their own). Its 60 uA sink into the vbp diode moved with it: IB1 +4.6 % at slow_hot, and with it
+  every vbp copy in the comparator and the coupling; M2 ran at 42 uA. Not kept: the local diode
+  leaves the bias alone.
+- **Levers measured and left unused** (schematic, slow_hot, on try 2's design): an RC filter on the
+  cascode gate vcf (118 kOhm to C6) -3.5 ps, R2 twice as long -2.2 ps, R1 twice as long -1.5 ps, a
+  54 fF MIM at x -3.3 ps (tia_bw 145 MHz), C6 at 30 x 30 um -3.8 ps.
+- **Cost: loop margin.** The least phase margin fell by ~6 degrees at every corner (62.6 to 56.9 at
+  typ, extracted; least of the 30 mismatch samples at typ 60.3 to 52.9). On the schematic at typ
+  (`signoff sim ... loop --corner typ --schematic --samples 0`): 68.1 before, 62.0 now; 64.1 with
+  IB1 and IB2 back at 150 and 120 uA, 65.3 with M2-M3 back at 2u/0.3u: both changes take a share.
+
+Runs for the tries: `signoff sim signoff/sabit.toml jitter --corner slow_hot --schematic`, `tia`,
+`zin` and `loop` likewise, with each candidate's preamplifier netlist in place of xschem's, and the
+headroom bench's shadow devices in an operating-point deck at ff_hot_low and the lock's corners.
+
+Figures of the design kept at the lock's corners (extracted core; `signoff sim signoff/sabit.toml
+BENCH --corner C -j 2`, one bench and corner at a time; typ, slow_cold, slow_hot, fast_cold):
+
+| bench: figure | typ | slow_cold | slow_hot | fast_cold | before R4-3 (README) |
+|---|---|---|---|---|---|
+| zin: zin_max_ohm | 16.47 | 14.70 | 20.73 | 14.29 | 16.9 / 15.4 / 21.1 / 14.7 |
+| tia: bw_mhz | 161.2 | 173.1 | 142.8 | 170.4 | 144.4 / 151.9 / 128.3 / 153.9 |
+| pe1: peak_mv | 15.47 | 15.10 | 14.77 | 15.48 | 15.2 / 14.9 / 14.3 / 15.2 |
+| loop: pm_deg | 56.9 | 57.1 | 56.7 | 60.3 | 62.6 / 63.3 / 62.2 / 65.9 |
+| headroom: margin_mv | 67.9 | 87.8 | 78.9 | 59.3 | 80.7 / 97.5 / 46.3 / 66.1 |
+| jitter: sigma_ps | 315.7 | 282.1 | 356.4 | 290.8 | 315.5 / 281.6 / 356.8 / 291.3 |
+| kick: kick_mv | 0.454 | 0.565 | 0.471 | 0.424 | 0.45 / 0.57 / 0.47 / 0.42 |
+| settle: tau_ns | 1.30 | 1.58 | 1.50 | 1.24 | 1.31 / 1.58 / 1.47 / 1.22 |
+| settle: supply_loop_gain | -0.059 | -0.086 | -0.111 | 0.021 | -0.066 / -0.095 / -0.113 / 0.003 |
+| train: wrong_pulses (noisy) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 |
+| train: tot_1/2/3_ns | 9.44 / 14.20 / 16.02 | 11.35 / 15.56 / 17.27 | 10.55 / 15.36 / 17.22 | 8.27 / 13.14 / 14.92 | 9.82 / 14.50 / 16.30 at typ |
+| train: delay_1pe_ns | 7.31 | 7.16 | 7.75 | 7.12 | 7.37 at typ |
+| power: p_mw | 6.19 | | | | 6.30 |
+
+The same runs' 30-sample mismatch rows at typ: tia_bw_mismatch 142.7 MHz, loop_pm_mismatch 52.9
+deg, headroom_mismatch 44.1 mV (least of 30).
+The planted fault `tests/faults/mf_source_double.patch`, applied to a copy and rebuilt: power 9.56 mW
+at typ (`signoff sim ... power --corner typ`), caught; `signoff run signoff/sabit_preamp.toml -j 2`:
+SIGNOFF PASS (drc, lvs, pex, zin 23.1 ohm at its worst corner, the layout fault caught by lvs).
 
 ## The real-number model
 
