@@ -110,7 +110,7 @@ C {lab_pin.sym} 620 970 0 1 {name=l55 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 1000 0 0 {name=l56 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 620 1030 0 1 {name=l57 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 620 1000 0 1 {name=l58 sig_type=std_logic lab=avss}
-T {IB2 = 100 uA: 10 x MN5 (2u/1u at 10 uA, half the bias unit's density) sink at in, so M2 runs at 30 uA while M1 keeps 130 uA; the low density keeps vdsat ~55 mV under V(in) = Vgs(Mf) at ff, 1.08 V, 85 C (1u/1u units left it 39 mV short)} 690 980 0 0 0.2 0.2 {}
+T {IB2 = 100 uA: 10 x MN5 (2u/1u at 10 uA, half the bias unit's density) sink at in, so M2 runs at 30 uA while M1 keeps 130 uA; the low density lowers vdsat by ~55 mV, to 219 mV against V(in) = Vgs(Mf) = 237 mV at ff, 1.08 V, 85 C (1u/1u units left it 39 mV short)} 690 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R6 w=2e-6 l=8e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l59 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1800 1030 0 0 {name=l60 sig_type=std_logic lab=out}
