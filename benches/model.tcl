@@ -160,9 +160,10 @@ lap "model_acc.sp"
 
 # the restorer's pull-down: I(v) = I_src - i(vpbs), v from rest (where i = 0), I_src the pull-up's current (pb at
 # 0 V, the pull-down off); Is ln^2(1 + exp((v - v0)/(2 vs))) with I(0) = I_src, v0 and vs by a grid over the log
-# error from 60 mV below rest to 20 mV above, every point of the 1 mV sweep where the pull-down carries at least
-# 5 % of the pull-up's current (below that the difference is the pull-up's own output conductance; above +20 mV
-# the gain stage's pair saturates and the square law no longer holds: an overshoot stays well inside)
+# error from 60 mV below rest to 12 mV above, every point of the 1 mV sweep where the pull-down carries at least
+# 20 % of the pull-up's current (below that the difference is the pull-up's own output conductance; above
+# +12 mV the gain stage's pair saturates, the pull-down levels off near 18 I_src and the square law no longer
+# holds: an overshoot stays inside)
 set mbd [fit read_rows [file join $dir model_mb_dc.txt] 2]
 set isrc [lindex $mbd 0 1]
 if {!($isrc > 0)} { fail "the restorer: no pull-up current at pb = 0 ($isrc A)" }
@@ -175,7 +176,7 @@ set pts {}
 foreach v $vs i $is {
     set x [expr {$v - $vrest}]
     set imb [expr {$isrc - $i}]
-    if {$x >= -0.06 && $x <= 0.02 && $imb > 0.05 * $isrc} {
+    if {$x >= -0.06 && $x <= 0.012 && $imb > 0.2 * $isrc} {
         lappend pts [list $x $imb]
     }
 }

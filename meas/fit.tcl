@@ -349,24 +349,28 @@ proc fit::softplus {y} { expr {$y > 30 ? $y : ($y < -30 ? exp($y) : log(1.0 + ex
 # Mb: I(v) = Is ln^2(1 + exp((v - v0)/(2 vs))), v from rest, Is set by I(0) = isrc; pts {v I}.
 # Sum of squared log errors
 proc fit::mb_err {pts isrc s v0} {
-    set l0 [softplus [expr {-$v0 / (2 * $s)}]]
-    set isp [expr {$isrc / ($l0 * $l0)}]
+    # in logs, so that a steep curve far from v0 does not underflow
+    set lis [expr {log($isrc) - 2 * [log_softplus [expr {-$v0 / (2 * $s)}]]}]
     set e 0.0
     foreach p $pts {
-        set l [softplus [expr {([lindex $p 0] - $v0) / (2 * $s)}]]
-        set e [expr {$e + log($isp * $l * $l / [lindex $p 1]) ** 2}]
+        set ll [log_softplus [expr {([lindex $p 0] - $v0) / (2 * $s)}]]
+        set e [expr {$e + ($lis + 2 * $ll - log([lindex $p 1])) ** 2}]
     }
     return $e
 }
 
-# vs and v0 by a grid (vs 1 to 80 mV by 1 mV, v0 -200 to 200 mV by 10 mV), then a finer one (0.1 mV,
-# 0.5 mV) around its best. -> {sum of squared log errors, vs, v0}
+# ln(softplus(y)), y itself far below zero
+proc fit::log_softplus {y} { expr {$y < -30 ? $y : log([softplus $y])} }
+
+# vs and v0 by a grid (vs 1 to 80 mV by 1 mV, v0 -200 to 200 mV by 10 mV or vs, the smaller), then a finer one (0.1 mV,
+# 0.5 mV) around its best, then one at 0.02 mV and vs/20 (at most 0.5 mV). -> {sum of squared log errors, vs, v0}
 proc fit::mb {pts isrc} {
     if {[llength $pts] == 0} { error "Mb: no points" }
     set best {}
     for {set i 1} {$i <= 80} {incr i} {
         set s [expr {0.001 * $i}]
-        for {set v0 -0.2} {$v0 <= 0.2} {set v0 [expr {$v0 + 0.01}]} {
+        set dv [expr {min(0.01, $s)}]
+        for {set v0 -0.2} {$v0 <= 0.2} {set v0 [expr {$v0 + $dv}]} {
             set e [mb_err $pts $isrc $s $v0]
             if {$best eq "" || $e < [lindex $best 0]} { set best [list $e $s $v0] }
         }
@@ -374,6 +378,16 @@ proc fit::mb {pts isrc} {
     lassign $best e s1 v1
     for {set s [expr {$s1 - 0.002}]} {$s <= $s1 + 0.002} {set s [expr {$s + 0.0001}]} {
         for {set v0 [expr {$v1 - 0.01}]} {$v0 <= $v1 + 0.01} {set v0 [expr {$v0 + 0.0005}]} {
+            if {$s <= 0} continue
+            set e [mb_err $pts $isrc $s $v0]
+            if {$e < [lindex $best 0]} { set best [list $e $s $v0] }
+        }
+    }
+    # a steep curve (vs of a millivolt or less): v0 again at a twentieth of vs
+    lassign $best e s2 v2
+    set dv [expr {min(0.0005, $s2 / 20.0)}]
+    for {set s [expr {$s2 - 0.0002}]} {$s <= $s2 + 0.0002} {set s [expr {$s + 0.00002}]} {
+        for {set v0 [expr {$v2 - 0.001}]} {$v0 <= $v2 + 0.001} {set v0 [expr {$v0 + $dv}]} {
             if {$s <= 0} continue
             set e [mb_err $pts $isrc $s $v0]
             if {$e < [lindex $best 0]} { set best [list $e $s $v0] }

@@ -447,6 +447,19 @@ test fit-mb-3b {a gain-boosted pull-down: vs a few millivolts, points at each mi
     list [within $s 0.0029 1e-4] [within $v0 0.0042 5e-4]
 } -result {ok ok}
 
+test fit-mb-3c {a very steep pull-down (vs 0.5 mV) far from the first grid: no underflow, vs and v0 back} -body {
+    set pts {}
+    set l0 [fit::softplus [expr {0.0025 / (2 * 0.0005)}]]
+    set is [expr {2.5e-7 / ($l0 * $l0)}]
+    for {set k -1} {$k <= 11} {incr k} {
+        set v [expr {$k * 0.001}]
+        set l [fit::softplus [expr {($v + 0.0025) / (2 * 0.0005)}]]
+        lappend pts [list $v [expr {$is * $l * $l}]]
+    }
+    lassign [fit::mb $pts 2.5e-7] e s v0
+    list [within $s 0.0005 2e-5] [within $v0 -0.0025 1e-4]
+} -result {ok ok}
+
 test fit-mb-4 {no points fails} -body {
     fit::mb {} 1e-6
 } -returnCodes error -result {Mb: no points}
