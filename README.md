@@ -142,8 +142,9 @@ draws the picture above (KLayout's Python module, `$PYTHON_EXE`).
 
 `model/sabit_channel.sv` is a real-number model of the channel that reads like its equations (its
 header lists them): the SiPM pulse, the preamplifier's transimpedance as poles and zeros with the SiPM
-and bond wire, its output clip, the coupling into Mb's node with Mb as an exponential diode on its
-bias current (a large event turns it off and `cin` recovers at the source's slew, DR-9), the shaping
+and bond wire, its output clip, the coupling into the restorer's node pb with the restorer's pull-down
+as an exponential in pb against its small pull-up (a large event turns the pull-down off and `cin`
+recovers at the pull-up's slew, DR-9; the gain stage's pole is left out), the shaping
 by Rsh with the comparator's state-dependent input capacitance, seeded noise at `cin` through two poles
 matched to the `.noise` spectrum, the comparator's DC transfer, offset and dynamics, and the buffer's
 delays. It steps finely from each event until the channel is back at rest and jumps the idle time
@@ -171,9 +172,11 @@ The parameters: `sipm_q_c`, `sipm_tau1_s`, `sipm_tau2_s` (the bench SiPM); `pre_
 the SiPM and bond wire), `pre_np`, `pre_pK_re_hz`, `pre_pK_im_hz`, `pre_nz`, `pre_zK_re_hz`,
 `pre_zK_im_hz` (its poles and zeros, a complex pair once with im > 0); `pre_clip_v`, `pre_clip_m`
 (the output clip, drop = x/(1+(x/Vc)^m)^(1/m), fitted to the DC drop against current); `acc_cc_f`,
-`acc_cpb_f`, `acc_rsh_ohm` (Cc, Mb's node, Rsh, from the pout -> cin AC run); `mb_ib_a`, `mb_v0_v`,
-`mb_vs_v` (Mb's rest current and its I-V, Is ln^2(1+exp((v-v0)/2vs)), fitted on the replica through
-`base`); `cin_rest_v`; `cmp_c1_f`, `cmp_c2_f`, `cmp_r2_ohm` (the comparator's input at rest: C1 in
+`acc_cpb_f`, `acc_rsh_ohm` (Cc, pb's own capacitance, Rsh, from the pout -> cin AC run, pb's
+conductance taken with a pole whose time constant the parameter file's comment gives); `mb_ib_a`,
+`mb_v0_v`, `mb_vs_v` (the restorer's pull-up current and its pull-down's I-V, Is ln^2(1+exp((v-v0)/2vs)),
+fitted on pb driven from a source, from 20 % of the pull-up's current to 12 mV above rest);
+`cin_rest_v`; `cmp_c1_f`, `cmp_c2_f`, `cmp_r2_ohm` (the comparator's input at rest: C1 in
 parallel with R2 in series with C2); `cmp_cb_f`, `cmp_vdr_v`, `cmp_wvd0_v`, `cmp_wvw_v` (how that
 capacitance changes with the pair's state, from AC runs in nine states); `noise_rms_v`, `noise_fc_hz`;
 `vth_pre_v` (the pre-run's threshold source); `cmp_vos_v` (nominal offset at the corner); `cmp_dc_n`,
@@ -242,9 +245,26 @@ ToT histogram in 0.5 ns bins to `doc/data/dark_hist.csv` and prints its first pe
 against the transistors' 1-pe ToT. About 3 minutes. Both records begin with a comment naming their
 generator and run; both scripts stop on a missing, garbled or out-of-date input.
 
+`make jitter-floor` runs the jitter bench at slow_hot (`signoff sim signoff/sabit.toml jitter --corner
+slow_hot -j 1 --out build/records/jitter_floor`), whose post script prints the input's series and parallel
+noise (`en_nv_rthz`, `in_pa_rthz`); then `tclsh records/jitter_floor.tcl RUN CSV` runs
+`benches/jitter_floor.sp` (ngspice alone, ideal elements, outside the IP) with them and prints two floors
+of the jitter estimate: (a) an ideal front end on all of 6.5 mW (5.147 mA in an NMOS and a PMOS at
+gm/I = 25 /V, e_n 0.223 nV/rtHz, i_n 5 pA/rtHz) and (b) the design's own noise, each with four real poles
+placed best by a fixed grid; it writes `doc/data/jitter_floor.csv`. About 2 minutes. `make timing-curve`
+runs the bench `timing` at typ and slow_hot with `--at npe=1,2,3,5,10,20`, and `tclsh
+records/timing_curve.tcl CSV RUNS...` writes `doc/data/timing_curve.csv`. About 8 minutes.
+
+`make supply-curve` runs the supply bench at typ and slow_hot (extracted core); then `tclsh
+records/supply_transfer.tcl CSV typ AC slow_hot AC` writes `doc/data/supply_transfer.csv`: |H| from the
+board's avdd to cin - vth from 1 MHz to 1 GHz, and the ripple that reaches half a photoelectron. It
+stops on a missing, garbled or out-of-date run or an ngspice error. About 2 minutes. Each record begins
+with a comment naming its generator and run.
+
 `make plots` draws the datasheet's curves: the tia, zin and pe1 benches at typ on the schematic and
 on the extracted core, then `doc/plots.py` makes `doc/img/*.png` from those runs and from
-`doc/data/*.csv` (it installs matplotlib into `build/venv` if it is missing).
+`doc/data/*.csv` (the ToT curve, the dark-count histogram, the supply budget and the timing curve with
+its floors; it installs matplotlib into `build/venv` if it is missing).
 While you design, run one bench at one corner: `signoff sim signoff/sabit.toml BENCH --corner typ`.
 
 ## Benches
@@ -257,13 +277,15 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 | pe1 | one photoelectron; peak at `cin`; `cin` against `base` at rest | peak_mv, base_err_mv |
 | loop | Tian double injection: at M1's gate (whole circuit), at M2's gate with g1 held (FVF loop alone), at M1's gate with x held (Mf loop alone); a step check | pm_deg (least), pm_both_deg, pm_fvf_deg, pm_mf_deg, step_* |
 | offset | comparator alone with its load, DC sweep of inp at the `cin` common mode, 30 mismatch samples | vos_mv |
-| jitter | `.noise` at `cin` and the comparator's input noise at its trip point, over the 1-pe slope at threshold | sigma_ps and the largest contributors |
+| jitter | `.noise` at `cin` and the comparator's input noise at its trip point, over the 1-pe slope at threshold; the input's series and parallel noise | sigma_ps, the largest contributors, en_nv_rthz, in_pa_rthz, in_fit_dev_pct |
+| timing | the jitter deck with `npe` photoelectrons in its timed transient, noise and threshold those of one (no row; for the timing curve) | sigma_ps, slope_mv_ns |
 | power | sabit_top from a supply ramp, mean supply current after settling | p_mw |
 | headroom | operating point at the working threshold: Vds - vdsat of the input branch and the comparator's pair and tail, read through shadow devices | margin_mv |
 | train | the whole channel fed 1, 2, 3, 1, 2, 3 photoelectrons 200 ns apart; again with seeded noise | wrong_pulses, tot_k_ns, tot_rising, wrong_pulses_noisy |
 | kick | the comparator with its real source impedances, one 1-pe event with and without switching | kick_mv |
 | settle | one 20-pe event: the decay of the avdd-avss ring; the supply loop's gain from an AC power balance | tau_ns, ring_decayed, supply_loop_gain |
-| supply | no event, 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz | ripple_pulses, ripple_cin_mv, rail_gain_max, ground_gain_max |
+| supply | no event, 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz, from 20 ns after the operating point; its AC transfer to `supply_ac.txt` | ripple_pulses, ripple_high_frac, ripple_cin_mv, rail_gain_max, ground_gain_max |
+| recovery | the whole channel: a 1-pe event at swept spacings after 20 pe (30-80 ns) and after a clipped 200 pe (50-120 ns), and 200 ns after each; a lone 1-pe event | space_20pe_ns, space_200pe_ns, tot_err_20pe_pct, tot_err_200pe_pct, tot_lone_ns |
 | model | command bench (`benches/model.tcl`): block runs for the model's parameters, the model's and the transistors' 1-pe events, the model's dark-count run (see "The model") | delay_err_pct, dark_peak_err_pct, delay_model_ns, delay_tr_ns, tot_1pe_ns, hist_peak_ns |
 | tot_pe | the whole channel, one event of `npe` photoelectrons at 50 ns, threshold from a 1-pe pre-run (no row; for the records) | tot_ns, delay_ns, pulses |
 
@@ -275,8 +297,9 @@ cell's renumbered devices cannot be probed.
 
 The benches call these as `post` scripts; you can run them by hand on any run folder.
 
-`tclsh meas/jitter.tcl WAVEFILE NOISEFILE ?NOISETOTALS?` prints `slope_mv_ns`, `sigma_v_uv` and
-`sigma_ps`, and with NOISETOTALS the five largest noise contributors at `cin` as `noise_<device>_uv`.
+`tclsh meas/jitter.tcl WAVEFILE NOISEFILE ?NOISETOTALS? ?INPUTNOISE?` prints `slope_mv_ns`, `sigma_v_uv`
+and `sigma_ps`, with NOISETOTALS the five largest noise contributors at `cin` as `noise_<device>_uv`,
+and with INPUTNOISE the input's series and parallel noise.
 
 - WAVEFILE: an ngspice `wrdata` file (`set wr_singlescale`, `set wr_vecnames`) with time and one `cin`
   vector (`v(cin)` or `v(<path>.cin)`) of one 1-pe transient: `cin` rests above vth, falls through
@@ -295,6 +318,24 @@ The benches call these as `post` scripts; you can run them by hand on any run fo
   window (truncated); too few samples or a slope that is not negative; a missing, garbled, repeated
   or non-finite noise value or a sigma <= 0; a totals file that is not a one-plot real ASCII raw file,
   lacks the total, disagrees with `sigma_cin_v`, or whose devices do not add up.
+- INPUTNOISE: a `wrdata` file of frequency and `inoise_spectrum` (the noise at `cin` referred to the SiPM
+  current), with the SiPM's `sipm_ct_f`, `pad_c_f`, `bw_l_h` and `bw_r_ohm` in NOISEFILE. It fits
+  S^2 |T|^2 = i_n^2 + e_n^2 |Y|^2 over 10-300 MHz, T = 1/(1 - w^2 L Ct + j w R Ct) and
+  Y = j w Cp + j w Ct T (below the bond wire's resonance i_n^2 + (w (Ct + Cp) e_n)^2), and prints
+  `en_nv_rthz`, `in_pa_rthz` and `in_fit_dev_pct` (the largest deviation of the density in the band). It
+  fails on a spectrum that ends inside the band, a garbled or non-positive density, a missing network
+  value, or a term that comes out non-positive.
+
+`tclsh meas/recovery.tcl VLOGIC DIR T0_NS T1_LONE_NS NPE:S1,S2,...` reads the recovery bench's runs in DIR:
+`rec_lone.txt` (a lone 1-pe event at T1_LONE_NS) and, for each large size NPE, `rec_NPE_S` (the large
+event at T0_NS, a 1-pe event S ns after it). A 1-pe event has its own pulse when the run has exactly two
+complete pulses, each rising within 25 ns of its event. It prints `tot_lone_ns` and, for each NPE,
+`space_NPEpe_ns` (the least spacing from which every larger one gives the 1-pe event its own pulse; twice
+the largest spacing when even that one gives none), `tot_NPEpe_ns` (the 1-pe ToT at the largest spacing),
+`tot_err_NPEpe_pct` (its deviation from the lone ToT, absolute; 100 when there is no own pulse) and
+`tot_dev_NPEpe_pct` (signed). It fails on a wrong argument count, a garbled run list or a spacing given
+twice, a missing or garbled file, a run that starts high (swapped edge) or ends before the 1-pe event's
+window, and a lone run without exactly one pulse.
 
 `tclsh meas/tot.tcl WAVEFILE EVENTSFILE VLOGIC ?NOISYWAVEFILE?` counts pulses and ToT on the train.
 
@@ -314,9 +355,13 @@ The benches call these as `post` scripts; you can run them by hand on any run fo
 
 `tclsh meas/settle.tcl WAVEFILE VLOGIC` prints `tau_ns`, `ring_decayed` and `settle_pulses` from the
 settle bench's avdd-avss ring (a ring that falls below 1 uV counts as decayed, and `tau_ns` is then a
-bound; a growing ring is an error). `tclsh meas/ripple.tcl VLOGIC WAVEFILE...` counts the output
-pulses of the supply bench's runs (`ripple_pulses`) and prints the ripple at the comparator's input.
-Both fail on a missing, garbled or truncated file.
+bound; a growing ring is an error). It fails on a missing, garbled or truncated file.
+`tclsh meas/ripple.tcl VLOGIC WAVEFILE...` reads `cin_vth`, `v(out)`, `win_from` and `win_to` of the supply
+bench's runs; inside each run's window (from the ripple's start to the end of the run) it prints
+`ripple_pulses` (rising edges), `ripple_high_frac` (the largest share of a window that `out` is at or
+above VLOGIC/2, edges interpolated: a latched output reads high, not as one pulse), `ripple_cin_mv` and
+`ripple_margin_mv`. It fails on a run that ends before its window, a window that is empty or changes,
+`out` high when the ripple starts, or a garbled or missing file.
 
 `meas/wave.tcl` holds the readers that both source (`wave::read`, `wave::names`, `wave::read_raw`,
 `wave::number`); every defect of a file is an error that names the file and line. The command
@@ -354,15 +399,17 @@ tests alone.
 
 ## Files
 
-- `xschem/`: the leaf cells (schematics and symbols); `make netlists` writes `build/netlist/`.
+- `xschem/`: the leaf cells (schematics and symbols: bias, preamplifier, coupling and restorer, comparator,
+  decoupling); `make netlists` writes `build/netlist/`.
 - `layout/`: the Magic scripts of the drawn core, the finger merge and the layout picture's generator.
 - `crossings/`: the configuration of the crossing corners (outside CI).
-- `spice/`: `sabit_channel` and `sabit_top`, the levels above the leaves.
+- `spice/`: `sabit_channel` and `sabit_top`, the levels above the leaves; they hold instances only.
 - `benches/`: the ngspice decks, `parts.inc` (SiPM, bond wires, reference, threshold source) and
-  `top.inc` (sabit_top on its board).
+  `top.inc` (sabit_top on its board); `jitter_floor.sp` stands outside the IP (ideal elements).
 - `meas/`: the measurement scripts; `tests/`: their tcltest suite, its cases and the planted faults.
 - `model/`: the real-number model, its driver and the dark-count arrivals; `records/`: the generators
-  of the model's records, whose results are `doc/data/tot_curve.csv` and `doc/data/dark_hist.csv`.
+  of the records in `doc/data/` (the model's ToT curve and dark-count histogram, the jitter floor, the
+  timing curve and the supply budget).
 - `doc/datasheet.md`: the datasheet; `doc/plots.py`: its plots (generated into `doc/img/` by
   `make plots`); `doc/img/sabit_core_layout.png` is generated by `make layout-png`.
 - `signoff/`: the configuration, the locked limits (copied, never edited) and the pending list.
