@@ -37,48 +37,48 @@ C {lab_pin.sym} 1020 170 0 1 {name=l10 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 200 0 0 {name=l11 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1020 200 0 1 {name=l12 sig_type=std_logic lab=avdd}
 T {cascode: high output resistance at pb, Ms1 held 0.1-0.3 V above vdss} 1090 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mt l=2.3u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Mt l=2.3u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 430 0 1 {name=l13 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 1020 370 0 1 {name=l14 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 980 400 0 0 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 400 0 1 {name=l16 sig_type=std_logic lab=avdd}
-T {tail: two units (2u/2.3u) at vbp, ~9.4 uA: the pair (~90 uS) against g (~80 fF) gives the gain stage ~175 MHz of gain-bandwidth} 1090 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Ma l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail: four units (2u/2.3u) at vbp, ~19 uA: after a large event g comes back from its rail at the gain stage speed, gm of the pair against g (~80 fF); at 9.4 uA that took ~40 ns and left a late overshoot} 1090 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Ma l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l17 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1020 570 0 1 {name=l18 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 980 600 0 0 {name=l19 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 600 0 1 {name=l20 sig_type=std_logic lab=cs}
-T {pair, pb side: weak inversion (W/L 20), n-well on cs; 20 um2 against offset (sigma ~0.5 mV); its gate adds ~40 fF to pb} 1090 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=Mq l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pair, pb side: W/L 80 keeps it in weak inversion at ~9.4 uA, n-well on cs; 20 um2 against offset (sigma ~0.5 mV); its gate adds ~40 fF to pb} 1090 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 800 0 0 {name=Mq l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 830 0 1 {name=l21 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1020 770 0 1 {name=l22 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 980 800 0 0 {name=l23 sig_type=std_logic lab=base}
 C {lab_pin.sym} 1020 800 0 1 {name=l24 sig_type=std_logic lab=cs}
 T {pair, base side: same as Ma} 1090 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mn1 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=Mn1 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l25 sig_type=std_logic lab=e}
 C {lab_pin.sym} 2020 430 0 1 {name=l26 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1980 400 0 0 {name=l27 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2020 400 0 1 {name=l28 sig_type=std_logic lab=avss}
-T {mirror input, its gate on d (low-voltage cascode mirror): ~4.7 uA; d is the level that g returns to} 2090 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=Mn1c l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror input, its gate on d (low-voltage cascode mirror): ~9.4 uA; d is the level that g returns to} 2090 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=Mn1c l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l29 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2020 230 0 1 {name=l30 sig_type=std_logic lab=e}
 C {lab_pin.sym} 1980 200 0 0 {name=l31 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2020 200 0 1 {name=l32 sig_type=std_logic lab=avss}
 T {its cascode: e held ~0.1-0.15 V above avss} 2090 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mn2 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mn2 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l33 sig_type=std_logic lab=f}
 C {lab_pin.sym} 2020 630 0 1 {name=l34 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1980 600 0 0 {name=l35 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2020 600 0 1 {name=l36 sig_type=std_logic lab=avss}
 T {mirror output, same as Mn1: g = d at balance whatever the corner, so the rest level has no systematic offset} 2090 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=Mn2c l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=Mn2c l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 1 {name=l37 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2020 830 0 1 {name=l38 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1980 800 0 0 {name=l39 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2020 800 0 1 {name=l40 sig_type=std_logic lab=avss}
-T {cascode: without it Mn2 (gds 2.3-2.8 uS in weak inversion at Vds 0.28 V) held the gain near 12} 2090 770 0 0 0.2 0.2 {}
+T {cascode: without it Mn2 (weak inversion at Vds 0.28 V, ro ~0.2-0.4 MOhm) held the gain near 12} 2090 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=Mvs l=2.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1430 0 1 {name=l41 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2020 1370 0 1 {name=l42 sig_type=std_logic lab=avdd}
@@ -91,16 +91,16 @@ C {lab_pin.sym} 2020 1630 0 1 {name=l46 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1980 1600 0 0 {name=l47 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2020 1600 0 1 {name=l48 sig_type=std_logic lab=avss}
 T {cascode bias diode: vc 0.39-0.48 V, so e and f sit 0.11-0.15 V up and g keeps 0.1 V below rest before the cascode leaves saturation} 2090 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2000 1000 0 0 {name=Rg w=0.5e-6 l=210e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 1000 0 0 {name=Rg w=0.5e-6 l=105e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l49 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2000 1030 0 0 {name=l50 sig_type=std_logic lab=d}
-T {Rg ~0.57 MOhm (rhigh, 420 sq) from g to d: a gain (pb -> g) near 18 that keeps the gain stage pole above the loop; carries no current at rest} 2040 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=Mb l=4u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Rg ~0.29 MOhm (rhigh, 210 sq) from g to d: with the pair at ~9.4 uA a side, a gain (pb -> g) near 18 and the gain stage pole well above the loop; carries no current at rest} 2040 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=Mb l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l51 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2020 1230 0 1 {name=l52 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1980 1200 0 0 {name=l53 sig_type=std_logic lab=g}
 C {lab_pin.sym} 2020 1200 0 1 {name=l54 sig_type=std_logic lab=avss}
-T {pull-down: W/L 0.21 carries the pull-up current at Vgs = V(d) (Mn1 at its density); long and narrow, so that it conducts little in reverse when a large event takes pb below avss} 2090 1170 0 0 0.2 0.2 {}
+T {pull-down: W/L 0.2 carries the pull-up current at Vgs = V(d) (Mn1 at its density); long and narrow, so that it conducts little in reverse when a large event takes pb below avss} 2090 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=Mr1 l=2.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 1 {name=l55 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 3020 -30 0 1 {name=l56 sig_type=std_logic lab=avdd}
