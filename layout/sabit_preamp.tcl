@@ -3,8 +3,8 @@
 # Writes build/layout/sabit_preamp.gds. Units um. Floorplan, from the left: bias resistors; the `in`
 # trunk (the pad side); NMOS rows: M1 | Mf, Mf | MN3 MN4 MD MN5, Mc | M2-M3 | IB2 (MN2); PMOS rows:
 # MP1 with MP5 as its last finger, MP3 MP4; MP2 x 4. MIMs lie over the transistors on metal5/TopMetal1 in two tiers with the
-# routing band between them: Cr (four units, bottom plate on `in`, tops joined on TopMetal1), C2 C6
-# below, C1 C3 above. Metal3 straps run across each device, metal4 lanes along the core, metal5
+# routing band between them: Cr (four units, bottom plate on `in`, tops joined on TopMetal1), C2, C6
+# and C3 over C6 below, C1 (two units on one plate, tops joined) above. Metal3 straps run across each device, metal4 lanes along the core, metal5
 # tracks in the band.
 
 # device table: finger width w, length l, fingers nf (as the schematic's w/ng, l, ng)
@@ -27,13 +27,14 @@ array set dev {
     RF  {w 2   l 8}
     CR  {w 30 units 4}
     CB  {w 30}
+    C1  {w 30 units 2}
     C6  {w 20}
     C3  {w 10}
 }
 # M2-M3: 32 fingers of 1.25 um, M2 the two fingers on the middle drain strip, a dummy at each end
 # (gate, source and drain on avss). MP5 (nb2) is one more finger at the right end of the MP1 array.
 # MN2 and MP3 keep the places they had beside a 0.3 um M2-M3 and a 15-finger MP1. Cr 60 x 60 um is drawn as four 30 x 30 um units (the generator's
-# largest), side by side on one bottom plate.
+# largest), side by side on one bottom plate; C1 is two such units, 2.7 pF on vbpf.
 
 # Series resistance of the drawn paths (R2-4): Magic's resistance extraction of this layout (extresist,
 # the kit's sheet and via values: metal1 0.110, metal2-5 0.088 ohm/sq, via1-4 9 ohm a cut, contacts 15
@@ -150,10 +151,15 @@ rect m6 0.9 1.1 [expr {$crx - 0.8}] [expr {$ctop + $cw + 0.4}]
 via via5 [expr {30.0 - 0.31}] [expr {$t_pg - 0.31}] [expr {30.0 + 0.31}] [expr {$t_pg + 0.31}]
 set x2 [expr {$crx + 1.2}]
 mim xc2 $cw $x2 0.3 vbnf avss 70.0 $t_vbnf
-mim xc1 $cw $x2 $ctop vbpf avdd 88.0 $t_vbpf
+# C1: its units 30.6 um apart on one avdd plate, the tops joined on TopMetal1, one strip onto the vbpf track
+mim xc1 [d C1 w] $x2 $ctop vbpf avdd 88.0 $t_vbpf
+mim xc1b [d C1 w] [expr {$x2 + $u}] $ctop vbpf avdd
+rect m6 [expr {$x2 + 0.8}] [expr {$ctop + 0.8}] [expr {$x2 + $u + [d C1 w] + 0.4}] [expr {$ctop + [d C1 w] + 0.4}]
+# C6, and C3 over it below the band, each strip beside the other
 set x6 [expr {$x2 + $cw + 1.2 + 0.8}]
-mim xc6 [d C6 w] $x6 0.3 vcf avss [expr {$x6 + 9.0}] $t_vcf
-mim xc3 [d C3 w] $x6 $ctop vbncf avss [expr {$x6 + 4.2}] $t_vbncf
+mim xc6 [d C6 w] $x6 0.3 vcf avss [expr {$x6 + 4.0}] $t_vcf
+set x3 [expr {$x6 + [d C6 w] - [d C3 w]}]
+mim xc3 [d C3 w] $x3 [expr {$t_vbncf - 0.15 - 0.5 - [d C3 w] - 1.2}] vbncf avss [expr {$x3 + 4.2}] $t_vbncf
 set yc [expr {$ctop + $cw + 1.2}]
 if {$yc > $ytop} {set ytop $yc}
 
@@ -189,9 +195,7 @@ for {set k 0} {$k < 14} {incr k} {
     switch $k {
         3 {lane avss $B 0.3 $yl; lane pd $B $yw $yr4}
         6 {lane avss $B 0.3 $y2t; lane vcf $B [expr {$y2t + 0.3}] [expr {$t_vcf + 0.5}]}
-        11 {lane avss $B 0.3 [expr {$ctop + 11.0}]}
         12 {lane avss $B 0.3 $y1t; lane pd $B $y2b [expr {$t_pd + 0.5}]}
-        13 {lane avss $B 0.3 [expr {$ctop + 11.0}]}
         default {lane avss $B 0.3 $yl}
     }
     # C: `in` below, pg over MP2
@@ -240,7 +244,7 @@ foreach {net t a b} [list \
         out $t_out 0.3 [expr {18.0 + 7 * 10 + 4.7}] \
         g1 $t_g1 1.9 20.0 \
         vbnf $t_vbnf 3.2 [expr {18.0 + 7 * 11 + 6.45}] \
-        vbncf $t_vbncf 5.7 [expr {18.0 + 7 * 12 + 4.7}] \
+        vbncf $t_vbncf 5.7 [expr {$x3 + 5.0}] \
         vcf $t_vcf [expr {[lindex $bp4 0] + 0.1}] [expr {18.0 + 7 * 12 + 6.45}] \
         pd $t_pd 8.2 [expr {18.0 + 7 * 12 + 2.95}] \
         x $t_x [expr {18.0 + 7 * 1 + 5.25}] [expr {18.0 + 7 * 8 + 6.45}] \

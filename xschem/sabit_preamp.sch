@@ -18,11 +18,14 @@ T {vbpc and vbn are not used here: no PMOS cascode fits avdd - V(x) ~ 0.4 V at s
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vbpf}
-T {118 kOhm (rhigh, 87 sq): with C1 a 1 MHz pole on vbp, far below the ~4 MHz coupling high-pass (DR-8)} 40 -10 0 0 0.2 0.2 {}
+T {118 kOhm (rhigh, 87 sq): with C1 + C1b a 0.5 MHz pole on vbp, far below the ~4 MHz coupling high-pass (DR-8)} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l3 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 0 130 0 0 {name=l4 sig_type=std_logic lab=avdd}
-T {1.35 pF MIM to avdd: holds Vsg of IB1 against supply steps} 40 90 0 0 0.2 0.2 {}
+T {C1, C1b: 2.7 pF to avdd, two 30x30 um MIMs (the generator's largest) in parallel: hold Vsg of IB1 against supply steps, and halve the step that a clipped event puts on vbpf through MP1's Cgd from x, whose tail through R1 IB1 carries into pout for hundreds of ns (the 1-pe ToT 200 ns after 200 pe, R4-2; R1 halved instead made it worse)} 40 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 220 0 0 {name=C1b model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 190 0 0 {name=l93 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 0 250 0 0 {name=l94 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=vbnf}
