@@ -1,13 +1,15 @@
 SABIT design review table
 =========================
 
-Every finding of the reviews of SABIT: the review of the plan (DR), the second review of the plan (R2)
-and the review of the first cut (R3). Each row gives the case, its severity, the fix (or the reason for
-none) and the bench, run or test that covers it. A bench is a deck in ``benches/`` that
-``signoff run signoff/sabit.toml`` runs at every corner of the lock (typ, slow_cold, slow_hot,
-fast_cold). Where a row or part is still open it stands in ``signoff/pending`` under the key given
-here, with its best figure. Figures quoted are from the schematic, made by ``signoff run
-signoff/sabit.toml`` at the four corners (the run that ``bash .ci/run`` makes).
+Every finding of the reviews of SABIT: the review of the plan (DR), the second review of the plan (R2),
+the review of the first cut (R3) and the review of the drawn core (R4). Each row gives the case, its
+severity, the fix (or the reason for none) and the bench, run or test that covers it. A bench is a deck
+in ``benches/`` that ``signoff run signoff/sabit.toml`` runs at every corner of the lock (typ, slow_cold,
+slow_hot, fast_cold). Where a row or part is still open it stands in ``signoff/pending`` under the key
+given here, with its best figure. Figures quoted are from run C unless another run is named: CI's
+``signoff run signoff/sabit.toml`` on a clean clone (``bash .ci/run``), with the preamplifier and
+comparator extracted from their layouts and the other leaves schematic; the datasheet's "Runs" lists
+the others.
 
 Severity: *high* breaks a binding row or the channel's function; *medium* hides a failure from a bench
 or costs margin; *low* is style or bookkeeping.
@@ -30,21 +32,21 @@ Review of the plan (DR)
      - jitter estimated as integrated ``.noise`` over the transient slope at the threshold crossing of
        ``cin``; budget rebuilt on the filtered slope; three recorded attempts
      - ``benches/jitter.sp`` with ``meas/jitter.tcl`` at every corner, printing its five largest
-       contributors; open: ``sabit:spec:jitter``
+       contributors; open, out of reach (R4-1): ``sabit:spec:jitter``
    * - DR-2
      - Mf's current was set by the supply through Rf
      - high
      - Mf's current comes from MP2, mirrored off the bias through the local diode MP3; Rf (R5) sets
        the boost and the level of g1 only
-     - ``benches/power.sp`` at typ (met); ``benches/zin.sp`` and ``benches/headroom.sp`` at
-       slow_cold and fast_cold (the Mf devices hold their headroom there; zin open:
-       ``sabit:spec:zin``)
+     - ``benches/power.sp`` at typ (row ``power``, met); ``benches/zin.sp`` and
+       ``benches/headroom.sp`` at every corner (rows ``zin`` and ``headroom``, met)
    * - DR-3
      - the loop's second pole is the input pole, not "above 400 MHz"
      - high
-     - explicit compensation capacitor C5 at the FVF node x; gm1(1+A) from the boost
-     - ``benches/loop.sp`` at fast_cold; ``benches/zin.sp`` and ``benches/tia.sp`` at slow_hot;
-       open: ``sabit:spec:zin``, ``sabit:spec:tia_bw``
+     - the FVF node x made the dominant pole by its own capacitance (the first cut's C5 was dropped:
+       the FVF loop alone keeps 85-100 degrees without it); gm1(1+A) from the boost
+     - ``benches/loop.sp`` (row ``loop_pm``), ``benches/zin.sp`` and ``benches/tia.sp`` (rows ``zin``
+       and ``tia_bw``) at every corner, met: least @LOOP@ deg, largest @ZIN@ ohm, least @TIA@ MHz
    * - DR-4
      - the loop bench did not break both loops
      - medium
@@ -57,10 +59,10 @@ Review of the plan (DR)
    * - DR-5
      - the coupling network missed its own budget and the 10 mV row
      - high
-     - Mb at ~4.7 uA near weak inversion (1/gm ~10 kOhm), Cc 3.2 pF; the tia bench takes -3 dB from
+     - Cc 3.2 pF; the diode Mb gave way to the baseline restorer (R4-2), whose small-signal high-pass
+       sits at 3-5 MHz and whose devices load pb less than the diode did; the tia bench takes -3 dB from
        the mid-band maximum
-     - ``benches/pe1.sp`` at every corner (pe_peak met, least 15.9 mV at slow_hot);
-       ``benches/tia.sp``
+     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least @PE@ mV); ``benches/tia.sp``
    * - DR-6
      - the jitter node was the comparator's railed first stage
      - high
@@ -73,8 +75,8 @@ Review of the plan (DR)
      - high
      - buffer on dvdd/dvss; MIM decoupling on both pairs (``spice/sabit_top.spice``); two avss wires
        (``benches/parts.inc``); the comparator's second stage steers a constant tail current
-     - ``benches/train.sp`` at fast_cold; open there: ``sabit:spec:one_pulse`` (the supply loop of
-       R3-1)
+     - ``benches/train.sp`` at every corner (rows ``one_pulse`` and ``tot_rises``, met since the
+       damper of R3-1); the sabit_decap leaf (R4-4)
    * - DR-8
      - parallel and bias-line noise were left out
      - medium
@@ -84,12 +86,13 @@ Review of the plan (DR)
    * - DR-9
      - large signals broke a linear model
      - high
-     - the real-number model carries Mb as an exponential diode on its bias current (a large event turns
-       it off and ``cin`` recovers at the source's slew), the preamplifier's output clip fitted to a DC
-       run, and the comparator's nonlinear input capacitance
+     - the real-number model carries the restorer's pull-down as an exponential in pb against its
+       small pull-up (a large event turns it off and ``cin`` recovers at the pull-up's slew), fitted on
+       pb itself; the preamplifier's output clip fitted to a DC run; the comparator's nonlinear input
+       capacitance
      - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
-       ``doc/data/tot_curve.csv``: +0.15, -0.61, +2.12 and +4.23 %); rows ``model_delay`` and
-       ``dark_peak`` (bench ``model``) at every corner
+       ``doc/data/tot_curve.csv``: @TOTERR@); rows ``model_delay`` and ``dark_peak`` (bench
+       ``model``) at every corner (run C)
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
@@ -114,9 +117,10 @@ Second review of the plan (R2)
    * - R2-1
      - a threshold set at one temperature fails a few degrees away; ``cin`` is internal
      - high
-     - sabit_acc carries a replica of Mb and its source (XMr1, XMr2, XMbr), brought out on
-       sabit_top's pin ``base``; every bench sets ``vth`` from ``base``, never from ``cin``; a threshold
-       source that follows ``base`` follows the baseline's temperature drift
+     - sabit_acc brings its rest level out on sabit_top's pin ``base``: first a replica of Mb and its
+       source, now the reference diode (XMr1, XMr2, XMbr) that the restorer holds ``cin`` to (R4-2);
+       every bench sets ``vth`` from ``base``, never from ``cin``; a threshold source that follows
+       ``base`` follows the baseline's temperature drift
      - project row ``base_track``: ``benches/pe1.sp`` prints \|V(cin) - V(base)\| at rest at every
        corner (-20, 27 and 85 C)
    * - R2-2
@@ -124,16 +128,16 @@ Second review of the plan (R2)
      - medium
      - project rows over a 30-sample fixed-seed mismatch run of the whole channel, with sabit_bias and
        sabit_preamp: ``tia_bw_mismatch``, ``loop_pm_mismatch``, ``headroom_mismatch``
-     - those rows, met on the extracted core: tia_bw 127.4 MHz, loop_pm 60.3 deg, headroom 66.0 mV
-       least of 30 (``signoff run``)
+     - those rows, met on the extracted core: tia_bw @TIAM@ MHz, loop_pm @LOOPM@ deg, headroom @HRM@ mV
+       least of 30
    * - R2-3
      - the stated bias currents give twice the parallel noise that the jitter budget allows
      - high
      - attempt 2: with the boost restored (cascode, current reuse), IB1 and IB2 went back to 150 and
        120 uA; degeneration was weighed and left out (a third of the noise power for the headroom it
        has); IB1 0.44 mV and IB2 0.29 mV at ``cin`` at slow_hot
-     - ``benches/jitter.sp``'s contributors and the noise sheet in doc/design-notes.md; open:
-       ``sabit:spec:jitter``
+     - ``benches/jitter.sp``'s contributors and the noise sheet in doc/design-notes.md; open, out of
+       reach (R4-1): ``sabit:spec:jitter``
    * - R2-4
      - capacitance-only extraction leaves out resistance that matters to jitter and zin
      - medium
@@ -158,8 +162,8 @@ Review of the first cut (R3)
    * - R3-1
      - supply-loop oscillation at the cold corners (avdd-avss tank, Mf's source on avss)
      - high
-     - ``sabit_decap`` in sabit_top: rppd 9.6 ohm in series with 58.8 pF of MIM across avdd-avss
-       (twice the decoupling)
+     - ``sabit_decap`` (an xschem leaf since R4-4): rppd 9.6 ohm in series with 58.8 pF of MIM across
+       avdd-avss (twice the decoupling)
      - rows ``settle`` and ``supply_loop`` (``benches/settle.sp``), ``one_pulse`` and ``tot_rises``
        (``benches/train.sp``), ``loop_pm``, at every corner
    * - R3-2
@@ -173,7 +177,8 @@ Review of the first cut (R3)
      - high
      - three cumulative attempts (current reuse, parallel terms, shaping with Rsh and the last
        0.65 mW into Mf), each in doc/design-notes.md with its figures and the noise sheet
-     - ``benches/jitter.sp``; open: ``sabit:spec:jitter``, best figure in ``signoff/pending``
+     - ``benches/jitter.sp``; open, out of reach (R4-1): ``sabit:spec:jitter``, best figure in
+       ``signoff/pending``
    * - R3-4
      - the jitter bench printed no figure
      - medium
@@ -200,8 +205,8 @@ Review of the first cut (R3)
        no pulse, with an ideal rail) needs far more MIM than the core or a regulator past 400 MHz
        (doc/design-notes.md, "Supply ripple: three attempts"); the ripple is stated in
        ``benches/supply.sp`` (5 mV, 20-400 MHz)
-     - project row ``supply_rejection`` (``benches/supply.sp``); open with its best figure, in
-       ``signoff/pending``
+     - project rows ``supply_rejection`` and ``supply_rejection_high`` (``benches/supply.sp``, R4-5);
+       open with their best figures, in ``signoff/pending``
    * - R3-8
      - a settle row on ring amplitude passes an oscillator
      - medium
@@ -209,3 +214,77 @@ Review of the first cut (R3)
        below the simulator's floor printed as decayed; row ``supply_loop``: the loop gain from an AC
        power balance, <= 0.5
      - ``benches/settle.sp`` with ``meas/settle.tcl`` (``tests/settle.test``) at every corner
+
+Review of the drawn core (R4)
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 30 36
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - jitter sits at a floor that the power budget sets near 150 ps
+     - high
+     - the row stands out of reach with its three recorded attempts (the lock's ``out_of_reach``);
+       ``benches/jitter_floor.sp``, a plain deck outside the IP (the SiPM and bond wire, Rin, noise
+       resistors for e_n and i_n, four ideal real poles placed by a grid), computes the floor; the jitter
+       bench prints the design's input-referred e_n and i_n; the datasheet's timing curve gives jitter
+       against 1 to 20 photoelectrons with the floors beside it
+     - ``make jitter-floor``: @FLOORA@ ps for the ideal 6.5 mW front end and @FLOORB@ ps with the design's
+       own noise at slow_hot (``doc/data/jitter_floor.csv``); ``make timing-curve``
+       (``doc/data/timing_curve.csv``, ``doc/img/sabit_timing.png``); open: ``sabit:spec:jitter``, out
+       of reach, best figure in ``signoff/pending``
+   * - R4-2
+     - a large event blinds the channel for the next photoelectron
+     - high
+     - a baseline restorer in place of the diode Mb (sabit_acc): a 0.3 uA pull-up against a pull-down
+       whose gate is driven from pb - base by a PMOS pair on a cascoded mirror with a gain of ~18; a pulse
+       cuts the pull-down off, so only the pull-up recharges Cc while it lasts; ``base`` (the reference
+       diode) is the level the loop holds; the preamplifier's vbp filter capacitor C1 doubled so that a
+       large event leaves a shorter tail on ``pout`` (doc/design-notes.md, "Recovery after large events")
+     - project rows ``recovery``, ``recovery_clipped``, ``recovery_tot``, ``recovery_tot_clipped``
+       (``benches/recovery.sp`` with ``meas/recovery.tcl``, ``tests/recovery.test``) at every corner:
+       @RECFIG@ (run C); ``base_track``, ``pe_peak``, ``tia_bw``, ``loop_pm``, ``kick``, ``settle``,
+       ``power`` held
+   * - R4-3
+     - the input branch leaves saturation fast and hot at 1.08 V
+     - high
+     - IB2 and the Mf-source feed on a local diode at half the bias unit's density (MN5, fed by MP5),
+       IB1 130 uA and IB2 100 uA, M2 and M3 at 2.5u/0.25u (N = 15), drawn
+     - ``make crossings`` (``crossings/sabit_crossings.toml``): @XFIG@ (doc/design-notes.md,
+       "Crossings"); row ``headroom`` at the lock's corners
+   * - R4-4
+     - kit devices stood in a SPICE level
+     - medium
+     - ``xschem/sabit_decap.sch``, a leaf (avdd avss dvdd dvss): the avdd-avss decoupling with its
+       damper and the dvdd-dvss decoupling; the levels instantiate only
+     - ``spice/`` holds no device line; rows ``settle`` and ``supply_loop`` unchanged at typ
+       (doc/design-notes.md, "The decoupling leaf and the supply bench's time high")
+   * - R4-5
+     - a latched output read as one pulse
+     - medium
+     - the supply bench also prints the share of each run, from the ripple's start, that ``out`` is high
+       (``ripple_high_frac``, ``meas/ripple.tcl``, ``tests/ripple.test``); a second row fails on it; the
+       datasheet's supply budget (|H| from the board's avdd to cin - vth, 1 MHz-1 GHz, and the ripple
+       that reaches half a photoelectron)
+     - rows ``supply_rejection`` and ``supply_rejection_high``: @SUPFIG@ (run C); open, in
+       ``signoff/pending``; ``make supply-curve`` (``doc/data/supply_transfer.csv``,
+       ``doc/img/sabit_supply.png``)
+   * - R4-6
+     - power had 3 % left
+     - medium
+     - the restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the diode's source drew
+       4.7 uA; IB1 and
+       IB2 each 20 uA lower (R4-3)
+     - row ``power``: @PWR@ mW at typ (run C)
+   * - R4-7
+     - two document folders and a stale review table
+     - low
+     - one ``doc/`` folder (the design notes moved there); this table current, each row naming the run
+       that shows it
+     - this file; ``doc/design-notes.md``

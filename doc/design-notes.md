@@ -522,47 +522,55 @@ pout from a source through 1 kOhm). Extracted preamplifier and comparator, the c
   and 8.7 % short. Cause: a pulse cuts the diode Mb off, and its 4.7 uA source recharges Cc for as long
   as the pulse lasts (I T / Cc, ~20 mV for 15 ns); that charge comes back as the overshoot, and the diode
   takes it back with its own small-signal time constant.
-- **Fix: a baseline restorer in place of the diode.** A small pull-up (Ms1, Ms2: 0.42 uA) against a
-  pull-down Mb whose gate g is driven from pb - base by a PMOS pair with a gain of ~12 (Rg across the
-  mirror Mn1/Mn2; g = d at rest, so no current flows in Rg and the rest level carries no systematic
-  offset: |V(cin) - V(base)| 0.03-0.28 mV at the four corners, hand runs). During a pulse only the
-  pull-up recharges Cc, ten times less than before; above rest Mb turns on exponentially in
-  12 (pb - base). At rest the loop is a first-order high-pass of 3.1-5.3 MHz, about where the diode's was.
-  Reference: the former replica Mbr on its own source is now the level the loop holds pb at, so `base`
-  is what sets the rest level. The restorer draws ~10 uA (its tail 9.4 uA and the pull-up) where the
-  diode's source drew 4.7 uA; power at typ reads 6.296 mW (6.300 before).
-- **The gain is held by the mirror's output resistance.** Mn2 at L = 1-4 um kept gds near 2.3-2.8 uS
-  in weak inversion at 4.7 uA (Vds 0.28 V), so Rg above ~0.5 MOhm adds little: the gain is ~12, not
-  the 20-30 of Rg alone. A self-cascoded mirror moved the rest level by 3.9 mV and gained nothing.
-  Overshoot P (the pull-up's charge) and the recovery time tau trade against each other:
-  P tau = T (I/gm)(Mb) / A for a pulse of length T, whatever Cc and the pull-up current.
+- **Fix: a baseline restorer in place of the diode.** A small pull-up (Ms1, Ms2: 0.3 uA) against a
+  pull-down Mb whose gate g is driven from pb - base by a PMOS pair with a gain of ~18 (Rg across a
+  low-voltage cascode mirror Mn1/Mn2; g = d at rest, so no current flows in Rg and the rest level carries
+  no systematic offset: |V(pb) - V(base)| 0.06-0.20 mV at the four corners, hand runs). During a pulse only
+  the pull-up recharges Cc, some fifteen times less than before; above rest Mb turns on exponentially in
+  18 (pb - base). At rest the loop is a first-order high-pass of 2.9-5.3 MHz, about where the diode's was.
+  The former replica Mbr on its own source is now the level the loop holds pb at, so `base` is what sets
+  the rest level. The restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the
+  diode's source drew 4.7 uA.
+- **First cut of the restorer: the gain held by the mirror's output resistance.** Without the cascode,
+  Mn2 in weak inversion at Vds 0.28 V had ro of only 0.2-0.4 MOhm, so Rg above ~0.5 MOhm added little: a
+  gain of ~12 with a 0.42 uA pull-up. Overshoot P (the pull-up's charge) and recovery time tau trade
+  against each other, P tau = T (I/gm)(Mb) / A for a pulse of length T whatever Cc and the pull-up
+  current, so that cut met the rows with no margin: fast and cold, the 1-pe event after 20 pe fired at
+  50 ns but not at 45, and after the fast-hot crossing's preamplifier (R4-3) at 55 ns only. A
+  self-cascoded mirror moved the rest level by 3.9 mV and gained nothing. Fix: the cascoded mirror.
 - **Mb conducts in reverse below avss.** A clipped event takes pb to -0.27 V, where Mb (gate on g,
   which sits at avss) turns on with its source on pb. Wide Mb in deep weak inversion (6u/1u) added
-  8 mV to the overshoot after 200 pe; Mb is long and narrow (1.4u/4u, moderate inversion), which costs
+  8 mV to the overshoot after 200 pe; Mb is long and narrow (0.8u/4u, moderate inversion), which costs
   gm/I and so gain in the loop.
 - **A steered pull-up made it worse.** The pull-up was taken from the pair's base side (Mn3 on d taking
   back what the pair steers), so that a pulse turned both pull-up and pull-down off. g then sat on its
-  rail through the pulse and came back in ~30 ns (Rg against its ~80 fF), while the pull-up, now twice
-  the pull-down's rest current, ran alone: +10 mV after 20 pe and the recovery rang. Dropped.
-- **What is left at 200 ns is the preamplifier's own tail.** After a clipped 200 pe `pout` stays ~3 mV
-  low for several hundred ns (the FVF node and vbpf settle through the bias filters); the restorer follows
-  it with its ~40 ns, ~0.2-0.3 mV behind at 200 ns, and a 1-pe ToT moves ~2.4 ns per mV of baseline
-  at the half-photoelectron threshold. That sets the 200-pe ToT figure (3.8 % at slow_hot).
-- **Figures of the design kept** (hand runs of the bench deck at each corner; `signoff run` gives the
-  rows): least spacing after 20 pe 30, 30, 30, 50 ns and after 200 pe 50, 50, 50, 60 ns (typ, slow_cold,
-  slow_hot, fast_cold); ToT 200 ns after them within 0.3 % and 3.8 %. Fast and cold after 20 pe the row is
-  met on the bench's grid point (50 ns; 45 ns gives no pulse): there the overshoot is ~4.5 mV when the
-  1-pe event arrives, and the comparator, 8.9 mV below the rest, sees 0.5 mV of overdrive at 40 ns.
-- **Held:** at typ (`signoff sim ... --corner typ`, extracted core) pe_peak 17.3 mV (15.2 before: Mb's
-  gate no longer loads pb), base_track 0.10 mV, tia_bw 151 MHz, loop_pm 63.3 deg, kick 0.54 mV, settle
-  1.55 ns, power 6.296 mW, headroom 80.7 mV, one pulse per event in the train; jitter 318.8 ps against
-  315.5 (slope +9 %, noise +10 %: the preamplifier's noise reaches `cin` with the signal's extra gain).
+  rail through the pulse and came back in ~30 ns, while the pull-up, now twice the pull-down's rest
+  current, ran alone: +10 mV after 20 pe and the recovery rang. Dropped.
+- **g's return from its rail made a late overshoot.** With the cascode and the gain stage at 9.4 uA,
+  g (the gain node, ~80 fF on ~0.5 MOhm) took ~40-60 ns to come back from avss after a large event, and
+  the pull-up ran alone meanwhile: the baseline peaked ~5 mV high 30-40 ns after the pulse, so the 1-pe
+  event fired at 30-40 ns and again from 55 ns after 20 pe but not at 45-50 ns (fast_cold), and not at
+  60-70 ns after 200 pe (typ). Fix: the gain stage at twice its current (tail 19 uA, pair 40u/0.5u to
+  stay in weak inversion, Rg halved for the same gain): g returns twice as fast, and no hole is left in
+  the sweep.
+- **The preamplifier's own tail after a clipped event.** `pout` stayed ~1.5-3 mV low for several hundred
+  ns after 200 pe: the event kicks the filtered bias line vbpf of IB1 through MP1's Cgd from x, and it
+  settles through R1-C1, IB1 (and M3's current) with it. The restorer follows ~0.5 mV behind at 200 ns,
+  and a 1-pe ToT moves ~2.4 ns per mV of baseline at the half-photoelectron threshold: the ToT 200 ns
+  after 200 pe came out 5.9 % short at slow_hot. A stiff vbp (an ideal 100 pF on sabit_bias's output)
+  changed nothing (6.0 %), R1 halved made it worse (8.6 %); C1 doubled (C1b, a second 30x30 um MIM) gave
+  1.1 %. Fix: C1b in the preamplifier, drawn.
+- **Figures of the design kept** (hand runs of the bench deck at each corner, extracted core; `signoff
+  run` gives the rows): least spacing after 20 pe 30 ns at every corner, after 200 pe 50, 50, 50, 70 ns
+  (typ, slow_cold, slow_hot, fast_cold; at fast_cold the 1-pe event at 50 and 60 ns falls within 22 ns of
+  the 200-pe pulse's end); ToT 200 ns after them within 0.4 % and 1.5 %.
 - **The model.** Its coupling equation stands, with the restorer in place of Mb: the pull-down against
-  its pull-up is fitted on pb itself (a source on pb, the restorer answering as at DC), from 60 mV below
-  rest to 20 mV above, where it carries at least 5 % of the pull-up's current (vs ~1.8 mV at typ: n Vt
-  over the loop's gain). The first fit over -150 to +200 mV missed by 1.4 in log current: below rest the
-  difference is the pull-up's own output conductance, above +20 mV the pair saturates. The coupling's AC
-  fit then gave a negative 1/Rsh: the restorer's conductance falls above ~10 MHz (its gain stage's pole),
-  so the fit now carries gmb / (1 + s taur) with taur on a grid. The model leaves that pole out, and its
-  1-pe ToT is 2-6 % short of the transistors' (model_delay 0.4-3.7 %, dark_peak 1.4-6.1 %,
-  `signoff sim signoff/sabit.toml model --corner C`).
+  its pull-up is fitted on pb itself (a source on pb, the restorer answering as at DC), from 20 % of the
+  pull-up's current to 12 mV above rest (vs ~0.5-2 mV: n Vt over the loop's gain). The first fit over
+  -150 to +200 mV missed by 1.4 in log current: below rest the difference is the pull-up's own output
+  conductance and the pull-down's reverse current, above +12 mV the pair saturates. The fit grid had
+  started at vs = 10 mV and stepped v0 by 10 mV, and underflowed on a steep curve: it now starts at
+  1 mV, steps v0 by vs at most, and works in logs. The coupling's AC fit then gave a negative 1/Rsh: the
+  restorer's conductance falls above a few MHz (its gain stage's pole), so the fit carries
+  gmb / (1 + s taur) with taur on a grid. The model leaves that pole out, and its 1-pe ToT comes out a
+  few per cent short of the transistors'.
