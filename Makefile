@@ -74,6 +74,7 @@ plots: netlists layout extracted build/venv/matplotlib.ok
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --schematic --out build/plots/$$b.sch || exit 1; \
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --out build/plots/$$b.ext || exit 1; \
 	done
+	signoff sim signoff/sabit.toml recovery -j 1 --corner typ --samples 0 --out build/plots/recovery.ext
 	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv \
 	  doc/data/supply_transfer.csv doc/data/timing_curve.csv doc/data/jitter_floor.csv
 

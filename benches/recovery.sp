@@ -6,7 +6,8 @@
 * clipped for ~40 ns) at sp = 50 to 120 ns; sp = 200 ns for the ToT after each. meas/recovery.tcl reads the
 * runs (their spacings listed again in signoff/sabit.toml's post line): space_NBIGpe_ns, the least spacing from
 * which every larger one gives the 1-pe event its own pulse, and tot_err_NBIGpe_pct, its ToT at 200 ns against
-* the lone 1-pe ToT. A failed pre-run stops the run with an error.
+* the lone 1-pe ToT. Each run file also holds cin and vth (the datasheet's recovery plot). A failed
+* pre-run stops the run with an error.
 .include $ROOT/benches/parts.inc
 .include $ROOT/benches/top.inc
 xsipm a in 0 sipm_in
@@ -37,7 +38,7 @@ alterparam sp = -1e6
 reset
 alter vvth dc = $vthval
 tran 40p 90n
-wrdata rec_lone.txt v(out)
+wrdata rec_lone.txt v(out) v(xdut.xch.cin) v(vth)
 * after 20 pe
 alterparam npre = 0
 alterparam nbig = 20
@@ -47,7 +48,7 @@ foreach s 30 35 40 45 50 55 60 70 80 200
   alter vvth dc = $vthval
   let tstop = (80 + $s)*1n
   tran 40p $&tstop
-  wrdata rec_20_$s v(out)
+  wrdata rec_20_$s v(out) v(xdut.xch.cin) v(vth)
 end
 * after a clipped 200 pe
 alterparam nbig = 200
@@ -57,7 +58,7 @@ foreach s 50 60 70 80 90 100 120 200
   alter vvth dc = $vthval
   let tstop = (80 + $s)*1n
   tran 40p $&tstop
-  wrdata rec_200_$s v(out)
+  wrdata rec_200_$s v(out) v(xdut.xch.cin) v(vth)
 end
 .endc
 .end

@@ -46,7 +46,7 @@ Review of the plan (DR)
      - the FVF node x made the dominant pole by its own capacitance (the first cut's C5 was dropped:
        the FVF loop alone keeps 85-100 degrees without it); gm1(1+A) from the boost
      - ``benches/loop.sp`` (row ``loop_pm``), ``benches/zin.sp`` and ``benches/tia.sp`` (rows ``zin``
-       and ``tia_bw``) at every corner, met: least @LOOP@ deg, largest @ZIN@ ohm, least @TIA@ MHz
+       and ``tia_bw``) at every corner, met: least 57.0 deg, largest 20.9 ohm, least 145.9 MHz
    * - DR-4
      - the loop bench did not break both loops
      - medium
@@ -62,7 +62,7 @@ Review of the plan (DR)
      - Cc 3.2 pF; the diode Mb gave way to the baseline restorer (R4-2), whose small-signal high-pass
        sits at 3-5 MHz and whose devices load pb less than the diode did; the tia bench takes -3 dB from
        the mid-band maximum
-     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least @PE@ mV); ``benches/tia.sp``
+     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least 16.5 mV); ``benches/tia.sp``
    * - DR-6
      - the jitter node was the comparator's railed first stage
      - high
@@ -91,8 +91,9 @@ Review of the plan (DR)
        pb itself; the preamplifier's output clip fitted to a DC run; the comparator's nonlinear input
        capacitance
      - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
-       ``doc/data/tot_curve.csv``: @TOTERR@); rows ``model_delay`` and ``dark_peak`` (bench
-       ``model``) at every corner (run C)
+       ``doc/data/tot_curve.csv``: the model -6.8 % at 1 pe and +0.8 to +1.5 % at 3 to 20 pe, run
+       M); rows ``model_delay`` and ``dark_peak`` (bench ``model``) at every corner, 5.7-6.8 % and
+       3.4-6.2 % (run C)
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
@@ -128,7 +129,7 @@ Second review of the plan (R2)
      - medium
      - project rows over a 30-sample fixed-seed mismatch run of the whole channel, with sabit_bias and
        sabit_preamp: ``tia_bw_mismatch``, ``loop_pm_mismatch``, ``headroom_mismatch``
-     - those rows, met on the extracted core: tia_bw @TIAM@ MHz, loop_pm @LOOPM@ deg, headroom @HRM@ mV
+     - those rows, met on the extracted core: tia_bw 144.9 MHz, loop_pm 53.3 deg, headroom 39.6 mV
        least of 30
    * - R2-3
      - the stated bias currents give twice the parallel noise that the jitter budget allows
@@ -235,9 +236,9 @@ Review of the drawn core (R4)
        resistors for e_n and i_n, four ideal real poles placed by a grid), computes the floor; the jitter
        bench prints the design's input-referred e_n and i_n; the datasheet's timing curve gives jitter
        against 1 to 20 photoelectrons with the floors beside it
-     - ``make jitter-floor``: @FLOORA@ ps for the ideal 6.5 mW front end and @FLOORB@ ps with the design's
-       own noise at slow_hot (``doc/data/jitter_floor.csv``); ``make timing-curve``
-       (``doc/data/timing_curve.csv``, ``doc/img/sabit_timing.png``); open: ``sabit:spec:jitter``, out
+     - ``make jitter-floor`` (run F): 140.1 ps for the ideal 6.5 mW front end and 332.1 ps with the
+       design's own noise at slow_hot (``doc/data/jitter_floor.csv``); ``make timing-curve`` (run T,
+       ``doc/data/timing_curve.csv``, ``doc/img/sabit_timing.png``); open: ``sabit:spec:jitter``, out
        of reach, best figure in ``signoff/pending``
    * - R4-2
      - a large event blinds the channel for the next photoelectron
@@ -249,15 +250,20 @@ Review of the drawn core (R4)
        large event leaves a shorter tail on ``pout`` (doc/design-notes.md, "Recovery after large events")
      - project rows ``recovery``, ``recovery_clipped``, ``recovery_tot``, ``recovery_tot_clipped``
        (``benches/recovery.sp`` with ``meas/recovery.tcl``, ``tests/recovery.test``) at every corner:
-       @RECFIG@ (run C); ``base_track``, ``pe_peak``, ``tia_bw``, ``loop_pm``, ``kick``, ``settle``,
-       ``power`` held
+       a 1-pe event gives its own pulse from 30 ns after 20 pe at every corner and from 50, 50, 50
+       and 70 ns after a clipped 200 pe (typ, slow_cold, slow_hot, fast_cold); its ToT 200 ns after
+       them within 0.49 % and 1.33 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
+       ``tia_bw``, ``loop_pm``, ``kick``, ``settle``, ``power`` held (run C); the datasheet's recovery
+       plot and its reading (run P): the baseline 3.3 mV above rest 50 ns after 20 pe, the 1-pe pulse
+       there up to 58 % short and 1.0-1.6 ns late
    * - R4-3
      - the input branch leaves saturation fast and hot at 1.08 V
      - high
      - IB2 and the Mf-source feed on a local diode at half the bias unit's density (MN5, fed by MP5),
        IB1 130 uA and IB2 100 uA, M2 and M3 at 2.5u/0.25u (N = 15), drawn
-     - ``make crossings`` (``crossings/sabit_crossings.toml``): @XFIG@ (doc/design-notes.md,
-       "Crossings"); row ``headroom`` at the lock's corners
+     - ``make crossings`` (run X, ``crossings/sabit_crossings.toml``): SIGNOFF PASS, 7 of 7 rows at the
+       four crossings, headroom least 12.2 mV (ff_hot_low, MC), zin 23.5 ohm at ss_bcs
+       (doc/design-notes.md, "Crossings"); row ``headroom`` at the lock's corners (run C)
    * - R4-4
      - kit devices stood in a SPICE level
      - medium
@@ -272,16 +278,16 @@ Review of the drawn core (R4)
        (``ripple_high_frac``, ``meas/ripple.tcl``, ``tests/ripple.test``); a second row fails on it; the
        datasheet's supply budget (|H| from the board's avdd to cin - vth, 1 MHz-1 GHz, and the ripple
        that reaches half a photoelectron)
-     - rows ``supply_rejection`` and ``supply_rejection_high``: @SUPFIG@ (run C); open, in
-       ``signoff/pending``; ``make supply-curve`` (``doc/data/supply_transfer.csv``,
+     - rows ``supply_rejection`` and ``supply_rejection_high``: 26-41 pulses under 5 mV of ripple
+       and out high for 0.61-0.69 of the window (run C); open, in
+       ``signoff/pending``; ``make supply-curve`` (run U, ``doc/data/supply_transfer.csv``,
        ``doc/img/sabit_supply.png``)
    * - R4-6
      - power had 3 % left
      - medium
-     - the restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the diode's source drew
-       4.7 uA; IB1 and
-       IB2 each 20 uA lower (R4-3)
-     - row ``power``: @PWR@ mW at typ (run C)
+     - the restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the diode's
+       source drew 4.7 uA; IB1 and IB2 each 20 uA lower (R4-3)
+     - row ``power``: 6.06 mW at typ (run C)
    * - R4-7
      - two document folders and a stale review table
      - low

@@ -374,6 +374,135 @@ def plot_timing(timing_csv, floor_csv, imgdir):
     save(fig, imgdir, "sabit_timing.png", TIMING_MAX_BYTES)
 
 
+# wrdata file with wr_singlescale and wr_vecnames: a header of names, then one row a time point
+def read_named(path, names):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if not lines:
+        raise PlotError(f"{path}: empty")
+    header = lines[0]
+    for nm in names:
+        if nm not in header:
+            raise PlotError(f"{path}: no vector {nm}")
+    cols = [header.index(nm) for nm in ["time"] + list(names)]
+    out = [[] for _ in cols]
+    for n, row in enumerate(lines[1:], 2):
+        if len(row) != len(header):
+            raise PlotError(f"{path}:{n}: {len(row)} columns, header has {len(header)}")
+        try:
+            v = [float(row[c]) for c in cols]
+        except ValueError:
+            raise PlotError(f"{path}:{n}: not a number")
+        if not all(math.isfinite(x) for x in v):
+            raise PlotError(f"{path}:{n}: not finite")
+        for k, x in enumerate(v):
+            out[k].append(x)
+    if len(out[0]) < 10:
+        raise PlotError(f"{path}: {len(out[0])} rows, too few")
+    return out
+
+
+# the spans where out is at or above half its swing
+def high_spans(t, out):
+    half = 0.5 * max(out)
+    spans, start = [], None
+    for x, y in zip(t, out):
+        if y >= half and start is None:
+            start = x
+        elif y < half and start is not None:
+            spans.append((start, x))
+            start = None
+    if start is not None:
+        spans.append((start, t[-1]))
+    return spans
+
+
+# RECOVERY: (large event, spacing) pairs of the recovery bench's runs drawn, the 1-pe event at the large
+# event's start + spacing (20 ns + spacing)
+RECOVERY = ((20, 30), (200, 50))
+# the recovery bench's runs read for the printed table (benches/recovery.sp)
+RECOVERY_RUNS = ((20, (30, 35, 40, 45, 50, 55, 60, 70, 80, 200)), (200, (50, 60, 70, 80, 90, 100, 120, 200)))
+T_EVENT_NS = 20
+
+
+# crossings of out through half its swing: (time, rising)
+def out_edges(t, out, half):
+    edges = []
+    for k in range(1, len(t)):
+        if (out[k - 1] < half) != (out[k] < half):
+            x = t[k - 1] + (half - out[k - 1]) * (t[k] - t[k - 1]) / (out[k] - out[k - 1])
+            edges.append((x, out[k] >= half))
+    return edges
+
+
+def value_at(t, y, x):
+    for k in range(1, len(t)):
+        if t[k] >= x:
+            return y[k - 1] + (y[k] - y[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
+    raise PlotError(f"value_at: {x} beyond the run")
+
+
+# the 1-pe event after a large one, against the lone 1-pe event: the baseline (cin - vth against its rest)
+# when the 1-pe event starts, the delay of its rising edge beyond the lone event's, and its ToT
+def recovery_table(d, names):
+    tl, outl, cinl, vthl = read_named(os.path.join(d, "rec_lone.txt"), names)
+    half = 0.5 * max(outl)
+    el = out_edges(tl, outl, half)
+    if len(el) != 2 or not el[0][1] or el[1][1]:
+        raise PlotError(f"{d}/rec_lone.txt: not one pulse")
+    t1 = T_EVENT_NS * 1e-9
+    rest = value_at(tl, [c - v for c, v in zip(cinl, vthl)], t1 - 1e-9)
+    delay_lone = el[0][0] - t1
+    tot_lone = el[1][0] - el[0][0]
+    print(f"recovery: lone 1 pe: cin - vth at rest {1e3 * rest:.2f} mV, edge {1e9 * delay_lone:.3f} ns "
+          f"after the event, ToT {1e9 * tot_lone:.2f} ns")
+    for npe, spacings in RECOVERY_RUNS:
+        for sp in spacings:
+            t, out, cin, vth = read_named(os.path.join(d, f"rec_{npe}_{sp}"), names)
+            x = [c - v for c, v in zip(cin, vth)]
+            ts = (T_EVENT_NS + sp) * 1e-9
+            base = value_at(t, x, ts) - rest
+            edges = out_edges(t, out, half)
+            rise = [e for e, r in edges if r and ts < e < ts + 25e-9]
+            fall = [e for e, r in edges if not r and rise and e > rise[0]]
+            if rise and fall:
+                print(f"recovery: {npe} pe, 1 pe {sp} ns after: baseline {1e3 * base:+.2f} mV, edge "
+                      f"{1e9 * (rise[0] - ts - delay_lone):+.3f} ns against the lone event's, ToT "
+                      f"{1e9 * (fall[0] - rise[0]):.2f} ns ({100 * ((fall[0] - rise[0]) / tot_lone - 1):+.1f} %)")
+            else:
+                print(f"recovery: {npe} pe, 1 pe {sp} ns after: baseline {1e3 * base:+.2f} mV, no pulse of its own")
+
+
+def plot_recovery(runs, imgdir):
+    d = run_dir(runs, "recovery", "ext")
+    names = ("v(out)", "v(xdut.xch.cin)", "v(vth)")
+    recovery_table(d, names)
+    fig, axes = plt.subplots(len(RECOVERY), 1, figsize=(5.6, 4.6), sharex=True)
+    for ax, (npe, sp) in zip(axes, RECOVERY):
+        t, out, cin, vth = read_named(os.path.join(d, f"rec_{npe}_{sp}"), names)
+        tl, _outl, cinl, vthl = read_named(os.path.join(d, "rec_lone.txt"), names)
+        ts = [x * 1e9 for x in t]
+        ax.plot(ts, [1e3 * (c - v) for c, v in zip(cin, vth)], color="tab:blue",
+                label=f"{npe} pe at 20 ns, 1 pe at {20 + sp} ns")
+        # the lone 1-pe event (at 20 ns in its run) moved to the 1-pe event's time
+        ax.plot([x * 1e9 + sp for x in tl], [1e3 * (c - v) for c, v in zip(cinl, vthl)], ":",
+                color="black", lw=1, label="the same 1 pe alone")
+        for a, b in high_spans(t, out):
+            ax.axvspan(a * 1e9, b * 1e9, color="tab:orange", alpha=0.25, lw=0)
+        ax.axhline(0, color="tab:red", lw=0.8, ls="--")
+        ax.set_ylim(-12, 14)
+        ax.set_ylabel("cin - vth (mV)")
+        ax.set_title(f"after {npe} pe{' (clipped)' if npe >= 200 else ''}: out high shaded, "
+                     "threshold dashed", fontsize=9)
+        ax.grid(True, lw=0.3)
+        ax.legend(fontsize=7, loc="upper right")
+    axes[-1].set_xlim(10, 20 + max(sp for _n, sp in RECOVERY) + 60)
+    axes[-1].set_xlabel("time (ns)")
+    save(fig, imgdir, "sabit_recovery.png", TIMING_MAX_BYTES, colours=16)
+
+
 def main(argv):
     if len(argv) != 8:
         print(USAGE, file=sys.stderr)
@@ -388,6 +517,7 @@ def main(argv):
         plot_dark(dark_csv, tot_csv, imgdir)
         plot_supply(supply_csv, imgdir)
         plot_timing(timing_csv, floor_csv, imgdir)
+        plot_recovery(runs, imgdir)
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

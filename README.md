@@ -28,12 +28,13 @@ IB2 < IB1 at the input lets M2 run on IB1 - IB2, so the output mirror M3 = 15 x 
 N RL without more output current. Rsh in sabit_acc shapes the pulse with the comparator's input
 capacitance before it is compared.
 
-The coupling's baseline restorer holds the comparator input at `base` between events: a 0.4 uA pull-up
-against a pull-down whose gate is driven from `pb - base` with a gain of about 12. A pulse cuts the
-pull-down off, so only the small pull-up recharges the coupling capacitor while the pulse lasts, and what
-it leaves behind (2-5 mV after a large event) is taken back within tens of nanoseconds: a photoelectron
-50 ns after 20 pe, or 80 ns after a clipped 200 pe, gives its own pulse (rows `recovery` and
-`recovery_clipped`).
+The coupling's baseline restorer holds the comparator input at `base` between events: a 0.3 uA pull-up
+against a pull-down whose gate is driven from `pb - base` by a PMOS pair on a cascoded mirror, with a
+gain of about 18. A pulse cuts the pull-down off, so only the small pull-up recharges the coupling
+capacitor while the pulse lasts, and what it leaves behind is taken back within tens of nanoseconds: a
+photoelectron 30 ns after the start of a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its
+own pulse at every corner (rows `recovery` and `recovery_clipped` below; the waveforms are in the
+datasheet).
 
 ## Using the channel
 
@@ -45,19 +46,20 @@ it leaves behind (2-5 mV after a large event) is taken back within tens of nanos
 | vth | analog | in | comparator threshold: set it to V(base) minus half a photoelectron (about 7 mV) |
 | iref | analog | in | 10 uA reference current into the chip |
 | out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT) |
-| base | analog | out | the comparator input's rest level: the restorer holds `cin` there (DC only, about 0.24-0.32 V over corners) |
+| base | analog | out | the comparator input's rest level, a reference diode's gate-source voltage: the restorer holds `cin` there (DC only; 0.243-0.319 V at the four corners, 0.180 V fast and hot at 1.08 V) |
 | avdd, avss | supply | | analog supply, 1.08-1.32 V; two bond wires on avss |
 | dvdd, dvss | supply | | the output buffer's supply, equal to avdd |
 
 Set the threshold from `base`, never as a fixed voltage: the rest level is the reference diode's
-gate-source voltage, which falls by about 1 mV per degree, and the restorer holds `cin` to it (row
-`base_track`). The benches
+gate-source voltage, which falls by about 0.6 mV per degree (319.5 mV at -20 C and 255.6 mV at 85 C,
+slow corners, run C), and the restorer holds `cin` to it (row `base_track`). The benches
 find half a photoelectron from a 1-pe run and set vth = V(base) - peak/2.
 
 Keep supply ripple off the channel. From the board's avdd to the comparator input the channel gains
-up to 34 V/V between 20 and 400 MHz (at 100 MHz, typ), so 0.23 mV of ripple there reaches half a
-photoelectron, and 5 mV fires it (row `supply_rejection`, not met; doc/design-notes.md, "Supply
-ripple: three attempts"). Feed avdd from a rail filtered next to the chip, and land the SiPM's return
+up to 36.3 V/V (at 105 MHz, typ; 37.5 V/V at 95 MHz at slow_hot), so 0.24 mV of ripple there reaches
+half a photoelectron, and 5 mV fires it (rows `supply_rejection` and `supply_rejection_high`, not met;
+`make supply-curve`, `doc/data/supply_transfer.csv`; doc/design-notes.md, "Supply ripple: three
+attempts"). Feed avdd from a rail filtered next to the chip, and land the SiPM's return
 beside the chip's avss bond wires: a voltage between the two drives the SiPM's 45.9 pF.
 
 ## State
@@ -65,63 +67,71 @@ beside the chip's avss bond wires: a voltage between the two drives the SiPM's 4
 Every block exists and the preamplifier and comparator are drawn; every channel bench simulates the
 extracted core, and the real-number model is held to it at every corner. Met at every corner: zin,
 tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse, tot_rises, model_delay, dark_peak and
-the project's rows but one. Not met: jitter and supply rejection (each the best figure after three
-recorded attempts), and headroom at one crossing outside the lock's corners (fast and hot at 1.08 V,
-doc/design-notes.md, "Crossings"). CI prints what is open from `signoff/pending`.
+the project's rows but two, the recovery rows among them; `make crossings` meets its seven rows at the
+four crossings of the ranges outside the lock's corners. Not met: jitter (out of reach at 6.5 mW,
+design review R4-1, the best figure after three recorded attempts) and supply rejection (both of its
+rows, the best figures after three recorded attempts). CI prints what is open from `signoff/pending`.
+signoff reads each of the lock's three jitter attempts as the name of a file and reports that there is
+none (`error jitter: out_of_reach of jitter: there is no file ...`); the lock's entries are the
+attempts' descriptions, and the row stands open under `sabit:spec:jitter` either way.
 
 ## Results
 
 Source: the preamplifier and comparator are extracted from their layouts (capacitance, with the
-drawn input path's 1.04 ohm in series at `in`); sabit_bias, sabit_acc and the kit's buffers are
-schematics. signoff labels such a mixed run "on the schematic". Run: `signoff run
-signoff/sabit.toml` (CI), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
--20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
+drawn input path's 1.04 ohm in series at `in`); sabit_bias, sabit_acc, sabit_decap and the kit's
+buffers are schematics. signoff labels such a mixed run "on the schematic". Run: CI's `signoff run
+signoff/sabit.toml` on a clean clone (run C of the datasheet; 15 minutes for the whole of `.ci/run` on
+8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
+(ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.9 | 15.4 | 21.1 | 14.7 | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 144.4 | 151.9 | 128.3 | 153.9 | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 15.2 | 14.9 | 14.3 | 15.2 | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 62.6 | 63.3 | 62.2 | 65.9 | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.71 | 14.95 | 20.88 | 14.66 | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 163.7 | 178.6 | 145.9 | 171.1 | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.61 | 17.40 | 16.54 | 17.92 | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 57.5 | 57.9 | 57.0 | 61.4 | met |
 | offset: comparator offset, sigma of 30 (mV) | <= 1.5 | 0.91 | | | | met (and the 1 mV stretch row) |
-| jitter at 1 pe, estimate (ps) | <= 150 | 315.5 | 281.6 | 356.8 | 291.3 | missed: best of three attempts |
-| power (mW) | <= 6.5 | 6.30 | | | | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | 80.7 | 97.5 | 46.3 | 66.1 | met |
+| jitter at 1 pe, estimate (ps) | <= 150 | 314.5 | 283.9 | 353.8 | 290.1 | missed: out of reach, best of three attempts |
+| power (mW) | <= 6.5 | 6.06 | | | | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 67.9 | 87.8 | 78.9 | 59.3 | met |
 | one_pulse: wrong pulses in the train | 0 | 0 | 0 | 0 | 0 | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 | 1 | met |
-| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.001 | 0.0003 | 0.0005 | 0.002 | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 1.31 | 1.58 | 1.47 | 1.22 | met (rings fall below the floor) |
-| supply_loop: supply loop gain | <= 0.5 | -0.066 | -0.095 | -0.113 | 0.003 | met |
-| kick: differential threshold kick (mV) | <= 1 | 0.45 | 0.57 | 0.47 | 0.42 | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 18 | 19 | 22 | 17 | missed |
-| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 127.4 | | | | met |
-| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 60.3 | | | | met |
-| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 66.0 | | | | met |
-| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 0.87 | 0.99 | 1.11 | 2.01 | met |
-| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 0.29 | 0.30 | 1.72 | 2.85 | met |
+| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.151 | 0.055 | 0.124 | 0.199 | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 1.63 | 1.14 | 3.26 | 1.60 | met (rings fall below the floor) |
+| supply_loop: supply loop gain | <= 0.5 | -0.047 | -0.071 | -0.105 | 0.040 | met |
+| kick: differential threshold kick (mV) | <= 1 | 0.53 | 0.67 | 0.53 | 0.51 | met |
+| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 35 | 26 | 41 | missed |
+| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.645 | 0.691 | 0.609 | 0.671 | missed |
+| recovery: least spacing after 20 pe for a 1-pe pulse of its own (ns) | <= 50 | 30 | 30 | 30 | 30 | met |
+| recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 50 | 70 | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.26 | 0.31 | 0.49 | 0.19 | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.65 | 0.93 | 1.33 | 0.37 | met |
+| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 144.9 | | | | met |
+| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 53.3 | | | | met |
+| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 39.6 | | | | met |
+| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 6.05 | 6.83 | 6.39 | 5.74 | met |
+| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 6.21 | 3.42 | 4.48 | 6.13 | met |
 
-The run is CI's on a clean clone (22 minutes on 8 cores, the whole of `.ci/run`). Mismatch rows run
-30 fixed-seed samples at typ. The block rows run on the drawn block alone:
-`signoff run signoff/sabit_preamp.toml` (zin of the preamplifier, extracted, at most 22.9 ohm at slow_hot) and `signoff
-run signoff/sabit_comp.toml` (offset, extracted, 0.91 mV sigma over 30 samples at typ); both pass drc and lvs. The
-train at typ gives ToT 9.82, 14.50 and 16.30 ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of
-7.37 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps) are printed and gate nothing. The model rows'
-figures are from `signoff sim signoff/sabit.toml model --corner C`, one corner at a time (the same
-bench runs in CI): arrival delay model/transistors 7.295/7.359, 7.157/7.228, 7.689/7.775 and
-7.037/7.181 ns, dark-count peak/1-pe ToT 9.847/9.818, 11.660/11.625, 11.173/10.984 and 8.862/8.617 ns
-(typ, slow_cold, slow_hot, fast_cold).
+Mismatch rows run 30 fixed-seed samples at typ. The block rows run on the drawn block alone in the same
+CI run: `signoff run signoff/sabit_preamp.toml` (zin of the preamplifier alone, extracted, at most 23.23 ohm at slow_hot;
+SIGNOFF PASS) and `signoff run signoff/sabit_comp.toml` (offset, extracted, 0.91 mV sigma over 30
+samples at typ; SIGNOFF PASS); both pass drc, lvs and pex. The train at typ gives ToT 10.88, 16.36 and
+18.88 ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.23 ns. Stretch rows (offset <= 1
+mV, jitter <= 100 ps) are printed and gate nothing. The model's rows are larger than they were with the
+diode Mb (0.9-2.9 %): the model leaves the restorer's gain-stage pole out (doc/design-notes.md,
+"Recovery after large events").
 
 Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`):
 
 | photoelectrons | 1 | 3 | 10 | 20 |
 |---|---|---|---|---|
-| ToT, model (ns) | 9.833 | 16.224 | 21.270 | 24.346 |
-| ToT, transistors, extracted core (ns) | 9.818 | 16.323 | 20.828 | 23.359 |
-| error | +0.15 % | -0.61 % | +2.12 % | +4.23 % |
+| ToT, model (ns) | 10.149 | 19.025 | 25.642 | 28.985 |
+| ToT, transistors, extracted core (ns) | 10.885 | 18.875 | 25.256 | 28.544 |
+| error | -6.76 % | +0.79 % | +1.53 % | +1.54 % |
 
 The dark-count run (2,000 arrivals at 200 kcounts/s, 5 % optical crosstalk: 1,889, 107 and 4 events
 of 1, 2 and 3 photoelectrons) gives 1,993 pulses; the first peak of its ToT histogram (0.5 ns bins)
-is 9.847 ns against the transistors' 1-pe ToT of 9.818 ns (+0.29 %).
+is 10.209 ns against the transistors' 1-pe ToT of 10.885 ns (-6.21 %).
 
 ## Layout
 
@@ -129,8 +139,8 @@ is 9.847 ns against the transistors' 1-pe ToT of 9.818 ns (+0.29 %).
 
 `make layout` runs `layout/sabit_preamp.tcl` and `layout/sabit_comp.tcl` in Magic on the kit's
 device generators (shared drawing procedures in `layout/draw.tcl`) and writes `build/layout/*.gds`. The
-preamplifier is 8,648 um^2 and the comparator 1,978 um^2 (signoff's area figures): 10,626 um^2 for the
-core, against a target of 8,000. The comparator pair is in common centroid (ABBA/BAAB) with dummies,
+preamplifier is 9,004 um^2 and the comparator 1,978 um^2 (signoff's area figures, run C): 10,982 um^2
+for the core, against a target of 8,000. The comparator pair is in common centroid (ABBA/BAAB) with dummies,
 its loads interdigitated; M2-M3 is one interdigitated array with dummies; Mf and M1 sit beside the `in`
 trunk. `make extracted` takes Magic's extraction of the preamplifier (`signoff extract`) and merges its
 parallel fingers (`tclsh layout/merge_fingers.tcl IN OUT`: fingers with the same nets, finger width and
@@ -199,12 +209,12 @@ copy of the project, rebuilds, runs the row that the configuration names and exp
 
 | patch | the slip | caught by |
 |---|---|---|
-| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (10.3 mW) |
-| `mb_source_ratio.patch` | Mb's source XMs1 20 um wide instead of 2 um, its replica XMr1 left right: `cin` rests apart from `base` and the coupling corner moves with Mb's current | row `base_track` (90.3-124.5 mV over the corners) |
+| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (9.13 mW) |
+| `mb_source_ratio.patch` | the restorer's pull-up XMs1 5 um wide instead of 0.5 um, about ten times the current that the pull-down is sized to carry at rest: the loop holds `cin` several millivolts above `base` | row `base_track` (4.31-9.32 mV over the corners) |
 | `layout_ring_tie.patch` | the guard-ring ties of the preamplifier's drawing left out | lvs of `signoff/sabit_preamp.toml` |
 
-Runs: `signoff run signoff/sabit.toml --only faults` (2 of 2 caught) and CI's `signoff run
-signoff/sabit_preamp.toml`.
+Runs: CI's `signoff run signoff/sabit.toml` (faults: 2 of 2 caught) and `signoff run
+signoff/sabit_preamp.toml` (1 of 1 caught).
 
 ## Tools this project needs
 
@@ -262,7 +272,8 @@ stops on a missing, garbled or out-of-date run or an ngspice error. About 2 minu
 with a comment naming its generator and run.
 
 `make plots` draws the datasheet's curves: the tia, zin and pe1 benches at typ on the schematic and
-on the extracted core, then `doc/plots.py` makes `doc/img/*.png` from those runs and from
+on the extracted core and the recovery bench at typ on the extracted core (its runs keep `cin` and `vth`
+beside `out`), then `doc/plots.py` makes `doc/img/*.png` from those runs and from
 `doc/data/*.csv` (the ToT curve, the dark-count histogram, the supply budget and the timing curve with
 its floors; it installs matplotlib into `build/venv` if it is missing).
 While you design, run one bench at one corner: `signoff sim signoff/sabit.toml BENCH --corner typ`.
@@ -385,7 +396,7 @@ pairs, least squares by Householder QR (`fit::lsq`), polynomial roots (`fit::roo
 (`fit::nm`), level crossings with their direction (`fit::crossings`), linear interpolation
 (`fit::interp`, which holds the end value outside its table), and the fits of the model's
 parameters, each with its equation beside it: the transimpedance's rational fit (`fit::rational`),
-the output clip, Mb's current, the shaping and coupling networks, the comparator input's capacitance,
+the output clip, the restorer's pull-down current, the shaping and coupling networks, the comparator input's capacitance,
 the noise spectrum's total and median frequency, the buffer's thresholds and delays, and the
 comparator's dynamics and their cost (`fit::cmp_edges`, `fit::cmp_cost`). Every failure is a Tcl
 error with a message, which the bench turns into its non-zero exit: a missing file, a short row or a

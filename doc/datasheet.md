@@ -8,17 +8,20 @@ below the threshold, so its width, the time over threshold (ToT), grows with the
 avalanche: you read the time from the edge and the number of photoelectrons from the width.
 
 - Input for a 45.9 pF SiPM at 8x10^4 gain (12.8 fC a photoelectron), through its bond wire
-- |Zin| at most 16.9 ohm from 1 to 100 MHz, transimpedance bandwidth 144 MHz (typ, extracted)
-- 15.2 mV at the comparator input for one photoelectron (typ, extracted)
-- One output pulse per event; ToT 9.82, 14.50 and 16.30 ns at 1, 2 and 3 photoelectrons (typ, extracted)
-- 6.30 mW at 1.2 V (typ, extracted); 1.08 to 1.32 V, -20 to 85 C
-- Jitter at one photoelectron 315 ps rms at typ: the 150 ps target is not met (see "What is not met")
+- |Zin| at most 16.7 ohm from 1 to 100 MHz, transimpedance bandwidth 164 MHz (typ, extracted, run C)
+- 17.6 mV at the comparator input for one photoelectron (typ, extracted, run C)
+- One output pulse per event; ToT 10.88, 16.36 and 18.88 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
+- A photoelectron 30 ns after a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its own
+  pulse, at every corner (extracted, run C)
+- 6.06 mW at 1.2 V (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
+- Jitter at one photoelectron 314.5 ps rms at typ: the 150 ps target is out of reach at this power
+  (see "What is not met" and the timing curve)
 
 Every figure below says where it comes from: **extracted** (the preamplifier and comparator
-simulated from their drawn layouts, the bias, coupling and the kit's buffers as schematics; signoff
-calls such a run "on the schematic" since not every block is drawn), **schematic** (every block from
-its schematic) or **model** (the real-number model). Each figure names its run; the runs are listed
-under "Runs".
+simulated from their drawn layouts, the bias, coupling, decoupling and the kit's buffers as schematics;
+signoff calls such a run "on the schematic" since not every block is drawn), **schematic** (every
+block from its schematic) or **model** (the real-number model). Each figure names its run; the runs
+are listed under "Runs".
 
 ## Block diagram
 
@@ -26,22 +29,26 @@ under "Runs".
  board                          chip: sabit_top
  SiPM 45.9 pF || i(t)
    --[1.5 nH, 0.15 ohm]-- in --1.04 ohm-- sabit_preamp --pout--> sabit_acc --cin--> sabit_comp --> sg13g2_buf_2 --> out
-                                          FVF M1 M2 IB1, IB2      Cc 3.2 pF MIM     PMOS pair,      on dvdd/dvss
-                                          boost Mf + cascode,     Mb diode,         cascoded OTA,
-                                          MP2 (gate on in), Rf    Rsh 10 kOhm       clamp            (TDC input)
-                                          M3 = 15 x M2, RL        replica -> base  <-- vth (through 1 kOhm)
+                                          FVF M1 M2 IB1, IB2      Cc 3.2 pF MIM,    PMOS pair,      on dvdd/dvss
+                                          boost Mf + cascode,     Rsh 10 kOhm,      cascoded OTA,
+                                          MP2 (gate on in), Rf    baseline          clamp            (TDC input)
+                                          M3 = 15 x M2, RL        restorer,        <-- vth (through 1 kOhm)
+                                                                  reference diode -> base
  iref 10 uA -------------------> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
- avdd/avss: sabit_decap (29.4 pF MIM, damped by 9.6 ohm + 58.8 pF)   dvdd/dvss: 14.7 pF MIM
+ sabit_decap: avdd-avss 29.4 pF MIM, damped by 9.6 ohm + 58.8 pF; dvdd-dvss 14.7 pF MIM
 ```
 
 The SiPM current flows into `in`, which the preamplifier holds still (a flipped voltage follower
 whose input device is boosted by the Mf-Rf path; after LUCAS, "LUCAS: A CMOS-Based Fast Readout ASIC
 for Silicon Photomultipliers - Measurement and Performance Evaluation", Sec. II, eq. 1). The current
 leaves as a voltage drop at `pout` (transimpedance N RL). The coupling capacitor Cc passes the pulse
-to `cin`, where a large diode Mb sets the baseline, so the preamplifier's offset never reaches the
-comparator; Rsh with the comparator's input capacitance shapes the pulse. The comparator's output
-rises when `cin` falls below `vth`. `base` is a replica of the baseline at `cin`, for you to set the
-threshold from.
+to `cin`, so the preamplifier's offset never reaches the comparator; Rsh with the comparator's input
+capacitance shapes the pulse. Between events a baseline restorer holds `cin` at `base`, the gate-source
+voltage of a reference diode: a 0.3 uA pull-up against a pull-down whose gate is driven from the
+difference by a gain stage of about 18. A pulse cuts the pull-down off, so only the small pull-up
+recharges Cc while the pulse lasts, and the channel is ready for the next photoelectron within tens of
+nanoseconds of a large event. The comparator's output rises when `cin` falls below `vth`; you set the
+threshold from `base`.
 
 ## Pins
 
@@ -50,21 +57,22 @@ order.
 
 | pin | type | direction | range, use |
 |---|---|---|---|
-| in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.317 V (typ, extracted, run O). 1 to 20 photoelectrons shown (ToT curve, settle bench) |
-| vth | analog | input (voltage) | comparator threshold. Set it to V(base) minus half a photoelectron: 245.5 mV at typ (V(base) 253.2 mV, half a photoelectron 7.6 mV; extracted, run P). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
+| in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.317 V (typ, extracted, run O). 1 to 200 photoelectrons shown (ToT curve, recovery bench) |
+| vth | analog | input (voltage) | comparator threshold. Set it to V(base) minus half a photoelectron: 244.4 mV at typ (V(base) 253.1 mV, half a photoelectron 8.80 mV; extracted, run C). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
 | iref | analog | input (current) | reference current, 10 uA into the chip; the pin sits at 0.879 V (typ, extracted, run O) |
 | out | digital | output | CMOS, dvss to dvdd, from sg13g2_buf_2; low at rest; high from the threshold crossing to the return, the ToT. Run into one sg13g2_buf_1 and 10 fF |
-| base | analog | output (voltage) | DC replica of the baseline at `cin`: 253.2 mV at typ (extracted, run P); about 0.24-0.32 V over the corners; it follows `cin` within 0.002 mV at every corner (row base_track). Its source is a diode on a small replica current: load it with a gate only |
-| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.25 mA at typ (schematic, run S); two bond wires on avss |
-| dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 1.6 uA at rest (typ, schematic, run S) |
+| base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 253.1 mV at typ; 319.5, 255.6 and 243.0 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 180.0 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
+| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.05 mA at typ (extracted, run C, the power bench); two bond wires on avss |
+| dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 0.61 uA at rest (typ, extracted, run O) |
 
-Set the threshold from `base`, never as a fixed voltage: the baseline follows Mb's gate-source
-voltage, which falls by about 1 mV per degree, and `base` follows it. The benches measure the peak
-of one photoelectron at `cin` in a first run and set vth = V(base) - peak/2.
+Set the threshold from `base`, never as a fixed voltage: the baseline is the reference diode's
+gate-source voltage, which falls by about 0.6 mV per degree (319.5 mV at -20 C, 255.6 mV at 85 C, slow
+corners), and the restorer holds `cin` to it. The benches measure the peak of one photoelectron at
+`cin` in a first run and set vth = V(base) - peak/2.
 
 Keep supply ripple off avdd, and land the SiPM's return beside the chip's avss bond wires: the
-channel fires on about 0.2 mV of ripple near 100 MHz, and on 5 mV anywhere from 20 to 400 MHz (see
-"What is not met").
+channel fires on 0.24 mV of ripple near 100 MHz, and on 5 mV anywhere from 20 to 200 MHz (see
+"What is not met" and the supply budget under "Curves").
 
 ## Default conditions
 
@@ -87,10 +95,12 @@ Unless a figure says otherwise, it is at typ:
 | avdd = dvdd | 1.08 to 1.32 V |
 | temperature | -20 to 85 C |
 | process | the kit's ss, tt and ff |
-| corners run | typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) |
+| corners run in CI | typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) |
+| crossings run outside CI | ss_cold (ss, 1.08 V, -20 C, nominal passives), ff_hot_low (ff, 1.08 V, 85 C), ss_bcs (ss, 1.08 V, 85 C, bcs), ff_wcs (ff, 1.32 V, -20 C, wcs): `make crossings`, run X |
 
-Fast and hot at 1.08 V lies inside these ranges but outside the corners run in CI; there the input
-branch leaves saturation (see "What is not met").
+At the crossings the shortest benches meet their rows: zin at most 23.5 ohm (ss_bcs), tia_bw at least
+136.6 MHz (ss_bcs), loop_pm at least 57.5 deg (ff_wcs), pe_peak at least 15.6 mV, base_track at most
+0.35 mV and headroom at least 12.2 mV (ff_hot_low), kick at most 0.64 mV (ss_cold) (run X).
 
 ## Results
 
@@ -100,24 +110,29 @@ made.
 
 | row | limit | schematic, typ | extracted, typ | extracted, worst (corner) | state |
 |---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 17.0 | 16.9 | 21.1 (slow_hot) | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 158.2 | 144.4 | 128.3 (slow_hot) | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 15.5 | 15.2 | 14.3 (slow_hot) | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 68.1 | 62.6 | 62.2 (slow_hot) | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.7 | 16.7 | 20.9 (slow_hot) | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 167.5 | 163.7 | 145.9 (slow_hot) | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 17.6 | 16.5 (slow_hot) | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 62.3 | 57.5 | 57.0 (slow_hot) | met |
 | offset: comparator offset, sigma of 30 samples (mV) | <= 1.5 (stretch 1) | 1.19 | 0.91 | typ only | met; stretch met extracted, missed on the schematic |
-| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 324.5 | 315.5 | 356.8 (slow_hot) | missed |
-| power (mW) | <= 6.5 | 6.31 | 6.30 | typ only | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | 80.7 | 80.7 | 46.3 (slow_hot) | met |
+| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 314.5 | 353.8 (slow_hot) | missed: out of reach |
+| power (mW) | <= 6.5 | 6.07 | 6.06 | typ only | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 68.0 | 67.9 | 59.3 (fast_cold) | met |
 | one_pulse: wrong pulses in the 1,2,3,1,2,3 pe train | 0 | 0 | 0 | 0 (every corner) | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 (every corner) | met |
-| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.0013 | 0.001 | 0.002 (fast_cold) | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 1.37 | 1.31 | 1.58 (slow_cold) | met |
-| supply_loop: supply loop gain | <= 0.5 | -0.063 | -0.066 | 0.003 (fast_cold) | met |
-| kick: differential threshold kick (mV) | <= 1 | 0.49 | 0.45 | 0.57 (slow_cold) | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 18 | 18 | 22 (slow_hot) | missed |
-| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 127.4 | typ only | met |
-| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 60.3 | typ only | met |
-| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 66.0 | typ only | met |
+| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.15 | 0.15 | 0.20 (fast_cold) | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 1.63 | 3.26 (slow_hot) | met |
+| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.047 | 0.040 (fast_cold) | met |
+| kick: differential threshold kick (mV) | <= 1 | 0.56 | 0.53 | 0.67 (slow_cold) | met |
+| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 41 | 41 (typ, fast_cold) | missed |
+| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.645 | 0.691 (slow_cold) | missed |
+| recovery: least spacing after 20 pe for the 1-pe event's own pulse (ns) | <= 50 | 30 | 30 | 30 (every corner) | met |
+| recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 70 (fast_cold) | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.26 | 0.49 (slow_hot) | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.65 | 1.33 (slow_hot) | met |
+| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 144.9 | typ only | met |
+| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 53.3 | typ only | met |
+| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 39.6 | typ only | met |
 
 The offset's extracted figure is the drawn comparator (run C; `signoff run signoff/sabit_comp.toml`
 gives the same 0.91 mV on the comparator alone). The schematic column has no estimated wire loads on
@@ -125,74 +140,77 @@ the preamplifier and comparator (their schematics lost them when the layout took
 
 ### Typical characteristics
 
-At typ. Schematic: run S; extracted: run C where the README records it, else run P or J as named.
+At typ. Schematic: run S; extracted: run C, or run O where named.
 
 | figure | schematic | extracted |
 |---|---|---|
-| transimpedance in mid-band, \|v(pout)/i\| (kOhm) | 13.4 (S) | 13.5 (P) |
-| \|Zin\| at 1 MHz (ohm) | 10.8 (S) | 10.4 (P) |
-| boost A = \|v(g1)/v(in)\| at 1 MHz | 18.1 (S) | 19.3 (P) |
-| 1-pe peak at `pout` (mV) | 24.3 (S) | 23.5 (P) |
-| threshold, half a photoelectron below `base` (mV) | 245.4 (S) | 245.5 (P) |
-| ToT at 1, 2, 3 pe (ns) | 9.60, 14.00, 15.81 (S) | 9.82, 14.50, 16.30 (C) |
-| arrival delay of the 1-pe edge (ns) | 6.67 (S) | 7.37 (C) |
-| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | 1.40 (S) | 1.30 (J) |
-| slope of the 1-pe pulse at the threshold (mV/ns) | 4.32 (S) | 4.13 (J) |
-| comparator input noise at its trip point (uV rms) | 47.6 (S) | 43.1 (J) |
-| wrong pulses in the train with seeded noise | 0 (S) | not recorded |
-| loop step overshoot (%) | 7.3 (S) | not recorded |
+| \|Zin\| at 1 MHz (ohm) | not recorded | 8.98 (C) |
+| boost A = \|v(g1)/v(in)\| at 1 MHz | not recorded | 19.9 (C) |
+| 1-pe peak at `pout` (mV) | not recorded | 25.6 (C) |
+| threshold, half a photoelectron below `base` (mV) | not recorded | 244.4 (C) |
+| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 10.88, 16.36, 18.88 (C) |
+| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.23 (C) |
+| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.49 (C) |
+| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.75 (C) |
+| comparator input noise at its trip point (uV rms) | not recorded | 43.1 (C) |
+| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.583 nV/rtHz, 7.62 pA/rtHz (C) |
+| wrong pulses in the train with seeded noise | 0 (S) | 0 at every corner (C) |
+| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 10.88 (C) |
 
 ### The model against the transistors
 
-The model (model/sabit_channel.sv) takes its parameters from block runs at typ and is held to the
-transistors (extracted core) at typ. Model figures: run M; transistor figures: the runs named in
-doc/data/tot_curve.csv and doc/data/dark_hist.csv.
+The model (model/sabit_channel.sv) takes its parameters from block runs at each corner and is held to
+the transistors (extracted core). Model figures: run M at typ, run C at every corner; transistor
+figures: the runs named in doc/data/tot_curve.csv and doc/data/dark_hist.csv.
 
 | figure | limit | model | transistors | error | state |
 |---|---|---|---|---|---|
-| model_delay: arrival delay of the 1-pe edge (ns) | error <= 10 % | 7.295 | 7.359 | -0.87 % | met; 2.01 % at worst (fast_cold) |
-| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 9.847 | 9.818 | +0.29 % | met; 2.85 % at worst (fast_cold) |
-| ToT at 1 pe (ns) | | 9.833 | 9.818 | +0.15 % | |
-| ToT at 3 pe (ns) | | 16.224 | 16.323 | -0.61 % | |
-| ToT at 10 pe (ns) | | 21.270 | 20.828 | +2.12 % | |
-| ToT at 20 pe (ns) | | 24.346 | 23.359 | +4.23 % | |
-| dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,993 pulses | | | |
+| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 6.05 % at typ, 6.83 % at worst (slow_cold) | met (run C) |
+| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 10.209 | 10.885 | -6.21 % at typ, 6.21 % at worst | met (runs M and C) |
+| ToT at 1 pe (ns) | | 10.149 | 10.885 | -6.76 % | run M |
+| ToT at 3 pe (ns) | | 19.025 | 18.875 | +0.79 % | run M |
+| ToT at 10 pe (ns) | | 25.642 | 25.256 | +1.53 % | run M |
+| ToT at 20 pe (ns) | | 28.985 | 28.544 | +1.54 % | run M |
+| dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,993 pulses | | | run M |
 
-At every corner (run B, the model bench; model against transistors):
+At every corner (run C, the model bench; |model - transistors| / transistors):
 
-| corner | arrival delay, model / transistors (ns) | error | dark-count peak / 1-pe ToT (ns) | error |
-|---|---|---|---|---|
-| typ | 7.295 / 7.359 | 0.87 % | 9.847 / 9.818 | 0.29 % |
-| slow_cold | 7.157 / 7.228 | 0.99 % | 11.660 / 11.625 | 0.30 % |
-| slow_hot | 7.689 / 7.775 | 1.11 % | 11.173 / 10.984 | 1.72 % |
-| fast_cold | 7.037 / 7.181 | 2.01 % | 8.862 / 8.617 | 2.85 % |
+| corner | arrival delay | dark-count peak against the 1-pe ToT |
+|---|---|---|
+| typ | 6.05 % | 6.21 % |
+| slow_cold | 6.83 % | 3.42 % |
+| slow_hot | 6.39 % | 4.48 % |
+| fast_cold | 5.74 % | 6.13 % |
 
 The model reads its parameters from block runs at the same corner: the transimpedance's poles and
-zeros with the SiPM and bond wire, the output clip, the coupling and shaping, Mb's current against
-its voltage, the noise at `cin` and its spectrum, the comparator's DC transfer, offset, input
-capacitance and dynamics, and the buffer's delays (README.md, "The model").
+zeros with the SiPM and bond wire, the output clip, the coupling and shaping, the restorer's pull-down
+against its pull-up, fitted on pb itself, the noise at `cin` and its spectrum, the comparator's DC
+transfer, offset, input capacitance and dynamics, and the buffer's delays (README.md, "The model").
+It leaves the restorer's gain-stage pole out, and its 1-pe ToT comes out short of the transistors'
+by 6.8 % at typ.
 
 ## Power
 
-6.30 mW at typ, 1.2 V, extracted (run C; schematic 6.31 mW, run S): the mean supply current from 3 to
-4 us after a 1 us supply ramp, with no event. The analog supply takes 5.25 mA (schematic, run S); the
-output buffer's supply draws 1.6 uA at rest, and its switching current per pulse was not run.
+6.06 mW at typ, 1.2 V, extracted (run C; schematic 6.07 mW, run S): the mean supply current from 3 to
+4 us after a 1 us supply ramp, with no event. The analog supply takes 5.05 mA (run C); the restorer
+draws about 21 uA of it. The output buffer's supply draws 0.61 uA at rest (run O), and its switching
+current per pulse was not run.
 
 ## Area
 
 | part | area (um^2) | source |
 |---|---|---|
-| sabit_preamp, drawn | 8,648 | signoff's area figure of the layout |
-| sabit_comp, drawn | 1,978 | signoff's area figure of the layout |
-| **drawn core** | **10,626** | against a target of 8,000 |
-| sabit_acc: Cc (46 x 46 um MIM), Cb, Mb and its replica, Rsh, their two current sources | ~2,300 | estimate: device area from build/netlist/sabit_acc.spice (2,216 MIM, 61 MOS gates, 38 rppd) |
+| sabit_preamp, drawn | 9,004 | signoff's area figure of the layout (run C) |
+| sabit_comp, drawn | 1,978 | signoff's area figure of the layout (run C) |
+| **drawn core** | **10,982** | against a target of 8,000 |
+| sabit_acc: Cc (46 x 46 um MIM), Cb (10 x 10 um), the restorer's 15 MOS devices, Rsh, Rg | ~2,640 | estimate: device area from build/netlist/sabit_acc.spice (2,216 MIM, 231 MOS gates, 91 rppd and rhigh) |
 | sabit_bias: cascoded mirrors and resistors | ~100 | estimate: device area from build/netlist/sabit_bias.spice |
-| sabit_decap on avdd-avss: 4 + 8 MIM of 70 x 70 um, 9.6 ohm rppd | ~58,850 | estimate: device area from spice/sabit_top.spice |
-| decoupling on dvdd-dvss: 2 MIM of 70 x 70 um | ~9,800 | estimate: device area from spice/sabit_top.spice |
-| **channel with bias and decoupling** | **~81,700** | drawn core plus the estimates |
+| sabit_decap on avdd-avss: 4 + 8 MIM of 70 x 70 um, 9.6 ohm rppd | ~58,850 | estimate: device area from build/netlist/sabit_decap.spice |
+| sabit_decap on dvdd-dvss: 2 MIM of 70 x 70 um | ~9,800 | estimate: device area from build/netlist/sabit_decap.spice |
+| **channel with bias and decoupling** | **~82,400** | drawn core plus the estimates |
 
 The estimates add the devices' own areas (MOS gate W x L, MIM plate, resistor body) and leave out
-spacing and wiring, so the drawn blocks will be larger. The decoupling is 84% of the total.
+spacing and wiring, so the drawn blocks will be larger. The decoupling is 83 % of the total.
 
 ![the drawn core: sabit_preamp (left), sabit_comp (right)](img/sabit_core_layout.png)
 
@@ -201,34 +219,40 @@ spacing and wiring, so the drawn blocks will be larger. The decoupling is 84% of
 
 ## What is not met
 
-These rows stand in `signoff/pending` with their best figures.
+The first two are rows of the specification and stand in `signoff/pending` with their best figures;
+the others are aims and budgets that no row gates.
 
-- **Jitter at one photoelectron.** 315.5 ps rms at typ, 356.8 ps at slow_hot, 281.6 ps at
-  slow_cold and 291.3 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). This is the
-  best of three recorded attempts (current reuse, the parallel noise terms, shaping and current;
-  doc/design-notes.md, "Jitter: three attempts"). The figure is an estimate: integrated `.noise`
-  over the slope of a 1-pe transient at the threshold. The noise sheet in doc/design-notes.md
-  (slow_hot, schematic, 360.9 ps) has 1.38 mV at `cin` against the 0.57 mV that 150 ps allows at that
-  slope; Mf and MP2 give most of it and would need about 7x their current at this bandwidth.
+- **Jitter at one photoelectron.** 314.5 ps rms at typ, 353.8 ps at slow_hot, 283.9 ps at slow_cold
+  and 290.1 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
+  6.5 mW (design review R4-1) and this is the best of three recorded attempts (current reuse, the
+  parallel noise terms, shaping and current; doc/design-notes.md, "Jitter: three attempts"). The
+  floor deck `benches/jitter_floor.sp` (run F) puts an ideal front end with all of 6.5 mW in its input
+  devices at 140.1 ps (e_n 0.223 nV/rtHz, i_n 5 pA/rtHz, four best-placed poles, 85 C), and the
+  design's own input noise at slow_hot (e_n 0.707 nV/rtHz, i_n 7.69 pA/rtHz) at 332.1 ps: the shaping
+  is within 7 % of the best for that noise, and the distance to 150 ps is in the noise itself. Above
+  one photoelectron the edge steepens: 171 ps at 2 pe, 135 ps at 3 and 104 ps at 5 (typ, run T; the
+  timing curve below). The figure is an estimate: integrated `.noise` over the slope of a 1-pe
+  transient at the threshold.
 - **Supply rejection.** With 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz and no
-  event, the channel gives 18 pulses at typ and 22 at slow_hot (17 fast_cold, 19 slow_cold;
-  extracted, run C). From the board's avdd to the comparator's input the gain reaches 34 V/V at
-  100 MHz (typ, schematic, run S): hold the board's analog rail below about 0.2 mV of ripple from 20
-  to 400 MHz. A voltage between the chip's ground landing and the SiPM's return drives the SiPM's
-  capacitance into `in`: 153 V/V at 105 MHz to the comparator's input (typ, schematic, run S), so
-  land the SiPM's return beside the chip's avss bond wires. Three recorded attempts on chip missed
-  (doc/design-notes.md, "Supply ripple: three attempts"); what would hold the row, a rail for the
-  preamplifier held against avss from 1 to 400 MHz, needs far more MIM than the core or a regulator
-  with a loop past 400 MHz.
-- **Headroom, fast and hot at 1.08 V.** At ff, 1.08 V, 85 C the current source IB2 and M2 leave
-  saturation (least Vds - vdsat -38.6 mV; `make crossings`, extracted), a case inside the operating
-  ranges but outside CI's corners. The other rows run at the crossings are met (doc/design-notes.md,
-  "Crossings").
-- **Core area.** 10,626 um^2 against the 8,000 um^2 target (the input MIM of the current reuse, 3,600
-  um^2, and the cascode came with the jitter attempts).
+  event, the channel gives 41 pulses at typ and fast_cold, 35 at slow_cold and 26 at slow_hot, and
+  `out` is high for up to 0.69 of a run (slow_cold; extracted, run C). From 20 to 200 MHz `out` follows
+  the ripple, one pulse a cycle or fewer; at 400 MHz it stays low. The supply budget below gives the
+  ripple that reaches half a photoelectron at each frequency: 0.24 mV at 105 MHz (typ) and 0.22 mV at
+  95 MHz (slow_hot), run U. A voltage between the chip's ground landing and the SiPM's return drives
+  the SiPM's capacitance into `in`, so land the SiPM's return beside the chip's avss bond wires. Three
+  recorded attempts on chip missed (doc/design-notes.md, "Supply ripple: three attempts"); what would
+  hold the row, a rail for the preamplifier held against avss from 1 to 400 MHz, needs far more MIM than
+  the core or a regulator with a loop past 400 MHz.
+- **The baseline after a large event.** 50 ns after the start of a 20-pe event the baseline is still
+  3.3 mV above its rest (3.6 mV at 60 ns), against an aim of about 2 mV; after a clipped 200-pe event
+  4.5 mV at 70 ns (typ, extracted, run P). The recovery rows are met, but a photoelectron in that time
+  gives a pulse up to 58 % short (80 % after 200 pe) and 1.0-1.6 ns late (up to 2.5 ns after 200 pe):
+  see "Reading the recovery" under "Curves".
+- **Core area.** 10,982 um^2 against the 8,000 um^2 target (the input MIM of the current reuse, 3,600
+  um^2, and the cascode came with the jitter attempts; C1b with the recovery).
 - **Comparator delay.** 2.7 ns at 5 mV of overdrive at slow_hot against a 2 ns budget (no row gates
   it; doc/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
-  delay, 7.37 ns at typ.
+  delay, 7.23 ns at typ (run C).
 
 ## Curves
 
@@ -252,35 +276,102 @@ extracted (solid), with each run's working threshold (dotted), V(base) - peak/2.
 one state in this run (vth 50 mV above the baseline), so the trace carries no switching kick. Data: `make
 plots`, the pe1 bench at typ, with and without `--schematic` (run P).*
 
+![recovery after a large event](img/sabit_recovery.png)
+
+*A large event, then one photoelectron, at typ (extracted): `cin - vth` with `out`'s pulses shaded.
+Top: 20 pe at 20 ns and 1 pe 30 ns after it, the least spacing of the recovery row. Bottom: a clipped
+200 pe and 1 pe 50 ns after it. The dotted trace is the same photoelectron alone. Data: `make plots`,
+the recovery bench at typ (`signoff sim signoff/sabit.toml recovery --corner typ`, run P).*
+
+Reading the recovery (run P; `doc/plots.py` prints the table from the recovery bench's runs at typ).
+The large event leaves the baseline above its rest while it comes back: the pull-up's charge during the
+pulse and the high-pass's return of the pulse's area (a lone photoelectron itself overshoots by 1.8 mV,
+42 ns after it). A photoelectron that arrives then gives its own pulse, but it starts from a higher
+baseline: its edge comes late and its ToT short, so the TDC times it late and reads it as less charge.
+200 ns after the large event both are back within 0.6 %.
+
+| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 10.88 ns |
+|---|---|---|---|---|---|
+| 20 pe | 30 | -1.49 | +1.16 | 6.65 | -38.9 % |
+| 20 pe | 40 | +2.40 | +1.17 | 5.80 | -46.7 % |
+| 20 pe | 50 | +3.29 | +1.51 | 4.72 | -56.6 % |
+| 20 pe | 60 | +3.64 | +1.44 | 5.03 | -53.7 % |
+| 20 pe | 80 | +2.15 | +0.55 | 8.58 | -21.2 % |
+| 20 pe | 200 | -0.02 | -0.01 | 10.91 | +0.3 % |
+| 200 pe, clipped | 50 | +3.46 | +1.92 | 3.46 | -68.2 % |
+| 200 pe, clipped | 60 | +4.26 | +2.49 | 2.16 | -80.1 % |
+| 200 pe, clipped | 70 | +4.45 | +1.93 | 3.60 | -66.9 % |
+| 200 pe, clipped | 100 | +1.18 | +0.25 | 9.87 | -9.3 % |
+| 200 pe, clipped | 120 | +0.09 | -0.00 | 10.91 | +0.2 % |
+| 200 pe, clipped | 200 | +0.03 | +0.01 | 10.81 | -0.6 % |
+
+If you use ToT for energy or a walk correction, drop or flag a pulse that starts within about 100 ns
+(20 pe) or 120 ns (a clipped 200 pe) of a large event's edge.
+
+![jitter against photoelectrons](img/sabit_timing.png)
+
+*The timing curve: rms jitter against the pulse's charge at the half-photoelectron threshold, noise
+and threshold those of one photoelectron, the slope of each pulse at the crossing (an estimate),
+extracted core, typ and slow_hot; the two floors of `benches/jitter_floor.sp` at one photoelectron
+beside it. Data: doc/data/timing_curve.csv (`make timing-curve`, run T) and doc/data/jitter_floor.csv
+(`make jitter-floor`, run F).*
+
+| photoelectrons | 1 | 2 | 3 | 5 | 10 | 20 |
+|---|---|---|---|---|---|---|
+| jitter, typ (ps rms) | 314.5 | 171.4 | 134.6 | 104.4 | 78.0 | 60.1 |
+| jitter, slow_hot (ps rms) | 353.8 | 197.6 | 156.5 | 122.3 | 91.6 | 71.3 |
+| slope at the threshold, typ (mV/ns) | 4.75 | 8.71 | 11.10 | 14.31 | 19.15 | 24.85 |
+
+| floor at 1 pe (run F) | e_n (nV/rtHz) | i_n (pA/rtHz) | poles (MHz) | floor (ps) |
+|---|---|---|---|---|
+| (a) ideal front end on 6.5 mW, 85 C | 0.223 | 5 | 200, 200, 238, 238 | 140.1 |
+| (b) the design's own noise, slow_hot | 0.707 | 7.69 | 100, 141, 141, 168 | 332.1 |
+
+![supply budget](img/sabit_supply.png)
+
+*The board designer's supply budget: |H| from the board's avdd to `cin - vth` from 1 MHz to 1 GHz
+(top), and the ripple on the board's avdd that reaches half a photoelectron at each frequency
+(bottom), extracted core, typ and slow_hot, at rest with the threshold set. Data:
+doc/data/supply_transfer.csv (`make supply-curve`, run U): at most 36.3 V/V at 105 MHz (typ) and 37.5
+V/V at 95 MHz (slow_hot), so 0.24 and 0.22 mV of ripple there reach half a photoelectron (8.80 and
+8.24 mV). Keep the board's analog rail below that curve.*
+
 ![ToT against photoelectrons](img/sabit_tot_curve.png)
 
 *Time over threshold from 1 to 20 photoelectrons at typ: the model (line), and the transistors
 (extracted core) at 1, 3, 10 and 20 photoelectrons with the model's error beside each. Data:
-doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -0.6 to +4.2 % of the
+doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -6.8 to +1.5 % of the
 transistors at the four points.*
 
 ![dark-count histogram](img/sabit_dark_hist.png)
 
 *ToT histogram of a dark-count run at 200 kcounts/s on the bench SiPM, with optical crosstalk, typ,
 from the model with its noise on; the dashed line is the transistors' 1-pe ToT (extracted core).
-Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,993 pulses, first peak 9.847 ns
-against the transistors' 9.818 ns (+0.29 %).*
+Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,993 pulses, first peak 10.209 ns
+against the transistors' 10.885 ns (-6.21 %).*
 
 ## Runs
 
-- **C**: CI's `signoff run signoff/sabit.toml` on a clean clone, at typ, slow_cold, slow_hot and
-  fast_cold; the preamplifier and comparator extracted (merged fingers, capacitance), the rest
-  schematic; mismatch rows 30 fixed-seed samples at typ. Its figures are README.md's "Results".
+- **C**: CI's `bash .ci/run` on a clean clone: `signoff run signoff/sabit.toml` at typ, slow_cold,
+  slow_hot and fast_cold, the preamplifier and comparator extracted (merged fingers, capacitance), the
+  rest schematic, mismatch rows 30 fixed-seed samples at typ, the planted faults; `signoff run` of
+  signoff/sabit_preamp.toml and signoff/sabit_comp.toml. Its figures are README.md's "Results"; the
+  per-device figures above (noise, boost, `pout`) are from the same run's bench logs.
 - **S**: `signoff sim signoff/sabit.toml BENCH -j 1 --corner typ --schematic --samples 0`, one bench
-  at a time, for zin, tia, pe1, loop, jitter, power, headroom, train, kick, settle and supply; offset
-  the same without `--samples 0` (30 samples). Every block from its schematic.
+  at a time, for zin, tia, pe1, loop, jitter, power, headroom, train, kick, settle, supply and
+  recovery; offset the same without `--samples 0` (30 samples). Every block from its schematic.
 - **P**: `make plots`: the tia, zin and pe1 benches at typ, each with and without `--schematic`
-  (`--samples 0`, runs in build/plots/), then doc/plots.py. Its figures agree with runs S and C.
-- **J**: `signoff sim signoff/sabit.toml jitter -j 1 --corner typ --samples 0`, extracted core: the
-  noise, slope and comparator noise above (315.5 ps, as run C).
-- **O**: the operating point at typ of the deck that run P wrote for pe1 (extracted core), by hand in
-  ngspice with `op` in place of its control block: the pin voltages.
+  (`--samples 0`, runs in build/plots/), and the recovery bench at typ, extracted; then doc/plots.py.
+  Its figures agree with runs S and C.
+- **O**: the operating point at typ of the deck that run C wrote for pe1 (extracted core), by hand in
+  ngspice with `op` in place of its control block and the threshold at V(base) - 8.8 mV: the pin
+  voltages and the dvdd current at rest.
 - **M**: the model (model/sabit_channel.sv, in Icarus) with its parameters from the model bench's block
   runs at typ: `make tot-curve` and `make dark-count` (0.5 ns histogram bins, seed 1).
-- **B**: the model bench, `signoff sim signoff/sabit.toml model --corner C` at each corner, one at a
-  time (the same bench runs in CI's `signoff run`).
+- **F**: `make jitter-floor`: the jitter bench at slow_hot (extracted), then `benches/jitter_floor.sp`
+  with its e_n and i_n (doc/data/jitter_floor.csv).
+- **T**: `make timing-curve`: the bench timing at typ and slow_hot, `--at npe=1,2,3,5,10,20`
+  (doc/data/timing_curve.csv).
+- **U**: `make supply-curve`: the supply bench's AC run at typ and slow_hot (doc/data/supply_transfer.csv).
+- **X**: `make crossings`: `signoff run crossings/sabit_crossings.toml`, the shortest benches at the
+  four crossings of the ranges (doc/design-notes.md, "Crossings").

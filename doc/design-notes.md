@@ -311,7 +311,7 @@ First run, the design before R4-3 (worst of the four only):
 | headroom (mV) | >= 0 | -38.6 | ff_hot_low | missed |
 | kick (mV) | <= 1 | 0.53 | ss_cold | met |
 
-Second run, the design as it stands (SIGNOFF PASS, 7 of 7 rows):
+Second run, after R4-3 with the diode Mb still in the coupling (SIGNOFF PASS, 7 of 7 rows):
 
 | row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | state |
 |---|---|---|---|---|---|---|
@@ -325,6 +325,22 @@ Second run, the design as it stands (SIGNOFF PASS, 7 of 7 rows):
 
 Headroom at ff_hot_low by device (mV): M1 59.0, M2 22.9, Mf 137.1, MC 12.2, IB1 312.7, IB2 17.7,
 MP2 402.5, comparator pair 32.3 and 18.4, tail 353.0.
+
+Third run, the design as it stands: the restorer (R4-2) and C1b in place (run X, `make crossings` on
+main after CI's run C; SIGNOFF PASS, 7 of 7 rows):
+
+| row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | state |
+|---|---|---|---|---|---|---|
+| zin (ohm) | <= 25 | 15.66 | 20.78 | 23.48 | 13.07 | met |
+| tia_bw (MHz) | >= 100 | 174.5 | 143.3 | 136.6 | 182.0 | met |
+| loop_pm (deg) | >= 50 | 59.3 | 58.1 | 60.1 | 57.5 | met |
+| pe_peak (mV) | >= 10 | 17.10 | 15.61 | 16.06 | 18.51 | met |
+| base_track (mV) | <= 1 | 0.064 | 0.351 | 0.186 | 0.140 | met |
+| headroom (mV) | >= 0 | 88.2 | 12.2 | 78.2 | 60.1 | met |
+| kick (mV) | <= 1 | 0.642 | 0.205 | 0.466 | 0.553 | met |
+
+Headroom at ff_hot_low by device (mV): M1 59.0, M2 22.9, Mf 137.1, MC 12.2, IB1 312.7, IB2 17.7,
+MP2 402.5, comparator pair 32.2 and 17.2, tail 353.6; `base` sits at 0.180 V there.
 
 - **Fast and hot at 1.08 V, IB2 and M2 left saturation** (first run: IB2 -38.6 mV, M2 -11.7 mV;
   every other device >= +15 mV). Cause: their drains are `in`, which sits at Vgs(Mf), 236 mV there
@@ -462,9 +478,22 @@ Extracted core (sabit_preamp and sabit_comp), the other leaves schematic.
 
 - **The board's budget.** `make supply-curve` (the supply bench's AC run at typ and slow_hot,
   `doc/data/supply_transfer.csv`, `doc/img/sabit_supply.png`): |H| from the board's avdd to
-  `cin - vth` peaks at 31.5 V/V at 95 MHz (typ) and 32.3 V/V at 87 MHz (slow_hot), so 0.24 mV and
-  0.22 mV of ripple there reach half a photoelectron (7.61 and 7.12 mV). Both rows stay open with the
-  attempts of "Supply ripple: three attempts".
+  `cin - vth` peaks at 36.3 V/V at 105 MHz (typ) and 37.5 V/V at 95 MHz (slow_hot), so 0.24 mV and
+  0.22 mV of ripple there reach half a photoelectron (8.80 and 8.24 mV); before the restorer and C1b,
+  31.5 V/V at 95 MHz and 32.3 V/V at 87 MHz. Both rows stay open with the attempts of "Supply ripple:
+  three attempts".
+- **With the restorer, out follows the ripple** (run C: CI's `signoff run`, the restorer and C1b in
+  place). From 20 to 200 MHz `out` now gives one pulse a cycle or fewer and returns low between them,
+  where it latched before; at 400 MHz it stays low. The runs do not separate the cause; a reading: the
+  restorer's gain stage has its pole at a few MHz and so answers the mean of the ripple at pb, where
+  the diode rectified each cycle and pulled the baseline below the threshold. Both rows stay missed:
+
+| corner | ripple_pulses | ripple_high_frac | high at 20 / 50 / 100 / 200 / 400 MHz | ripple at cin (mV) |
+|---|---|---|---|---|
+| typ | 41 | 0.645 | 0.645 / 0.523 / 0.462 / 0.332 / 0 | 188.9 |
+| slow_cold | 35 | 0.691 | 0.691 / 0.532 / 0.469 / 0.173 / 0 | 215.4 |
+| slow_hot | 26 | 0.609 | 0.609 / 0.498 / 0.363 / 0.040 / 0 | 177.0 |
+| fast_cold | 41 | 0.671 | 0.671 / 0.543 / 0.498 / 0.440 / 0 | 184.4 |
 ## Jitter floor and timing curve (R4-1)
 
 `benches/jitter_floor.sp` (ngspice alone, ideal elements, 85 C): the bench SiPM and bond wire into
@@ -475,20 +504,22 @@ controlled sources, four real poles placed by a grid search, threshold at half t
 | case | e_n (nV/rtHz) | i_n (pA/rtHz) | poles (MHz) | sets tried | floor (ps) |
 |---|---|---|---|---|---|
 | (a) ideal, 6.5 mW: 5.147 mA in an NMOS and a PMOS at gm/I = 25 /V, k = 1 | 0.223 | 5 | 200, 200, 238, 238 | 280 | 140.1 |
-| (b) the design's own, slow_hot (fit over 10-300 MHz, within 7.8 %) | 0.704 | 7.87 | 119, 141, 141, 141 | 435 | 333.9 |
+| (b) the design's own, slow_hot (fit over 10-300 MHz, within 6.8 %) | 0.707 | 7.69 | 100, 141, 141, 168 | 435 | 332.1 |
 
-The jitter bench gives 356.8 ps at slow_hot: the channel's shaping is within 7 % of the best four real
-poles for its own input noise, and the distance to 150 ps is in that noise, e_n 3.2 times and i_n 1.6
-times the ideal front end's. Rin from 17 to 25 ohm moves (a) from 140.09 to 140.40 ps and (b) from
-334.06 to 333.90 ps (hand runs of the deck with rin changed).
+The jitter bench gives 353.8 ps at slow_hot in the same run: the channel's shaping is within 7 % of
+the best four real poles for its own input noise, and the distance to 150 ps is in that noise, e_n 3.2
+times and i_n 1.5 times the ideal front end's. Rin from 17 to 25 ohm moves (a) from 140.09 to 140.40
+ps and (b) from 334.06 to 333.90 ps (hand runs of the deck with rin changed, on the e_n and i_n of the
+design before the restorer, 0.704 nV/rtHz and 7.87 pA/rtHz). The table is the committed record
+(`doc/data/jitter_floor.csv`), on the design with the restorer and C1b.
 
 `make timing-curve` (bench timing: the jitter deck with npe photoelectrons in its timed transient,
 noise and threshold those of one; extracted core), rms jitter in ps:
 
 | photoelectrons | 1 | 2 | 3 | 5 | 10 | 20 |
 |---|---|---|---|---|---|---|
-| typ | 315.5 | 168.8 | 130.9 | 100.7 | 74.6 | 58.2 |
-| slow_hot | 356.8 | 195.9 | 154.1 | 119.8 | 89.3 | 69.4 |
+| typ | 314.5 | 171.4 | 134.6 | 104.4 | 78.0 | 60.1 |
+| slow_hot | 353.8 | 197.6 | 156.5 | 122.3 | 91.6 | 71.3 |
 
 - **`save` stops `.noise`.** `save out`, to keep the search's transients small, left `.noise` with "no
   data saved for Noise analysis; analysis not run". Fix: no `save`; each set's plots are destroyed and
@@ -499,7 +530,7 @@ noise and threshold those of one; extracted core), rms jitter in ps:
 - **Poles placed for each pulse size.** A first version of the deck placed the poles again for 2 to
   20 pe (a hand run, e_n and i_n of slow_hot): beyond 1 pe the best sets ran to the grid's ends (one pole at 35 MHz, the others at 4.5 GHz),
   and at 20 pe floor (b) came out 60.9 ps with those poles and 73.7 ps with the 1-pe poles, against
-  the channel's 69.4 ps: neither bounds a channel with one shaping. Fix: the floor is stated at 1 pe,
+  the channel's 69.4 ps at the time: neither bounds a channel with one shaping. Fix: the floor is stated at 1 pe,
   where the row is, and the timing plot draws it as lines at that level.
 - **The fit's band.** Over 1-100 MHz the two-term model misses the input-referred noise by 73 %: the
   coupling's high-pass and flicker noise raise it below 10 MHz. 10-300 MHz holds 90 % of the noise
@@ -564,6 +595,32 @@ pout from a source through 1 kOhm). Extracted preamplifier and comparator, the c
   run` gives the rows): least spacing after 20 pe 30 ns at every corner, after 200 pe 50, 50, 50, 70 ns
   (typ, slow_cold, slow_hot, fast_cold; at fast_cold the 1-pe event at 50 and 60 ns falls within 22 ns of
   the 200-pe pulse's end); ToT 200 ns after them within 0.4 % and 1.5 %.
+- **Held** (run C: CI's `signoff run signoff/sabit.toml` on a clean clone, extracted core; typ,
+  slow_cold, slow_hot, fast_cold). The recovery rows: least spacing 30, 30, 30, 30 ns after 20 pe and
+  50, 50, 50, 70 ns after a clipped 200 pe; the ToT 200 ns after them 0.26, 0.31, 0.49, 0.19 % and
+  0.65, 0.93, 1.33, 0.37 % from the lone 1-pe ToT (10.88, 12.80, 11.76, 10.03 ns). The rows met
+  before, against the design before the restorer (the table under "Crossings"): pe_peak 17.61, 17.40,
+  16.54, 17.92 mV (was 15.47, 15.10, 14.77, 15.48: the restorer loads pb less than the diode did);
+  tia_bw 163.7, 178.6, 145.9, 171.1 MHz; zin 16.71, 14.95, 20.88, 14.66 ohm; loop_pm 57.5, 57.9,
+  57.0, 61.4 deg; headroom 67.9, 87.8, 78.9, 59.3 mV; base_track 0.151, 0.055, 0.124, 0.199 mV (the
+  restorer's rest error, where the diode and its replica matched within 0.004 mV); kick 0.534, 0.672,
+  0.532, 0.508 mV; settle 1.63, 1.14, 3.26, 1.60 ns (decayed); supply_loop -0.047, -0.071, -0.105,
+  0.040; train 0 wrong pulses, ToT rising, at every corner; power 6.06 mW at typ (was 6.19). Mismatch
+  at typ, least of 30: tia_bw 144.9 MHz, loop_pm 53.3 deg, headroom 39.6 mV; offset sigma 0.91 mV.
+  Jitter 314.5, 283.9, 353.8, 290.1 ps (open, out of reach). The model's rows: model_delay 6.05,
+  6.83, 6.39, 5.74 % and dark_peak 6.21, 3.42, 4.48, 6.13 %, within 10 % but larger than the diode's
+  0.9-2.0 % and 0.3-2.9 %: the model leaves the restorer's gain-stage pole out (below).
+- **What the rows do not show: the 1-pe pulse rides on the returning baseline** (run P: `make plots`,
+  the recovery bench at typ, extracted, its runs read by `doc/plots.py`). The baseline when the 1-pe event
+  starts is +3.29 mV at 50 ns after 20 pe and peaks at +3.64 mV at 60 ns (the aim was about 2 mV at
+  50 ns); after a clipped 200 pe +4.45 mV at 70 ns. The 1-pe event has its own pulse, as the rows say,
+  but 4.6-6.8 ns long instead of 10.9 (2.2-3.6 ns after 200 pe, at 50-70 ns) and its edge 1.0-1.6 ns
+  late (1.9-2.5 ns after 200 pe); at 200 ns both are back within 0.6 %. A lone photoelectron overshoots
+  by 1.8 mV 42 ns after it (10 % of its peak): the high-pass's return of the pulse's area, spread over
+  the loop's time constant (a longer one lowers it and makes it last); the rest, ~1.5-2 mV after 20 pe, is the
+  pull-up's charge while the pull-down is cut off (0.3 uA for ~20 ns on 3.2 pF). Both shrink only with
+  more gain in the restorer's loop (P tau = T (I/gm)(Mb) / A above), at the cost of g's return from its
+  rail. Left as it is; the datasheet tells you to drop or flag such pulses.
 - **The model.** Its coupling equation stands, with the restorer in place of Mb: the pull-down against
   its pull-up is fitted on pb itself (a source on pb, the restorer answering as at DC), from 20 % of the
   pull-up's current to 12 mV above rest (vs ~0.5-2 mV: n Vt over the loop's gain). The first fit over
