@@ -46,12 +46,12 @@ C {lab_pin.sym} 1020 170 0 1 {name=l37 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 980 200 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1020 200 0 1 {name=l39 sig_type=std_logic lab=avdd}
 T {PMOS cascode, six units, gate vbpc, drain at vbp: the vbp units sit at the same Vsd as every PMOS copy} 1090 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=Mnsc l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=Mnsc l=1u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 430 0 1 {name=l43 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 980 400 0 0 {name=l44 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1020 400 0 1 {name=l45 sig_type=std_logic lab=avss}
-T {NMOS cascode of the 60 uA sink: absorbs vbp's corner swing (0.33-0.68 V) so the sink units stay at Vds ~0.3 V; near triode at 1.08 V (small on-resistance there)} 1090 370 0 0 0.2 0.2 {}
+T {NMOS cascode of the 60 uA sink, 12 fingers (twice the sink): its drain vbp falls to 0.32 V at 1.08 V, where it is in triode (Vds ~50 mV); twice the width halves its on-resistance, so the sink node xs stays within 70 mV of xn (70 mV above it at 1.32 V, saturated, on its lower Vgs) and Mns1 within 3.5 % of 60 uA} 1090 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=Mns1 l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l48 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1020 630 0 1 {name=l49 sig_type=std_logic lab=avss}
