@@ -68,19 +68,3 @@ C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=R2 w=0.5e-6 l=20e-6 model=rppd body=av
 C {lab_pin.sym} 2000 170 0 0 {name=l60 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2000 230 0 0 {name=l61 sig_type=std_logic lab=avss}
 T {rppd ~10.5 kOhm: sinks the vbpc diode's 4-8 uA close to avss (no transistor sink fits below 0.1 V)} 2090 170 0 0 0.2 0.2 {}
-C {capa.sym} 3000 0 0 0 {name=Cw_vbp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 -30 0 0 {name=l64 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 3000 30 0 0 {name=l65 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 3030 -10 0 0 0.2 0.2 {}
-C {capa.sym} 3000 200 0 0 {name=Cw_vbpc m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 170 0 0 {name=l68 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 3000 230 0 0 {name=l69 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 3030 190 0 0 0.2 0.2 {}
-C {capa.sym} 3000 400 0 0 {name=Cw_vbn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 370 0 0 {name=l72 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3000 430 0 0 {name=l73 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 3030 390 0 0 0.2 0.2 {}
-C {capa.sym} 3000 600 0 0 {name=Cw_vbnc m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3000 570 0 0 {name=l76 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 3000 630 0 0 {name=l77 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 3030 590 0 0 0.2 0.2 {}
