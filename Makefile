@@ -41,11 +41,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/$*.log"; exit 1; }
 
-# the layout picture of the datasheet and README (generated: doc/img/sabit_core_layout.png)
+# the layout picture of the datasheet and README, every drawn leaf, the decoupling last (generated:
+# doc/img/sabit_layout.png)
 .PHONY: layout-png
-layout-png: build/layout/sabit_preamp.gds build/layout/sabit_comp.gds
+layout-png: $(patsubst %,build/layout/%.gds,$(filter-out sabit_decap,$(DRAWN)) sabit_decap)
 	@mkdir -p doc/img
-	$${PYTHON_EXE:-python3} layout/png.py doc/img/sabit_core_layout.png $^
+	$${PYTHON_EXE:-python3} layout/png.py doc/img/sabit_layout.png $^
 
 # the drawn core's extraction for the channel benches: Magic's netlist (signoff extract), its parallel
 # fingers merged into one device each (generated: build/extracted/CELL.merged.spice)
