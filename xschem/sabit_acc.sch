@@ -18,8 +18,8 @@ C {iopin.sym} -400 -140 0 0 {name=p4 lab=vbpc}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -400 -60 0 0 {name=p6 lab=avss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=in}
 T {Cc 46x46 um = 3.2 pF (outside the core): Cc/(Cc + C(pb)) ~0.9; with the restorer, tau 30-50 ns at rest} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rsh w=1e-6 l=38e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=pb}
@@ -123,31 +123,3 @@ C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=Cb model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 3000 570 0 0 {name=l67 sig_type=std_logic lab=base}
 C {lab_pin.sym} 3000 630 0 0 {name=l68 sig_type=std_logic lab=avss}
 T {0.15 pF on base: with 1/gm ~10 kOhm, a 1.6 ns filter on the reference; base is DC only} 3040 590 0 0 0.2 0.2 {}
-C {capa.sym} 4000 0 0 0 {name=Cw_out m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 -30 0 0 {name=l69 sig_type=std_logic lab=out}
-C {lab_pin.sym} 4000 30 0 0 {name=l70 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 -10 0 0 0.2 0.2 {}
-C {capa.sym} 4000 200 0 0 {name=Cw_in m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 170 0 0 {name=l71 sig_type=std_logic lab=in}
-C {lab_pin.sym} 4000 230 0 0 {name=l72 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 190 0 0 0.2 0.2 {}
-C {capa.sym} 4000 400 0 0 {name=Cw_base m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 370 0 0 {name=l73 sig_type=std_logic lab=base}
-C {lab_pin.sym} 4000 430 0 0 {name=l74 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 390 0 0 0.2 0.2 {}
-C {capa.sym} 4000 600 0 0 {name=Cw_pb m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 570 0 0 {name=l75 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 4000 630 0 0 {name=l76 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 590 0 0 0.2 0.2 {}
-C {capa.sym} 4000 800 0 0 {name=Cw_g m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 770 0 0 {name=l77 sig_type=std_logic lab=g}
-C {lab_pin.sym} 4000 830 0 0 {name=l78 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 790 0 0 0.2 0.2 {}
-C {capa.sym} 4000 1000 0 0 {name=Cw_d m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 970 0 0 {name=l79 sig_type=std_logic lab=d}
-C {lab_pin.sym} 4000 1030 0 0 {name=l80 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 990 0 0 0.2 0.2 {}
-C {capa.sym} 4000 1200 0 0 {name=Cw_vc m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4000 1170 0 0 {name=l81 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 4000 1230 0 0 {name=l82 sig_type=std_logic lab=avss}
-T {estimated wire load, dropped once drawn} 4030 1190 0 0 0.2 0.2 {}
