@@ -31,7 +31,7 @@ clean:
 
 # the drawn core: Magic runs each layout script in batch on the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := sabit_preamp sabit_comp
+DRAWN   := sabit_preamp sabit_comp sabit_acc
 .PHONY: layout
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
