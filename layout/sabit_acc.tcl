@@ -91,8 +91,12 @@ set x0n [expr {$cxn - $nf * [pitch MN] / 2.0}]
 set x1n [expr {$x0n + $nf * [pitch MN]}]
 set bn {}
 foreach row $mn_rows y [list $yN1 $yN2] i {0 1} {
-    lappend bn [mos xmn$i sg13_lv_nmos [d MN w] [d MN l] $nf $cxn $y $mn_gates $row {avss e d f g}]
-    foreach n {e d f g} {ext xmn$i $n [expr {$x0n - 0.15}] [expr {$x1n + 0.15}]}
+    lappend bn [mos xmn$i sg13_lv_nmos [d MN w] [d MN l] $nf $cxn $y $mn_gates $row {g avss e f d}]
+    # g (the gain node) and d reach only their lanes at the middle; e and f theirs
+    ext xmn$i g 62.6 63.2
+    ext xmn$i d 61.2 61.8
+    ext xmn$i e 59.9 60.5
+    ext xmn$i f 63.9 64.5
     ext xmn$i avss $XT [expr {$x1n + 0.15}]
     # gate nets by first finger: d on the top contacts, vc on the bottom
     extg d $y [gy MN] 1 [expr {$x0n - 0.15}] [expr {$x1n + 0.15}]
@@ -100,13 +104,13 @@ foreach row $mn_rows y [list $yN1 $yN2] i {0 1} {
 }
 # ---- row N3: Mb beside Mbr, then Mvc
 set yN3 [expr {$yN2 + [ry MN] + $G + [ry MBR]}]
-set bb [mos xmb sg13_lv_nmos [d MB w] [d MB l] 1 [expr {$XL + [rx MB]}] $yN3 g {avss pb} {{avss pb}}]
+set bb [mos xmb sg13_lv_nmos [d MB w] [d MB l] 1 [expr {$XL + [rx MB]}] $yN3 g {pb avss} {{pb avss}}]
 set bbr [mos xmbr sg13_lv_nmos [d MBR w] [d MBR l] 2 [expr {[lindex $bb 2] + $G + [rx MBR 2]}] $yN3 base {avss base avss} {avss base}]
 set bvc [mos xmvc sg13_lv_nmos [d MVC w] [d MVC l] 1 [expr {68.2 + [rx MVC]}] $yN3 vc {vc avss} {{vc avss}}]
 m2pad [expr {68.2 + [rx MVC]}] $yN3 MVC
-# lanes: pb 54.24, base 58.34, vc 68.56, avss 73.0
-ext xmb avss $XT 50.3
-ext xmb pb 54.19 54.89
+# lanes: pb 50.4, g 53.9, base 58.34, vc 68.56, avss 73.0
+ext xmb pb 50.3 51.1
+ext xmb avss 54.3 56.4
 ext xmbr avss 56.1 73.7 [expr {$yN3 - [d MBR w] / 2.0 + 0.15}] [expr {$yN3 - [d MBR w] / 2.0 + 0.95}]
 ext xmvc vc 68.5 69.2
 ext xmvc avss 72.9 73.7
@@ -121,8 +125,9 @@ set cxp [expr {$XL + [rx PAIR $nf]}]
 set x0p [expr {$cxp - $nf * [pitch PAIR] / 2.0}]
 set x1p [expr {$x0p + $nf * [pitch PAIR]}]
 foreach row $pair_rows gates $pair_gates y [list $yP1 $yP2] i {0 1} {
-    set bp [mos xpair$i sg13_lv_pmos [d PAIR w] [d PAIR l] $nf $cxp $y $gates $row {cs d g}]
-    foreach n {d g} {ext xpair$i $n [expr {$x0p - 0.15}] [expr {$x1p + 0.15}]}
+    set bp [mos xpair$i sg13_lv_pmos [d PAIR w] [d PAIR l] $nf $cxp $y $gates $row {cs g d}]
+    # g's straps as drawn (its lane within both rows' g strips), d's out to its lane
+    ext xpair$i d 56.6 57.2
     ext xpair$i cs $XT [expr {$x1p + 0.15}]
     # row P1: pb on the top contacts, base on the bottom; row P2 the other way
     set side [expr {$i == 0 ? 1 : -1}]
@@ -199,14 +204,16 @@ foreach {net a b c e} [list \
         avss 48.95 50.1 0.3 [expr {$yN3t - 0.2}] \
         cs 48.95 50.1 [expr {$nwB + 0.2}] [expr {$nwBt - 0.2}] \
         avdd 48.95 50.1 [expr {$nwC + 0.2}] [expr {$t_avdd + 0.15}] \
-        g 52.0 52.6 0.5 [expr {$yP2 + 3.0}] \
-        d 53.1 53.7 0.5 [expr {$yP2 + 3.0}] \
-        pb 54.24 54.84 [expr {$yN3 - 0.6}] [expr {$t_pb + 0.15}] \
+        pb 50.4 51.0 [expr {$yN3 - 0.6}] [expr {$t_pb + 0.15}] \
+        g 53.9 54.5 [expr {$yN3 - 1.0}] [expr {$yP2 + 1.0}] \
+        d 56.6 57.2 [expr {$t_d - 0.15}] [expr {$yP2 + 2.4}] \
+        g 62.6 63.2 0.5 [expr {$t_g + 0.15}] \
+        d 61.2 61.8 0.5 [expr {$t_d + 0.15}] \
         cs 55.4 56.0 [expr {$nwB + 0.2}] [expr {$yP3 + 1.2}] \
         vbp 57.0 57.6 [expr {$yP3 - 1.5}] [expr {$t_vbp + 0.15}] \
         base 58.34 58.94 [expr {$yN3 - 3.3}] [expr {$t_base + 0.15}] \
-        e 60.0 60.6 0.5 [expr {$yN2 + 2.6}] \
-        f 61.4 62.0 0.5 [expr {$yN2 + 2.6}] \
+        e 59.9 60.5 0.5 [expr {$yN2 + 2.6}] \
+        f 63.9 64.5 0.5 [expr {$yN2 + 2.6}] \
         vbpc 65.4 66.0 [expr {$yP4 - 0.8}] [expr {$t_vbpc + 0.15}] \
         pb 66.84 67.44 [expr {$t_pb - 0.15}] [expr {$yP4 + 0.5}] \
         vc 68.56 69.16 0.5 [expr {$yP3 + 0.6}] \
@@ -225,8 +232,8 @@ foreach {net a b c e} [list \
 
 # ---- metal5 tracks (net, y, from x, to x)
 foreach {net t a b} [list \
-        d $t_d 53.1 78.3 \
-        g $t_g 52.0 83.3 \
+        d $t_d 56.6 78.3 \
+        g $t_g 53.9 83.3 \
         pb $t_pb 47.9 86.3 \
         base $t_base 58.34 75.0 \
         vbp $t_vbp 48.95 70.5 \
