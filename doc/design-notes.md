@@ -631,3 +631,75 @@ pout from a source through 1 kOhm). Extracted preamplifier and comparator, the c
   restorer's conductance falls above a few MHz (its gain stage's pole), so the fit carries
   gmb / (1 + s taur) with taur on a grid. The model leaves that pole out, and its 1-pe ToT comes out a
   few per cent short of the transistors'.
+
+## The rest of the channel drawn
+
+Runs: `signoff run signoff/sabit_acc.toml -j 2`, `signoff run signoff/sabit_bias.toml -j 2` and
+`signoff run signoff/sabit_decap.toml -j 2` (drc, lvs, pex and each block's row, extracted); `signoff
+sim signoff/sabit_BLOCK.toml BENCH --corner C --schematic -j 1` for the schematic's own figures; on the
+channel, with each leaf's layout key, `signoff sim signoff/sabit.toml pe1`, `recovery`, `zin`, `power`
+and `settle --corner typ -j 1`; hand runs of the decks signoff wrote, on scratch copies of the netlists.
+
+- **The bias's sink cascode in triode at 1.08 V.** The bias row (a PMOS unit with its cascode on
+  vbp/vbpc and an NMOS unit with its cascode on vbn/vbnc, against iref) missed on the schematic itself:
+  0.29, 3.17, 6.38, 0.89 % (typ, slow_cold, slow_hot, fast_cold). Cause: the cascode Mnsc of the sink
+  that feeds the PMOS diode stack has its drain on vbp, only 0.33 V at slow_hot; it sat in triode
+  (Vds 98 mV, vdsat 368 mV), the sink node xs at 0.232 V against the reference's xn at 0.339 V, so
+  Mns1 carried 56.2 uA instead of 60 and every PMOS copy of the channel ran 6.3 % low. No cascode can
+  hold Mns1 at the reference's Vds there: vbp is avdd minus a PMOS Vsg, already below xn. Tried on
+  scratch copies: Mnsc 12u (ng=12) worst 3.35 % at slow_hot, 18u worst 4.09 %, 24u worst 4.69 %
+  (fast_cold), no cascode 12.7 % (fast_cold). Fix (kept): Mnsc 12u/1u ng=12. It stays in triode at
+  1.08 V (Vds ~50 mV), but half the on-resistance leaves xs within 70 mV of xn: 2.31, 1.82, 3.35,
+  3.11 % on the schematic. Cost: the PMOS copies run 2.3 % high at typ (power 6.06 to 6.17 mW, zin
+  16.71 to 16.39 ohm at typ, schematic bias). The consumers' headroom found with the same bench: a PMOS
+  unit's cascode drain below ~0.5 V at slow_hot (-3.45 % at 0.3 V, -4.2 % at 0.5 V), an NMOS unit's
+  cascode drain above ~0.35-0.4 V at slow_hot (-8.9 % at 0.3 V, -2.9 % at 0.4 V).
+- **Estimated wire loads in LVS, again.** sabit_acc, sabit_bias and sabit_decap's schematics held Cw
+  loads (ideal capacitors), which LVS refuses. Fix: dropped once drawn; the extraction gives 267.6 fF
+  (acc), 108.1 fF (bias) and 419.6 fF (decap) of wiring (signoff's `wiring_fF`).
+- **Cc's plates.** The MIM's bottom plate (metal5) carries the larger parasitic: a bare 46 x 46 um MIM
+  extracts 21.1 fF from it to the substrate, 6.8 fF from the top plate (TopMetal1 and its strip) and
+  3.5 fF of fringe between them. The bottom plate is drawn on `in`, the preamplifier's low-impedance
+  output, where its 21 fF is 0.7 % of Cc; pb, the restorer's high-impedance node, carries ~7 fF. The
+  schematic had the top plate on `in`, and LVS matches plates: its pins were swapped (`XCc pb in`; the
+  model's only difference between its plates is 55 mOhm on the top pin).
+- **The kit's MIM generator clamps at 30 um.** Asked for 46 x 46 (Cc) or 70 x 70 um (the decoupling),
+  it drew 30 x 30 with only a warning. The rule deck's bound is 5,625 um^2 a MIM (75 x 75). Fix: the
+  scripts pass the generator wmax and lmax of 75 um.
+- **Recovery lost to wiring on the gain node g.** The first drawing of sabit_acc ran full-width straps
+  and the d and g lanes side by side: 57 fF on g (21.5 fF of it to d), against the schematic's 5 fF
+  estimate. g's return from its rail slowed, and a 1-pe event after a clipped 200 pe needed 80 ns (the
+  limit) with the ToT 200 ns after 20 and 200 pe 1.46 % and 1.25 % off (typ). With the dropped
+  estimates put back by hand the run still gave 80 ns: the estimates were not the cause. Fix: g's
+  straps end at their lanes, g's lane runs through the pair's g strips with d's lane ~2 um away: 33 fF
+  on g (8.6 fF of it the pair's own strip coupling); 50 ns, 0.44 % and 0.30 % at typ.
+- **Narrow single fingers.** Strips of 0.5 and 0.7 um wide fingers (Ms1, Ms2, Mvs, Mvc) left their
+  metal2 under the minimum area (M2.d); widened on both sides, it broke the corner spacing to the gate
+  contacts' metal2 (M2.b). Fix: widened outwards only, 0.21 um clear. In the bias, the ring ties of rows
+  of 1u devices (0.3 x 0.4 um of metal2) and Mnc1's one-finger gate strap (metal3) were under minimum
+  area: the ties made 0.5 um tall, the strap joined to Mnsc's gates.
+- **A one-finger device interleaves only where it shares a net.** Mn1 (one finger) can only end the
+  mirror's array, its drain xn the end strip, its dummy on xn; Mnc1 shares no strip net with Mnsc and
+  has a diffusion of its own in the same row, joined by a short lane.
+- **The damper's heads.** The rppd generator puts its guard ring 0.5 um from each head, which leaves one
+  row of 97 via1 cuts: 0.093 ohm (0.21 wcs) a head, in series with the 9.6 ohm that is the design. Fix:
+  the ring pushed out (end_spacing 7.57, res_diff_spacing 8.92), each head a 54 x 7.3 um stack from
+  metal1 to TopMetal1 (1,665 via1 cuts, 1,680 of each of via2-via4, 512 TopVia1). From the drawn
+  squares and vias the wiring adds 0.14 ohm (0.22 wcs) in series with Rd (1.5 %): the heads' stacks
+  0.072, the avdd sheet 0.016, the dm sheet 0.017, the avss plates 0.034; about 0.01 ohm with Ca.
+  Magic's "rc" extraction gives 0.42 ohm, of which 0.26 ohm is Rd's head contacts; the kit's model,
+  marked postsim by Magic, then drops its own 0.225 ohm of contact: the extracted damper is 9.74 ohm
+  against 9.55 (+2.0 %). The channel and the block's sign-off both extract the decoupling with
+  resistance.
+- **A decay row that does not see the damper.** On the block alone, the tank on its bond wires decays
+  with 0.78 ns (typ); with the damper cut off 18.9 ns and with Rd shorted 19.7 ns (hand runs, the
+  extracted netlist edited): both under the channel's 40 ns settle limit, since the bond wires' own
+  0.23 ohm damps the bare tank. Fix: the block's row is 4 ns, a fifth of the bare tank's, so that it
+  fails on a tank without its damper; lvs catches the planted short as well.
+- **pe_peak 0.3 mV higher on the drawn coupling.** The schematic's estimated 10 fF on `out` is gone and
+  the drawn `out` carries 0.6 fF (17.92 against 17.61 mV at typ; 17.62 with 10 fF put back by hand).
+  The top-level wire from `out` to the comparator is not drawn.
+- **The planted base_track fault no longer applied.** It widened Ms1 in the schematic alone; with the
+  coupling simulated from its layout, the patched schematic no longer matched the drawing. Fix: the
+  patch shortens Ms1 to a tenth of its length in the schematic and the drawing alike (a longer device
+  would not fit its row).
