@@ -7,9 +7,8 @@ severity, the fix (or the reason for none) and the bench, run or test that cover
 in ``benches/`` that ``signoff run signoff/sabit.toml`` runs at every corner of the lock (typ, slow_cold,
 slow_hot, fast_cold). Where a row or part is still open it stands in ``signoff/pending`` under the key
 given here, with its best figure. Figures quoted are from run C unless another run is named: CI's
-``signoff run signoff/sabit.toml`` on a clean clone (``bash .ci/run``), with the preamplifier and
-comparator extracted from their layouts and the other leaves schematic; the datasheet's "Runs" lists
-the others.
+``signoff run signoff/sabit.toml`` on a clean clone (``bash .ci/run``), with every leaf extracted
+from its layout; the datasheet's "Runs" lists the others.
 
 Severity: *high* breaks a binding row or the channel's function; *medium* hides a failure from a bench
 or costs margin; *low* is style or bookkeeping.

@@ -1,6 +1,6 @@
 # SABIT coupling and baseline restorer layout
 
-# Writes build/layout/sabit_acc.gds. Units um. Cc stands alone on the left: one 46 x 46 um MIM, its
+# Writes build/layout/sabit_acc.gds. Units um. Cc stands alone on the left: one 46 x 60 um MIM, its
 # bottom plate (metal5, the plate with the substrate capacitance) on `in`, the preamplifier's
 # low-impedance output, its top plate (TopMetal1) on the high-impedance pb. Right of it, rows from the
 # bottom: N1 and N2, the cascoded mirror Mn1/Mn1c and Mn2/Mn2c (one stack of each per group, groups
@@ -26,7 +26,7 @@ array set dev {
     MR2  {w 2   l 1}
     RG   {w 0.5 l 35}
     RSH  {w 1   l 38}
-    CC   {w 46}
+    CC   {w 46 l 60}
     CB   {w 10}
 }
 # Rg 105 um as 3 x 35 um; Rsh 38 um in one piece
@@ -184,8 +184,9 @@ wire n2 3 $xb [expr {$ybot - 0.3}] $xc [expr {$ybot + 0.3}]
 
 # ---- MIMs: Cc (one plate, larger than the generator's default limit) and Cb right of the pair
 set cw [d CC w]
-device xcc cap_cmim [expr {0.3 + $cw / 2.0 + 0.6}] [expr {0.3 + $cw / 2.0 + 0.6}] [list w $cw l $cw wmax $cw lmax $cw doports 0]
-lappend ::shapes [list in 5 0.3 0.3 [expr {0.3 + $cw + 1.2}] [expr {0.3 + $cw + 1.2}]]
+set ch [d CC l]
+device xcc cap_cmim [expr {0.3 + $cw / 2.0 + 0.6}] [expr {0.3 + $ch / 2.0 + 0.6}] [list w $cw l $ch wmax $cw lmax $ch doports 0]
+lappend ::shapes [list in 5 0.3 0.3 [expr {0.3 + $cw + 1.2}] [expr {0.3 + $ch + 1.2}]]
 set t_pb 35.9
 set t_base 36.6
 # Cc's top to the pb track: TopMetal1 from the plate's middle out past its edge, a via onto metal5

@@ -17,10 +17,10 @@ C {iopin.sym} -400 -180 0 0 {name=p3 lab=vbp}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=vbpc}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -400 -60 0 0 {name=p6 lab=avss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc model=cap_cmim w=46e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=in}
-T {Cc 46x46 um = 3.2 pF (outside the core): Cc/(Cc + C(pb)) ~0.9; with the restorer, tau 30-50 ns at rest} 40 -10 0 0 0.2 0.2 {}
+T {Cc 46x60 um = 4.1 pF (outside the core): Cc/(Cc + C(pb)) ~0.92; the pull-up's charge in a pulse and the high-pass's return of its area both fall as 1/Cc: at 46x46 a 1-pe event 45-50 ns after 20 pe missed its pulse fast and cold (drawn)} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rsh w=1e-6 l=38e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=out}

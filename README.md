@@ -3,8 +3,8 @@
 SABIT is a single-channel SiPM timing front end for the detector ASIC of a time-of-flight CT scanner.
 It turns one avalanche of a 45.9 pF SiPM into a logic edge for a TDC, with a target of under 150 ps
 rms jitter at one photoelectron, from 1.08 to 1.32 V and -20 to 85 C. Leaf cells are xschem
-schematics on the kit's devices; the levels above them are SPICE; the preamplifier and comparator
-are drawn by Magic Tcl scripts; benches are plain ngspice decks; measurements are Tcl, tested with
+schematics on the kit's devices; the levels above them are SPICE; every leaf is drawn by a Magic Tcl
+script; benches are plain ngspice decks; measurements are Tcl, tested with
 tcltest; a real-number SystemVerilog model of the channel runs in Icarus. The datasheet is
 `doc/datasheet.md`.
 
@@ -64,8 +64,8 @@ beside the chip's avss bond wires: a voltage between the two drives the SiPM's 4
 
 ## State
 
-Every block exists and the preamplifier and comparator are drawn; every channel bench simulates the
-extracted core, and the real-number model is held to it at every corner. Met at every corner: zin,
+Every block exists and every leaf is drawn, each signed off alone; every channel bench simulates
+the five leaves extracted, and the real-number model is held to it at every corner. Met at every corner: zin,
 tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse, tot_rises, model_delay, dark_peak and
 the project's rows but two, the recovery rows among them; `make crossings` meets its seven rows at the
 four crossings of the ranges outside the lock's corners. Not met: jitter (out of reach at 6.5 mW,
@@ -77,9 +77,9 @@ attempts' descriptions, and the row stands open under `sabit:spec:jitter` either
 
 ## Results
 
-Source: the preamplifier and comparator are extracted from their layouts (capacitance, with the
-drawn input path's 1.04 ohm in series at `in`); sabit_bias, sabit_acc, sabit_decap and the kit's
-buffers are schematics. signoff labels such a mixed run "on the schematic". Run: CI's `signoff run
+Source: every leaf is extracted from its layout (capacitance; the decoupling with its wiring's
+resistance; the drawn input path's 1.04 ohm in series at `in`); the kit's buffers on `out` are their
+netlists. signoff labels such a mixed run "on the schematic". Run: CI's `signoff run
 signoff/sabit.toml` on a clean clone (run C of the datasheet; 15 minutes for the whole of `.ci/run` on
 8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
 (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
@@ -135,18 +135,32 @@ is 10.209 ns against the transistors' 1-pe ToT of 10.885 ns (-6.21 %).
 
 ## Layout
 
-![the drawn core: sabit_preamp (left), sabit_comp (right)](doc/img/sabit_core_layout.png)
+![every drawn leaf: sabit_preamp, sabit_comp, sabit_acc, sabit_bias (top, left to right), sabit_decap (below)](doc/img/sabit_layout.png)
 
-`make layout` runs `layout/sabit_preamp.tcl` and `layout/sabit_comp.tcl` in Magic on the kit's
-device generators (shared drawing procedures in `layout/draw.tcl`) and writes `build/layout/*.gds`. The
-preamplifier is 9,004 um^2 and the comparator 1,978 um^2 (signoff's area figures, run C): 10,982 um^2
-for the core, against a target of 8,000. The comparator pair is in common centroid (ABBA/BAAB) with dummies,
-its loads interdigitated; M2-M3 is one interdigitated array with dummies; Mf and M1 sit beside the `in`
-trunk. `make extracted` takes Magic's extraction of the preamplifier (`signoff extract`) and merges its
-parallel fingers (`tclsh layout/merge_fingers.tcl IN OUT`: fingers with the same nets, finger width and
-length become one device of ng fingers with their junctions summed; it fails on a garbled number or a
-netlist with no MOS device); that netlist is what the channel benches simulate. `make layout-png`
-draws the picture above (KLayout's Python module, `$PYTHON_EXE`).
+Every leaf is drawn. `make layout` runs `layout/sabit_preamp.tcl`, `sabit_comp.tcl`, `sabit_acc.tcl`,
+`sabit_bias.tcl` and `sabit_decap.tcl` in Magic on the kit's device generators (shared drawing
+procedures in `layout/draw.tcl`) and writes `build/layout/*.gds`. Areas (signoff's area figures, run C
+below), in um^2:
+
+| leaf | area | drawn as |
+|---|---|---|
+| sabit_preamp | 9,004 | M2-M3 one interdigitated array with dummies; Mf and M1 beside the `in` trunk |
+| sabit_comp | 1,978 | the pair in common centroid (ABBA/BAAB) with dummies, its loads interdigitated |
+| sabit_acc | 4,104 | Cc one 46 x 46 um MIM, its bottom plate (the one with the substrate capacitance, 21 fF) on `in`, the preamplifier's side; the restorer's pair ABBA/BAAB with dummies; its cascoded mirror interdigitated; the reference branch drawn as the pull-up is |
+| sabit_bias | 708 | the NMOS mirror one array of 1u/1u fingers with dummies, the cascodes above, the PMOS stack interleaved |
+| sabit_decap | 79,385 | two rows of 70 x 70 um MIMs, the damper rppd between them under full via stacks on its heads |
+| all five | 95,179 | the core (preamplifier and comparator) 10,982, against a target of 8,000 |
+
+Each leaf is signed off alone by its own configuration (drc, lvs, pex and one row on the block alone):
+`signoff/sabit_preamp.toml` (zin), `sabit_comp.toml` (offset), `sabit_acc.toml` (base_match: the rest
+level against `base`), `sabit_bias.toml` (bias_out: the output currents against iref) and
+`sabit_decap.toml` (decap_ring: the damped tank's decay). `make extracted` takes Magic's extraction
+of the preamplifier (`signoff extract`) and merges its parallel fingers (`tclsh
+layout/merge_fingers.tcl IN OUT`: fingers with the same nets, finger width and length become one
+device of ng fingers with their junctions summed; it fails on a garbled number or a netlist with no
+MOS device); the other leaves go into the channel as signoff extracts them, the decoupling with its
+wiring's resistance (the damper's 9.6 ohm is the design). `make layout-png` draws the picture above
+(KLayout's Python module, `$PYTHON_EXE`).
 
 ## The model
 
@@ -210,11 +224,12 @@ copy of the project, rebuilds, runs the row that the configuration names and exp
 | patch | the slip | caught by |
 |---|---|---|
 | `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (9.13 mW) |
-| `mb_source_ratio.patch` | the restorer's pull-up XMs1 5 um wide instead of 0.5 um, about ten times the current that the pull-down is sized to carry at rest: the loop holds `cin` several millivolts above `base` | row `base_track` (4.31-9.32 mV over the corners) |
+| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (@MBFIG@ over the corners) |
 | `layout_ring_tie.patch` | the guard-ring ties of the preamplifier's drawing left out | lvs of `signoff/sabit_preamp.toml` |
+| `decap_damper_short.patch` | the damper's two metal1 head sheets drawn from the resistor's centre line instead of its heads, so they meet over its body: a strap across Rd shorts the 9.6 ohm that damps the supply tank | lvs of `signoff/sabit_decap.toml` |
 
-Runs: CI's `signoff run signoff/sabit.toml` (faults: 2 of 2 caught) and `signoff run
-signoff/sabit_preamp.toml` (1 of 1 caught).
+Runs: CI's `signoff run signoff/sabit.toml` (faults: 2 of 2 caught), `signoff run
+signoff/sabit_preamp.toml` (1 of 1 caught) and `signoff run signoff/sabit_decap.toml` (1 of 1 caught).
 
 ## Tools this project needs
 
@@ -284,6 +299,9 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 |---|---|---|
 | zin | AC current into `in`, whole channel, no SiPM, 1-100 MHz; the terms of Rin from shadow devices | zin_max_ohm, zin_1mhz_ohm, gm1_ms, gds1_ms, gm2_ms, boost_a |
 | zin_pre | the preamplifier alone (signoff/sabit_preamp.toml) | zin_max_ohm |
+| acc_match | sabit_acc alone (signoff/sabit_acc.toml): bias from the sabit_bias schematic on 10 uA, `in` at the preamplifier's rest level through its output resistance, `out` on the comparator and its buffer; operating point, then 2 us of transient | base_err_mv, drift_mv |
+| bias_out | sabit_bias alone (signoff/sabit_bias.toml): 10 uA into iref, a PMOS unit with its cascode on vbp/vbpc (drain at 0.3 V) and an NMOS unit with its cascode on vbn/vbnc (drain at vdd - 0.6 V) | err_pct (the larger \|I_unit / I(iref) - 1\|), the currents and bias voltages |
+| ring | sabit_decap alone (signoff/sabit_decap.toml) on the supply bond wires, the channel's 20-pe step of supply current (5.21 mA at rest, +0.46 mA on a 0.1 ns edge); `meas/settle.tcl` on the avdd-avss ring | tau_ns, ring_decayed |
 | tia | SiPM and bond wires, v(pout)/i(SiPM); -3 dB from the mid-band maximum | bw_mhz |
 | pe1 | one photoelectron; peak at `cin`; `cin` against `base` at rest | peak_mv, base_err_mv |
 | loop | Tian double injection: at M1's gate (whole circuit), at M2's gate with g1 held (FVF loop alone), at M1's gate with x held (Mf loop alone); a step check | pm_deg (least), pm_both_deg, pm_fvf_deg, pm_mf_deg, step_* |
@@ -412,7 +430,7 @@ tests alone.
 
 - `xschem/`: the leaf cells (schematics and symbols: bias, preamplifier, coupling and restorer, comparator,
   decoupling); `make netlists` writes `build/netlist/`.
-- `layout/`: the Magic scripts of the drawn core, the finger merge and the layout picture's generator.
+- `layout/`: the Magic scripts of the drawn leaves, the finger merge and the layout picture's generator.
 - `crossings/`: the configuration of the crossing corners (outside CI).
 - `spice/`: `sabit_channel` and `sabit_top`, the levels above the leaves; they hold instances only.
 - `benches/`: the ngspice decks, `parts.inc` (SiPM, bond wires, reference, threshold source) and
@@ -422,7 +440,7 @@ tests alone.
   of the records in `doc/data/` (the model's ToT curve and dark-count histogram, the jitter floor, the
   timing curve and the supply budget).
 - `doc/datasheet.md`: the datasheet; `doc/plots.py`: its plots (generated into `doc/img/` by
-  `make plots`); `doc/img/sabit_core_layout.png` is generated by `make layout-png`.
+  `make plots`); `doc/img/sabit_layout.png` is generated by `make layout-png`.
 - `signoff/`: the configuration, the locked limits (copied, never edited) and the pending list.
 - `doc/design_review.rst`: every review finding with the test or run that covers it.
 - `doc/design-notes.md`: each design failure met on the way, with its cause and fix.

@@ -17,9 +17,9 @@ avalanche: you read the time from the edge and the number of photoelectrons from
 - Jitter at one photoelectron 314.5 ps rms at typ: the 150 ps target is out of reach at this power
   (see "What is not met" and the timing curve)
 
-Every figure below says where it comes from: **extracted** (the preamplifier and comparator
-simulated from their drawn layouts, the bias, coupling, decoupling and the kit's buffers as schematics;
-signoff calls such a run "on the schematic" since not every block is drawn), **schematic** (every
+Every figure below says where it comes from: **extracted** (every leaf simulated from its drawn
+layout, the kit's buffers on `out` from their netlists; signoff calls such a run "on the schematic"
+since the buffers are not drawn here), **schematic** (every
 block from its schematic) or **model** (the real-number model). Each figure names its run; the runs
 are listed under "Runs".
 
@@ -198,24 +198,28 @@ current per pulse was not run.
 
 ## Area
 
+Every leaf is drawn; the areas are signoff's area figures of each layout (its `figures:` line,
+run C).
+
 | part | area (um^2) | source |
 |---|---|---|
-| sabit_preamp, drawn | 9,004 | signoff's area figure of the layout (run C) |
-| sabit_comp, drawn | 1,978 | signoff's area figure of the layout (run C) |
-| **drawn core** | **10,982** | against a target of 8,000 |
-| sabit_acc: Cc (46 x 46 um MIM), Cb (10 x 10 um), the restorer's 15 MOS devices, Rsh, Rg | ~2,640 | estimate: device area from build/netlist/sabit_acc.spice (2,216 MIM, 231 MOS gates, 91 rppd and rhigh) |
-| sabit_bias: cascoded mirrors and resistors | ~100 | estimate: device area from build/netlist/sabit_bias.spice |
-| sabit_decap on avdd-avss: 4 + 8 MIM of 70 x 70 um, 9.6 ohm rppd | ~58,850 | estimate: device area from build/netlist/sabit_decap.spice |
-| sabit_decap on dvdd-dvss: 2 MIM of 70 x 70 um | ~9,800 | estimate: device area from build/netlist/sabit_decap.spice |
-| **channel with bias and decoupling** | **~82,400** | drawn core plus the estimates |
+| sabit_preamp, drawn | 9,004 | `signoff run signoff/sabit_preamp.toml` |
+| sabit_comp, drawn | 1,978 | `signoff run signoff/sabit_comp.toml` |
+| **drawn core** (preamplifier and comparator) | **10,982** | against a target of 8,000 |
+| sabit_acc, drawn: Cc (46 x 46 um MIM), the restorer, Rsh, Rg, Cb | 4,104 | `signoff run signoff/sabit_acc.toml` |
+| sabit_bias, drawn: the cascoded mirrors and their resistors | 708 | `signoff run signoff/sabit_bias.toml` |
+| **channel without its decoupling** | **15,794** | |
+| sabit_decap, drawn: 12 MIMs of 70 x 70 um on avdd-avss with the 9.6 ohm damper, 2 on dvdd-dvss | 79,385 | `signoff run signoff/sabit_decap.toml` |
+| **channel with bias and decoupling** | **95,179** | the sum of the five; the top level's wiring between them is not drawn |
 
-The estimates add the devices' own areas (MOS gate W x L, MIM plate, resistor body) and leave out
-spacing and wiring, so the drawn blocks will be larger. The decoupling is 83 % of the total.
+The decoupling is 83 % of the total. Of the drawn core, the input MIM of the current reuse (3,600
+um^2) came with the jitter attempts.
 
-![the drawn core: sabit_preamp (left), sabit_comp (right)](img/sabit_core_layout.png)
+![every drawn leaf](img/sabit_layout.png)
 
-*The drawn core: sabit_preamp (left) and sabit_comp (right), from `make layout-png` (the GDS of
-`make layout`).*
+*The drawn leaves, from `make layout-png` (the GDS of `make layout`): top row sabit_preamp,
+sabit_comp, sabit_acc and sabit_bias, left to right; below them sabit_decap (its 14 MIMs in two rows,
+the damper between them).*
 
 ## What is not met
 
@@ -249,7 +253,7 @@ the others are aims and budgets that no row gates.
   gives a pulse up to 58 % short (80 % after 200 pe) and 1.0-1.6 ns late (up to 2.5 ns after 200 pe):
   see "Reading the recovery" under "Curves".
 - **Core area.** 10,982 um^2 against the 8,000 um^2 target (the input MIM of the current reuse, 3,600
-  um^2, and the cascode came with the jitter attempts; C1b with the recovery).
+  um^2, and the cascode came with the jitter attempts; C1b with the recovery; run C).
 - **Comparator delay.** 2.7 ns at 5 mV of overdrive at slow_hot against a 2 ns budget (no row gates
   it; doc/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
   delay, 7.23 ns at typ (run C).
