@@ -77,11 +77,13 @@ attempts' descriptions, and the row stands open under `sabit:spec:jitter` either
 
 ## Results
 
-Source: every leaf is extracted from its layout (capacitance; the decoupling with its wiring's
-resistance; the drawn input path's 1.04 ohm in series at `in`); the kit's buffers on `out` are their
-netlists. signoff labels such a mixed run "on the schematic". Run: CI's `signoff run
-signoff/sabit.toml` on a clean clone (run C of the datasheet; 15 minutes for the whole of `.ci/run` on
-8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
+Source: the preamplifier and comparator extracted from their layouts (capacitance; the drawn input
+path's 1.04 ohm in series at `in`), the other leaves and the kit's buffers from their netlists. CI now
+extracts every leaf, the decoupling with its wiring's resistance. signoff labels such a mixed run "on the schematic". Run: CI's `signoff run
+signoff/sabit.toml` on a clean clone of commit fe98947 (run C of the datasheet; 15 minutes for the whole
+of `.ci/run` on 8 cores), when the coupling, bias and decoupling were schematics and Cc 46 x 46 um; the
+leaves drawn since, the bias's wider sink cascode and Cc at 46 x 60 um move these figures, and this table
+does not yet hold their full run (doc/design-notes.md, "The rest of the channel drawn"), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
 (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | state |
@@ -146,10 +148,10 @@ below), in um^2:
 |---|---|---|
 | sabit_preamp | 9,004 | M2-M3 one interdigitated array with dummies; Mf and M1 beside the `in` trunk |
 | sabit_comp | 1,978 | the pair in common centroid (ABBA/BAAB) with dummies, its loads interdigitated |
-| sabit_acc | 4,104 | Cc one 46 x 46 um MIM, its bottom plate (the one with the substrate capacitance, 21 fF) on `in`, the preamplifier's side; the restorer's pair ABBA/BAAB with dummies; its cascoded mirror interdigitated; the reference branch drawn as the pull-up is |
+| sabit_acc | 5,321 | Cc one 46 x 60 um MIM, its bottom plate (the one with the substrate capacitance, 21 fF) on `in`, the preamplifier's side; the restorer's pair ABBA/BAAB with dummies; its cascoded mirror interdigitated; the reference branch drawn as the pull-up is |
 | sabit_bias | 708 | the NMOS mirror one array of 1u/1u fingers with dummies, the cascodes above, the PMOS stack interleaved |
 | sabit_decap | 79,385 | two rows of 70 x 70 um MIMs, the damper rppd between them under full via stacks on its heads |
-| all five | 95,179 | the core (preamplifier and comparator) 10,982, against a target of 8,000 |
+| all five | 96,396 | the core (preamplifier and comparator) 10,982, against a target of 8,000 |
 
 Each leaf is signed off alone by its own configuration (drc, lvs, pex and one row on the block alone):
 `signoff/sabit_preamp.toml` (zin), `sabit_comp.toml` (offset), `sabit_acc.toml` (base_match: the rest

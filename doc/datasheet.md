@@ -29,7 +29,7 @@ are listed under "Runs".
  board                          chip: sabit_top
  SiPM 45.9 pF || i(t)
    --[1.5 nH, 0.15 ohm]-- in --1.04 ohm-- sabit_preamp --pout--> sabit_acc --cin--> sabit_comp --> sg13g2_buf_2 --> out
-                                          FVF M1 M2 IB1, IB2      Cc 3.2 pF MIM,    PMOS pair,      on dvdd/dvss
+                                          FVF M1 M2 IB1, IB2      Cc 4.1 pF MIM,    PMOS pair,      on dvdd/dvss
                                           boost Mf + cascode,     Rsh 10 kOhm,      cascoded OTA,
                                           MP2 (gate on in), Rf    baseline          clamp            (TDC input)
                                           M3 = 15 x M2, RL        restorer,        <-- vth (through 1 kOhm)
@@ -105,7 +105,10 @@ At the crossings the shortest benches meet their rows: zin at most 23.5 ohm (ss_
 ## Results
 
 Schematic figures are at typ (run S); extracted figures are at typ and at the worst of the four
-corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone). "not run": no such run was
+corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit fe98947, with the
+preamplifier and comparator drawn and the coupling, bias and decoupling still schematics, Cc 46 x 46
+um). The leaves drawn since, the bias's wider sink cascode and Cc at 46 x 60 um move these figures;
+their full run is not yet in this table (doc/design-notes.md, "The rest of the channel drawn"). "not run": no such run was
 made.
 
 | row | limit | schematic, typ | extracted, typ | extracted, worst (corner) | state |
@@ -206,11 +209,11 @@ run C).
 | sabit_preamp, drawn | 9,004 | `signoff run signoff/sabit_preamp.toml` |
 | sabit_comp, drawn | 1,978 | `signoff run signoff/sabit_comp.toml` |
 | **drawn core** (preamplifier and comparator) | **10,982** | against a target of 8,000 |
-| sabit_acc, drawn: Cc (46 x 46 um MIM), the restorer, Rsh, Rg, Cb | 4,104 | `signoff run signoff/sabit_acc.toml` |
+| sabit_acc, drawn: Cc (46 x 60 um MIM), the restorer, Rsh, Rg, Cb | 5,321 | `signoff run signoff/sabit_acc.toml` |
 | sabit_bias, drawn: the cascoded mirrors and their resistors | 708 | `signoff run signoff/sabit_bias.toml` |
-| **channel without its decoupling** | **15,794** | |
+| **channel without its decoupling** | **17,011** | |
 | sabit_decap, drawn: 12 MIMs of 70 x 70 um on avdd-avss with the 9.6 ohm damper, 2 on dvdd-dvss | 79,385 | `signoff run signoff/sabit_decap.toml` |
-| **channel with bias and decoupling** | **95,179** | the sum of the five; the top level's wiring between them is not drawn |
+| **channel with bias and decoupling** | **96,396** | the sum of the five; the top level's wiring between them is not drawn |
 
 The decoupling is 83 % of the total. Of the drawn core, the input MIM of the current reuse (3,600
 um^2) came with the jitter attempts.

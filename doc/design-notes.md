@@ -703,3 +703,18 @@ and `settle --corner typ -j 1`; hand runs of the decks signoff wrote, on scratch
   coupling simulated from its layout, the patched schematic no longer matched the drawing. Fix: the
   patch shortens Ms1 to a tenth of its length in the schematic and the drawing alike (a longer device
   would not fit its row).
+- **With every leaf drawn, the 1-pe event after 20 pe missed fast and cold.** CI's run with the five
+  leaves extracted (commit d27fcc4) gave recovery 55 ns at fast_cold (limit 50): the 1-pe event at 45
+  and 50 ns after 20 pe gave no pulse of its own, `cin` 2.40 and 2.30 mV past the threshold for a few
+  ns on a baseline still 3.67 and 4.09 mV above rest; with the schematic coupling in the same deck it
+  fired (2.53 mV past). The comparator needs ~2.5 mV there. Hand runs of that deck at fast_cold (45 and
+  50 ns, the extracted coupling edited): the tail 15 % wider with Rg 13 % shorter, 2.55-2.70 mV once
+  Mb was narrowed to re-centre the rest level (the first gain was the rest level's own shift); Rg
+  longer (40 and 46.7 um segments) worse, 2.09-2.35 mV; the pull-up at 0.2 uA (Ms1 18.75 um long, Mb
+  6 um) +2.4 mV of baseline and 3.7-3.9 mV past, but 80 ns after a clipped 200 pe at fast_cold and the
+  ToT 200 ns after it 3.6 % off at slow_hot (the drawing library cannot draw the narrower widths that
+  do the same); Cc at 46 x 60 um, +3.0 and +3.4 mV of baseline, 3.26 and 3.11 mV past. Over the four
+  corners (hand runs of the whole recovery deck, extracted coupling with Cc edited): 46 x 60 um gives
+  30 ns after 20 pe at every corner, 50, 50, 50, 70 ns after 200 pe, ToT 200 ns after them within 0.82
+  % and 2.34 %; 46 x 70 um the same spacings with 4.0 % at slow_hot. Fix (kept): Cc 46 x 60 um (4.1
+  pF), drawn taller; sabit_acc 5,321 um^2 (`signoff run signoff/sabit_acc.toml`: SIGNOFF PASS).
