@@ -61,7 +61,8 @@ Review of the plan (DR)
      - Cc 3.2 pF; the diode Mb gave way to the baseline restorer (R4-2), whose small-signal high-pass
        sits at 3-5 MHz and whose devices load pb less than the diode did; the tia bench takes -3 dB from
        the mid-band maximum
-     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least 16.5 mV); ``benches/tia.sp``
+     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least 16.5 mV); ``benches/tia.sp``;
+       the coupling drawn and signed off alone (``signoff/sabit_acc.toml``, row ``base_match``)
    * - DR-6
      - the jitter node was the comparator's railed first stage
      - high
@@ -165,7 +166,9 @@ Review of the first cut (R3)
      - ``sabit_decap`` (an xschem leaf since R4-4): rppd 9.6 ohm in series with 58.8 pF of MIM across
        avdd-avss (twice the decoupling)
      - rows ``settle`` and ``supply_loop`` (``benches/settle.sp``), ``one_pulse`` and ``tot_rises``
-       (``benches/train.sp``), ``loop_pm``, at every corner
+       (``benches/train.sp``), ``loop_pm``, at every corner; the decoupling drawn and signed off alone
+       (``signoff/sabit_decap.toml``, row ``decap_ring`` within 4 ns, and the damper-short layout
+       fault caught by lvs)
    * - R3-2
      - input resistance set by an FVF factor near 1
      - high
