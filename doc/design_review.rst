@@ -45,7 +45,7 @@ Review of the plan (DR)
      - the FVF node x made the dominant pole by its own capacitance (the first cut's C5 was dropped:
        the FVF loop alone keeps 85-100 degrees without it); gm1(1+A) from the boost
      - ``benches/loop.sp`` (row ``loop_pm``), ``benches/zin.sp`` and ``benches/tia.sp`` (rows ``zin``
-       and ``tia_bw``) at every corner, met: least 57.0 deg, largest 20.9 ohm, least 145.9 MHz
+       and ``tia_bw``) at every corner, met: least 57.2 deg, largest 20.1 ohm, least 149.7 MHz
    * - DR-4
      - the loop bench did not break both loops
      - medium
@@ -91,9 +91,9 @@ Review of the plan (DR)
        pb itself; the preamplifier's output clip fitted to a DC run; the comparator's nonlinear input
        capacitance
      - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
-       ``doc/data/tot_curve.csv``: the model -6.8 % at 1 pe and +0.8 to +1.5 % at 3 to 20 pe, run
-       M); rows ``model_delay`` and ``dark_peak`` (bench ``model``) at every corner, 5.7-6.8 % and
-       3.4-6.2 % (run C)
+       ``doc/data/tot_curve.csv``: the model -8.0 % at 1 pe and +1.8 to +2.8 % at 3 to 20 pe, run
+       M); rows ``model_delay`` and ``dark_peak`` (bench ``model``) at every corner, 7.5-9.4 % and
+       3.4-7.0 % (run C)
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
@@ -129,8 +129,10 @@ Second review of the plan (R2)
      - medium
      - project rows over a 30-sample fixed-seed mismatch run of the whole channel, with sabit_bias and
        sabit_preamp: ``tia_bw_mismatch``, ``loop_pm_mismatch``, ``headroom_mismatch``
-     - those rows, met on the extracted core: tia_bw 144.9 MHz, loop_pm 53.3 deg, headroom 39.6 mV
-       least of 30
+     - those rows, met with every leaf extracted: tia_bw 153.9 MHz, loop_pm 54.4 deg, headroom
+       56.3 mV least of 30; the bias drawn and signed off alone (``signoff/sabit_bias.toml``, row
+       ``bias_out``: a PMOS and an NMOS output unit with their cascodes within 3.45 % of iref at every
+       corner, slow_hot worst)
    * - R2-3
      - the stated bias currents give twice the parallel noise that the jitter budget allows
      - high
@@ -238,7 +240,7 @@ Review of the drawn core (R4)
        resistors for e_n and i_n, four ideal real poles placed by a grid), computes the floor; the jitter
        bench prints the design's input-referred e_n and i_n; the datasheet's timing curve gives jitter
        against 1 to 20 photoelectrons with the floors beside it
-     - ``make jitter-floor`` (run F): 140.1 ps for the ideal 6.5 mW front end and 332.1 ps with the
+     - ``make jitter-floor`` (run F): 140.1 ps for the ideal 6.5 mW front end and 331.1 ps with the
        design's own noise at slow_hot (``doc/data/jitter_floor.csv``); ``make timing-curve`` (run T,
        ``doc/data/timing_curve.csv``, ``doc/img/sabit_timing.png``); open: ``sabit:spec:jitter``, out
        of reach, best figure in ``signoff/pending``
@@ -254,10 +256,10 @@ Review of the drawn core (R4)
        (``benches/recovery.sp`` with ``meas/recovery.tcl``, ``tests/recovery.test``) at every corner:
        a 1-pe event gives its own pulse from 30 ns after 20 pe at every corner and from 50, 50, 50
        and 70 ns after a clipped 200 pe (typ, slow_cold, slow_hot, fast_cold); its ToT 200 ns after
-       them within 0.49 % and 1.33 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
+       them within 0.83 % and 2.33 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
        ``tia_bw``, ``loop_pm``, ``kick``, ``settle``, ``power`` held (run C); the datasheet's recovery
-       plot and its reading (run P): the baseline 3.3 mV above rest 50 ns after 20 pe, the 1-pe pulse
-       there up to 58 % short and 1.0-1.6 ns late
+       plot and its reading (run P): the baseline 2.7 mV above rest 50 ns after 20 pe, the 1-pe pulse
+       there up to 46 % short and 0.7-1.2 ns late
    * - R4-3
      - the input branch leaves saturation fast and hot at 1.08 V
      - high
@@ -280,8 +282,8 @@ Review of the drawn core (R4)
        (``ripple_high_frac``, ``meas/ripple.tcl``, ``tests/ripple.test``); a second row fails on it; the
        datasheet's supply budget (|H| from the board's avdd to cin - vth, 1 MHz-1 GHz, and the ripple
        that reaches half a photoelectron)
-     - rows ``supply_rejection`` and ``supply_rejection_high``: 26-41 pulses under 5 mV of ripple
-       and out high for 0.61-0.69 of the window (run C); open, in
+     - rows ``supply_rejection`` and ``supply_rejection_high``: 23-41 pulses under 5 mV of ripple
+       and out high for 0.59-0.67 of the window (run C); open, in
        ``signoff/pending``; ``make supply-curve`` (run U, ``doc/data/supply_transfer.csv``,
        ``doc/img/sabit_supply.png``)
    * - R4-6
@@ -289,7 +291,7 @@ Review of the drawn core (R4)
      - medium
      - the restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the diode's
        source drew 4.7 uA; IB1 and IB2 each 20 uA lower (R4-3)
-     - row ``power``: 6.06 mW at typ (run C)
+     - row ``power``: 6.18 mW at typ (run C; the bias's wider sink cascode took it from 6.06 mW)
    * - R4-7
      - two document folders and a stale review table
      - low

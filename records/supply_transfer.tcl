@@ -120,7 +120,7 @@ proc records::supply_transfer {argv} {
     set files {}
     foreach {c path} [lrange $argv 1 end] { lappend files "$c [string map [list $ROOT/ {}] [file normalize $path]]" }
     set head "# records/supply_transfer.tcl: signoff sim signoff/sabit.toml supply --corner [join $corners ,] (make\
-        supply-curve; extracted core: sabit_preamp and sabit_comp extracted, the other leaves schematic), its AC run\
+        supply-curve; every leaf extracted), its AC run\
         at rest with the threshold at half a photoelectron ([join $files {; }]): h = |(cin - vth) / v(board avdd)| in V/V;\
         ripple_half_pe = half the pre-run's 1-pe peak at cin over h, the ripple amplitude on the board's avdd that\
         reaches the threshold, in mV; half a photoelectron [join $halves {, }]"

@@ -51,12 +51,12 @@ datasheet).
 | dvdd, dvss | supply | | the output buffer's supply, equal to avdd |
 
 Set the threshold from `base`, never as a fixed voltage: the rest level is the reference diode's
-gate-source voltage, which falls by about 0.6 mV per degree (319.5 mV at -20 C and 255.6 mV at 85 C,
+gate-source voltage, which falls by about 0.6 mV per degree (320.1 mV at -20 C and 258.0 mV at 85 C,
 slow corners, run C), and the restorer holds `cin` to it (row `base_track`). The benches
 find half a photoelectron from a 1-pe run and set vth = V(base) - peak/2.
 
 Keep supply ripple off the channel. From the board's avdd to the comparator input the channel gains
-up to 36.3 V/V (at 105 MHz, typ; 37.5 V/V at 95 MHz at slow_hot), so 0.24 mV of ripple there reaches
+up to 36.9 V/V (at 105 MHz, typ; 37.4 V/V at 95 MHz at slow_hot), so 0.24 mV of ripple there reaches
 half a photoelectron, and 5 mV fires it (rows `supply_rejection` and `supply_rejection_high`, not met;
 `make supply-curve`, `doc/data/supply_transfer.csv`; doc/design-notes.md, "Supply ripple: three
 attempts"). Feed avdd from a rail filtered next to the chip, and land the SiPM's return
@@ -77,63 +77,64 @@ attempts' descriptions, and the row stands open under `sabit:spec:jitter` either
 
 ## Results
 
-Source: the preamplifier and comparator extracted from their layouts (capacitance; the drawn input
-path's 1.04 ohm in series at `in`), the other leaves and the kit's buffers from their netlists. CI now
-extracts every leaf, the decoupling with its wiring's resistance. signoff labels such a mixed run "on the schematic". Run: CI's `signoff run
-signoff/sabit.toml` on a clean clone of commit fe98947 (run C of the datasheet; 15 minutes for the whole
-of `.ci/run` on 8 cores), when the coupling, bias and decoupling were schematics and Cc 46 x 46 um; the
-leaves drawn since, the bias's wider sink cascode and Cc at 46 x 60 um move these figures, and this table
-does not yet hold their full run (doc/design-notes.md, "The rest of the channel drawn"), at the corners of the lock: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot
-(ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C).
+Source: every leaf extracted from its layout (capacitance; the decoupling with its wiring's resistance
+too; the drawn input path's 1.04 ohm in series at `in`), the kit's buffers from their netlists.
+signoff labels such a mixed run "on the schematic". Run: CI's `signoff run signoff/sabit.toml` on a
+clean clone of commit d1ffae3 (run C of the datasheet; 24 min 53 s for the whole of `.ci/run` on 8
+cores; the commits after it up to this table's change only documents), at the corners of the lock: typ
+(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V,
+-20 C).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.71 | 14.95 | 20.88 | 14.66 | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 163.7 | 178.6 | 145.9 | 171.1 | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.61 | 17.40 | 16.54 | 17.92 | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 57.5 | 57.9 | 57.0 | 61.4 | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.38 | 14.78 | 20.07 | 14.42 | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 165.6 | 180.0 | 149.7 | 172.5 | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.96 | 17.81 | 16.48 | 18.35 | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 57.7 | 58.1 | 57.2 | 61.6 | met |
 | offset: comparator offset, sigma of 30 (mV) | <= 1.5 | 0.91 | | | | met (and the 1 mV stretch row) |
-| jitter at 1 pe, estimate (ps) | <= 150 | 314.5 | 283.9 | 353.8 | 290.1 | missed: out of reach, best of three attempts |
-| power (mW) | <= 6.5 | 6.06 | | | | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | 67.9 | 87.8 | 78.9 | 59.3 | met |
+| jitter at 1 pe, estimate (ps) | <= 150 | 314.9 | 283.5 | 355.0 | 290.8 | missed: out of reach, best of three attempts |
+| power (mW) | <= 6.5 | 6.18 | | | | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 68.8 | 88.2 | 81.0 | 60.1 | met |
 | one_pulse: wrong pulses in the train | 0 | 0 | 0 | 0 | 0 | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 | 1 | met |
-| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.151 | 0.055 | 0.124 | 0.199 | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 1.63 | 1.14 | 3.26 | 1.60 | met (rings fall below the floor) |
-| supply_loop: supply loop gain | <= 0.5 | -0.047 | -0.071 | -0.105 | 0.040 | met |
-| kick: differential threshold kick (mV) | <= 1 | 0.53 | 0.67 | 0.53 | 0.51 | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 35 | 26 | 41 | missed |
-| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.645 | 0.691 | 0.609 | 0.671 | missed |
+| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.147 | 0.053 | 0.115 | 0.196 | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 0.81 | 1.14 | 6.01 | 1.64 | met (rings fall below the floor) |
+| supply_loop: supply loop gain | <= 0.5 | -0.045 | -0.071 | -0.107 | 0.044 | met |
+| kick: differential threshold kick (mV) | <= 1 | 0.55 | 0.70 | 0.55 | 0.53 | met |
+| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 23 | 23 | 41 | missed |
+| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.626 | 0.668 | 0.593 | 0.652 | missed |
 | recovery: least spacing after 20 pe for a 1-pe pulse of its own (ns) | <= 50 | 30 | 30 | 30 | 30 | met |
 | recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 50 | 70 | met |
-| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.26 | 0.31 | 0.49 | 0.19 | met |
-| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.65 | 0.93 | 1.33 | 0.37 | met |
-| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 144.9 | | | | met |
-| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 53.3 | | | | met |
-| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 39.6 | | | | met |
-| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 6.05 | 6.83 | 6.39 | 5.74 | met |
-| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 6.21 | 3.42 | 4.48 | 6.13 | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.83 | 0.08 | 0.16 | 0.36 | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.08 | 0.19 | 2.33 | 0.33 | met |
+| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 153.9 | | | | met |
+| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 54.4 | | | | met |
+| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 56.3 | | | | met |
+| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 8.75 | 9.36 | 8.92 | 7.54 | met |
+| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 7.00 | 3.35 | 4.38 | 5.43 | met |
 
 Mismatch rows run 30 fixed-seed samples at typ. The block rows run on the drawn block alone in the same
-CI run: `signoff run signoff/sabit_preamp.toml` (zin of the preamplifier alone, extracted, at most 23.23 ohm at slow_hot;
-SIGNOFF PASS) and `signoff run signoff/sabit_comp.toml` (offset, extracted, 0.91 mV sigma over 30
-samples at typ; SIGNOFF PASS); both pass drc, lvs and pex. The train at typ gives ToT 10.88, 16.36 and
-18.88 ns for 1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.23 ns. Stretch rows (offset <= 1
-mV, jitter <= 100 ps) are printed and gate nothing. The model's rows are larger than they were with the
-diode Mb (0.9-2.9 %): the model leaves the restorer's gain-stage pole out (doc/design-notes.md,
-"Recovery after large events").
+CI run, each SIGNOFF PASS with drc, lvs and pex passed: `signoff run signoff/sabit_preamp.toml` (zin of
+the preamplifier alone, at most 22.23 ohm at slow_hot), `signoff/sabit_comp.toml` (offset, 0.91 mV
+sigma over 30 samples at typ), `signoff/sabit_acc.toml` (base_match, at most 0.196 mV at fast_cold),
+`signoff/sabit_bias.toml` (bias_out, at most 3.45 % at slow_hot) and `signoff/sabit_decap.toml`
+(decap_ring, at most 0.82 ns at fast_cold). The train at typ gives ToT 11.04, 16.49 and 19.02 ns for
+1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.10 ns. Stretch rows (offset <= 1 mV, jitter
+<= 100 ps) are printed and gate nothing. model_delay comes within 0.64 % of its limit at slow_cold (5.7-6.8 % in the run on
+fe98947, before the coupling, bias and decoupling were drawn and Cc grew to 46 x 60 um); the model leaves
+the restorer's gain-stage pole out (doc/design-notes.md, "Recovery after large events").
 
 Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`):
 
 | photoelectrons | 1 | 3 | 10 | 20 |
 |---|---|---|---|---|
-| ToT, model (ns) | 10.149 | 19.025 | 25.642 | 28.985 |
-| ToT, transistors, extracted core (ns) | 10.885 | 18.875 | 25.256 | 28.544 |
-| error | -6.76 % | +0.79 % | +1.53 % | +1.54 % |
+| ToT, model (ns) | 10.163 | 19.343 | 26.101 | 29.500 |
+| ToT, transistors, every leaf extracted (ns) | 11.042 | 18.995 | 25.398 | 28.703 |
+| error | -7.96 % | +1.84 % | +2.77 % | +2.77 % |
 
 The dark-count run (2,000 arrivals at 200 kcounts/s, 5 % optical crosstalk: 1,889, 107 and 4 events
-of 1, 2 and 3 photoelectrons) gives 1,993 pulses; the first peak of its ToT histogram (0.5 ns bins)
-is 10.209 ns against the transistors' 1-pe ToT of 10.885 ns (-6.21 %).
+of 1, 2 and 3 photoelectrons) gives 1,992 pulses; the first peak of its ToT histogram (0.5 ns bins)
+is 10.269 ns against the transistors' 1-pe ToT of 11.042 ns (-7.00 %).
 
 ## Layout
 
@@ -226,7 +227,7 @@ copy of the project, rebuilds, runs the row that the configuration names and exp
 | patch | the slip | caught by |
 |---|---|---|
 | `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (9.13 mW) |
-| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (@MBFIG@ over the corners) |
+| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (16.05-429.2 mV over the corners, run C) |
 | `layout_ring_tie.patch` | the guard-ring ties of the preamplifier's drawing left out | lvs of `signoff/sabit_preamp.toml` |
 | `decap_damper_short.patch` | the damper's two metal1 head sheets drawn from the resistor's centre line instead of its heads, so they meet over its body: a strap across Rd shorts the 9.6 ohm that damps the supply tank | lvs of `signoff/sabit_decap.toml` |
 

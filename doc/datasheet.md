@@ -8,13 +8,13 @@ below the threshold, so its width, the time over threshold (ToT), grows with the
 avalanche: you read the time from the edge and the number of photoelectrons from the width.
 
 - Input for a 45.9 pF SiPM at 8x10^4 gain (12.8 fC a photoelectron), through its bond wire
-- |Zin| at most 16.7 ohm from 1 to 100 MHz, transimpedance bandwidth 164 MHz (typ, extracted, run C)
-- 17.6 mV at the comparator input for one photoelectron (typ, extracted, run C)
-- One output pulse per event; ToT 10.88, 16.36 and 18.88 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
+- |Zin| at most 16.4 ohm from 1 to 100 MHz, transimpedance bandwidth 166 MHz (typ, extracted, run C)
+- 18.0 mV at the comparator input for one photoelectron (typ, extracted, run C)
+- One output pulse per event; ToT 11.04, 16.49 and 19.02 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
 - A photoelectron 30 ns after a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its own
   pulse, at every corner (extracted, run C)
-- 6.06 mW at 1.2 V (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
-- Jitter at one photoelectron 314.5 ps rms at typ: the 150 ps target is out of reach at this power
+- 6.18 mW at 1.2 V (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
+- Jitter at one photoelectron 314.9 ps rms at typ: the 150 ps target is out of reach at this power
   (see "What is not met" and the timing curve)
 
 Every figure below says where it comes from: **extracted** (every leaf simulated from its drawn
@@ -57,16 +57,16 @@ order.
 
 | pin | type | direction | range, use |
 |---|---|---|---|
-| in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.317 V (typ, extracted, run O). 1 to 200 photoelectrons shown (ToT curve, recovery bench) |
-| vth | analog | input (voltage) | comparator threshold. Set it to V(base) minus half a photoelectron: 244.4 mV at typ (V(base) 253.1 mV, half a photoelectron 8.80 mV; extracted, run C). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
-| iref | analog | input (current) | reference current, 10 uA into the chip; the pin sits at 0.879 V (typ, extracted, run O) |
+| in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.318 V (typ, extracted, run O). 1 to 200 photoelectrons shown (ToT curve, recovery bench) |
+| vth | analog | input (voltage) | comparator threshold. Set it to V(base) minus half a photoelectron: 245.3 mV at typ (V(base) 254.2 mV, half a photoelectron 8.98 mV; extracted, run C). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
+| iref | analog | input (current) | reference current, 10 uA into the chip; the pin sits at 0.887 V (typ, extracted, run O) |
 | out | digital | output | CMOS, dvss to dvdd, from sg13g2_buf_2; low at rest; high from the threshold crossing to the return, the ToT. Run into one sg13g2_buf_1 and 10 fF |
-| base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 253.1 mV at typ; 319.5, 255.6 and 243.0 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 180.0 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
-| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.05 mA at typ (extracted, run C, the power bench); two bond wires on avss |
-| dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 0.61 uA at rest (typ, extracted, run O) |
+| base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 254.2 mV at typ; 320.1, 258.0 and 243.9 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 180.0 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
+| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.15 mA at typ (extracted, run C, the power bench); two bond wires on avss |
+| dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 0.72 uA at rest (typ, extracted, run O) |
 
 Set the threshold from `base`, never as a fixed voltage: the baseline is the reference diode's
-gate-source voltage, which falls by about 0.6 mV per degree (319.5 mV at -20 C, 255.6 mV at 85 C, slow
+gate-source voltage, which falls by about 0.6 mV per degree (320.1 mV at -20 C, 258.0 mV at 85 C, slow
 corners), and the restorer holds `cin` to it. The benches measure the peak of one photoelectron at
 `cin` in a first run and set vth = V(base) - peak/2.
 
@@ -105,37 +105,46 @@ At the crossings the shortest benches meet their rows: zin at most 23.5 ohm (ss_
 ## Results
 
 Schematic figures are at typ (run S); extracted figures are at typ and at the worst of the four
-corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit fe98947, with the
-preamplifier and comparator drawn and the coupling, bias and decoupling still schematics, Cc 46 x 46
-um). The leaves drawn since, the bias's wider sink cascode and Cc at 46 x 60 um move these figures;
-their full run is not yet in this table (doc/design-notes.md, "The rest of the channel drawn"). "not run": no such run was
-made.
+corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit d1ffae3, every leaf
+extracted). The schematic column is older: run S was made before the coupling, bias and decoupling
+were drawn, with Cc at 46 x 46 um and the bias's narrower sink cascode (Mnsc). "not run": no such run
+was made.
 
 | row | limit | schematic, typ | extracted, typ | extracted, worst (corner) | state |
 |---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.7 | 16.7 | 20.9 (slow_hot) | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 167.5 | 163.7 | 145.9 (slow_hot) | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 17.6 | 16.5 (slow_hot) | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 62.3 | 57.5 | 57.0 (slow_hot) | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.7 | 16.4 | 20.1 (slow_hot) | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 167.5 | 165.6 | 149.7 (slow_hot) | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 18.0 | 16.5 (slow_hot) | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 62.3 | 57.7 | 57.2 (slow_hot) | met |
 | offset: comparator offset, sigma of 30 samples (mV) | <= 1.5 (stretch 1) | 1.19 | 0.91 | typ only | met; stretch met extracted, missed on the schematic |
-| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 314.5 | 353.8 (slow_hot) | missed: out of reach |
-| power (mW) | <= 6.5 | 6.07 | 6.06 | typ only | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | 68.0 | 67.9 | 59.3 (fast_cold) | met |
+| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 314.9 | 355.0 (slow_hot) | missed: out of reach |
+| power (mW) | <= 6.5 | 6.07 | 6.18 | typ only | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 68.0 | 68.8 | 60.1 (fast_cold) | met |
 | one_pulse: wrong pulses in the 1,2,3,1,2,3 pe train | 0 | 0 | 0 | 0 (every corner) | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 (every corner) | met |
 | base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.15 | 0.15 | 0.20 (fast_cold) | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 1.63 | 3.26 (slow_hot) | met |
-| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.047 | 0.040 (fast_cold) | met |
-| kick: differential threshold kick (mV) | <= 1 | 0.56 | 0.53 | 0.67 (slow_cold) | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 0.81 | 6.01 (slow_hot) | met |
+| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.045 | 0.044 (fast_cold) | met |
+| kick: differential threshold kick (mV) | <= 1 | 0.56 | 0.55 | 0.70 (slow_cold) | met |
 | supply_rejection: pulses under 5 mV ripple | 0 | 41 | 41 | 41 (typ, fast_cold) | missed |
-| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.645 | 0.691 (slow_cold) | missed |
+| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.626 | 0.668 (slow_cold) | missed |
 | recovery: least spacing after 20 pe for the 1-pe event's own pulse (ns) | <= 50 | 30 | 30 | 30 (every corner) | met |
 | recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 70 (fast_cold) | met |
-| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.26 | 0.49 (slow_hot) | met |
-| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.65 | 1.33 (slow_hot) | met |
-| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 144.9 | typ only | met |
-| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 53.3 | typ only | met |
-| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 39.6 | typ only | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.83 | 0.83 (typ) | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.08 | 2.33 (slow_hot) | met |
+| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 153.9 | typ only | met |
+| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 54.4 | typ only | met |
+| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 56.3 | typ only | met |
+
+The drawn blocks alone, in the same run C, each SIGNOFF PASS with drc, lvs and pex passed:
+
+| configuration | row | limit | worst (corner) | area (um^2) |
+|---|---|---|---|---|
+| signoff/sabit_preamp.toml | zin of the preamplifier alone | <= 25 ohm | 22.23 ohm (slow_hot) | 9,004 |
+| signoff/sabit_comp.toml | offset of the comparator alone, sigma of 30 samples | <= 1.5 mV | 0.91 mV (typ) | 1,978 |
+| signoff/sabit_acc.toml | base_match: \|V(out) - V(base)\| of the coupling alone | <= 1 mV | 0.196 mV (fast_cold) | 5,321 |
+| signoff/sabit_bias.toml | bias_out: output units against iref | <= 5 % | 3.45 % (slow_hot) | 708 |
+| signoff/sabit_decap.toml | decap_ring: the damped tank's decay | <= 4 ns | 0.82 ns (fast_cold) | 79,385 |
 
 The offset's extracted figure is the drawn comparator (run C; `signoff run signoff/sabit_comp.toml`
 gives the same 0.91 mV on the comparator alone). The schematic column has no estimated wire loads on
@@ -147,18 +156,18 @@ At typ. Schematic: run S; extracted: run C, or run O where named.
 
 | figure | schematic | extracted |
 |---|---|---|
-| \|Zin\| at 1 MHz (ohm) | not recorded | 8.98 (C) |
+| \|Zin\| at 1 MHz (ohm) | not recorded | 8.86 (C) |
 | boost A = \|v(g1)/v(in)\| at 1 MHz | not recorded | 19.9 (C) |
-| 1-pe peak at `pout` (mV) | not recorded | 25.6 (C) |
-| threshold, half a photoelectron below `base` (mV) | not recorded | 244.4 (C) |
-| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 10.88, 16.36, 18.88 (C) |
-| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.23 (C) |
-| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.49 (C) |
-| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.75 (C) |
-| comparator input noise at its trip point (uV rms) | not recorded | 43.1 (C) |
-| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.583 nV/rtHz, 7.62 pA/rtHz (C) |
+| 1-pe peak at `pout` (mV) | not recorded | 25.4 (C) |
+| threshold, half a photoelectron below `base` (mV) | not recorded | 245.3 (C) |
+| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 11.04, 16.49, 19.02 (C) |
+| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.10 (C) |
+| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.53 (C) |
+| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.86 (C) |
+| comparator input noise at its trip point (uV rms) | not recorded | 44.1 (C) |
+| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.579 nV/rtHz, 7.67 pA/rtHz (C) |
 | wrong pulses in the train with seeded noise | 0 (S) | 0 at every corner (C) |
-| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 10.88 (C) |
+| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 11.04 (C) |
 
 ### The model against the transistors
 
@@ -168,35 +177,36 @@ figures: the runs named in doc/data/tot_curve.csv and doc/data/dark_hist.csv.
 
 | figure | limit | model | transistors | error | state |
 |---|---|---|---|---|---|
-| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 6.05 % at typ, 6.83 % at worst (slow_cold) | met (run C) |
-| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 10.209 | 10.885 | -6.21 % at typ, 6.21 % at worst | met (runs M and C) |
-| ToT at 1 pe (ns) | | 10.149 | 10.885 | -6.76 % | run M |
-| ToT at 3 pe (ns) | | 19.025 | 18.875 | +0.79 % | run M |
-| ToT at 10 pe (ns) | | 25.642 | 25.256 | +1.53 % | run M |
-| ToT at 20 pe (ns) | | 28.985 | 28.544 | +1.54 % | run M |
-| dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,993 pulses | | | run M |
+| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 8.75 % at typ, 9.36 % at worst (slow_cold) | met (run C) |
+| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 10.269 | 11.042 | -7.00 % at typ, 7.00 % at worst (typ) | met (runs M and C) |
+| ToT at 1 pe (ns) | | 10.163 | 11.042 | -7.96 % | run M |
+| ToT at 3 pe (ns) | | 19.343 | 18.995 | +1.84 % | run M |
+| ToT at 10 pe (ns) | | 26.101 | 25.398 | +2.77 % | run M |
+| ToT at 20 pe (ns) | | 29.500 | 28.703 | +2.77 % | run M |
+| dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,992 pulses | | | run M |
 
 At every corner (run C, the model bench; |model - transistors| / transistors):
 
 | corner | arrival delay | dark-count peak against the 1-pe ToT |
 |---|---|---|
-| typ | 6.05 % | 6.21 % |
-| slow_cold | 6.83 % | 3.42 % |
-| slow_hot | 6.39 % | 4.48 % |
-| fast_cold | 5.74 % | 6.13 % |
+| typ | 8.75 % | 7.00 % |
+| slow_cold | 9.36 % | 3.35 % |
+| slow_hot | 8.92 % | 4.38 % |
+| fast_cold | 7.54 % | 5.43 % |
 
 The model reads its parameters from block runs at the same corner: the transimpedance's poles and
 zeros with the SiPM and bond wire, the output clip, the coupling and shaping, the restorer's pull-down
 against its pull-up, fitted on pb itself, the noise at `cin` and its spectrum, the comparator's DC
 transfer, offset, input capacitance and dynamics, and the buffer's delays (README.md, "The model").
 It leaves the restorer's gain-stage pole out, and its 1-pe ToT comes out short of the transistors'
-by 6.8 % at typ.
+by 8.0 % at typ.
 
 ## Power
 
-6.06 mW at typ, 1.2 V, extracted (run C; schematic 6.07 mW, run S): the mean supply current from 3 to
-4 us after a 1 us supply ramp, with no event. The analog supply takes 5.05 mA (run C); the restorer
-draws about 21 uA of it. The output buffer's supply draws 0.61 uA at rest (run O), and its switching
+6.18 mW at typ, 1.2 V, extracted (run C; schematic 6.07 mW, run S, before the bias's sink cascode
+was widened): the mean supply current from 3 to 4 us after a 1 us supply ramp, with no event. The
+analog supply takes 5.15 mA (run C); the restorer
+draws about 21 uA of it. The output buffer's supply draws 0.72 uA at rest (run O), and its switching
 current per pulse was not run.
 
 ## Area
@@ -229,20 +239,20 @@ the damper between them).*
 The first two are rows of the specification and stand in `signoff/pending` with their best figures;
 the others are aims and budgets that no row gates.
 
-- **Jitter at one photoelectron.** 314.5 ps rms at typ, 353.8 ps at slow_hot, 283.9 ps at slow_cold
-  and 290.1 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
+- **Jitter at one photoelectron.** 314.9 ps rms at typ, 355.0 ps at slow_hot, 283.5 ps at slow_cold
+  and 290.8 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
   6.5 mW (design review R4-1) and this is the best of three recorded attempts (current reuse, the
   parallel noise terms, shaping and current; doc/design-notes.md, "Jitter: three attempts"). The
   floor deck `benches/jitter_floor.sp` (run F) puts an ideal front end with all of 6.5 mW in its input
   devices at 140.1 ps (e_n 0.223 nV/rtHz, i_n 5 pA/rtHz, four best-placed poles, 85 C), and the
-  design's own input noise at slow_hot (e_n 0.707 nV/rtHz, i_n 7.69 pA/rtHz) at 332.1 ps: the shaping
+  design's own input noise at slow_hot (e_n 0.698 nV/rtHz, i_n 7.80 pA/rtHz) at 331.1 ps: the shaping
   is within 7 % of the best for that noise, and the distance to 150 ps is in the noise itself. Above
-  one photoelectron the edge steepens: 171 ps at 2 pe, 135 ps at 3 and 104 ps at 5 (typ, run T; the
+  one photoelectron the edge steepens: 172 ps at 2 pe, 134 ps at 3 and 104 ps at 5 (typ, run T; the
   timing curve below). The figure is an estimate: integrated `.noise` over the slope of a 1-pe
   transient at the threshold.
 - **Supply rejection.** With 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz and no
-  event, the channel gives 41 pulses at typ and fast_cold, 35 at slow_cold and 26 at slow_hot, and
-  `out` is high for up to 0.69 of a run (slow_cold; extracted, run C). From 20 to 200 MHz `out` follows
+  event, the channel gives 41 pulses at typ and fast_cold and 23 at slow_cold and slow_hot, and
+  `out` is high for up to 0.67 of a run (slow_cold; extracted, run C). From 20 to 200 MHz `out` follows
   the ripple, one pulse a cycle or fewer; at 400 MHz it stays low. The supply budget below gives the
   ripple that reaches half a photoelectron at each frequency: 0.24 mV at 105 MHz (typ) and 0.22 mV at
   95 MHz (slow_hot), run U. A voltage between the chip's ground landing and the SiPM's return drives
@@ -251,15 +261,15 @@ the others are aims and budgets that no row gates.
   hold the row, a rail for the preamplifier held against avss from 1 to 400 MHz, needs far more MIM than
   the core or a regulator with a loop past 400 MHz.
 - **The baseline after a large event.** 50 ns after the start of a 20-pe event the baseline is still
-  3.3 mV above its rest (3.6 mV at 60 ns), against an aim of about 2 mV; after a clipped 200-pe event
-  4.5 mV at 70 ns (typ, extracted, run P). The recovery rows are met, but a photoelectron in that time
-  gives a pulse up to 58 % short (80 % after 200 pe) and 1.0-1.6 ns late (up to 2.5 ns after 200 pe):
+  2.7 mV above its rest (3.2 mV at 60 ns), against an aim of about 2 mV; after a clipped 200-pe event
+  3.8 mV at 70 ns (typ, extracted, run P). The recovery rows are met, but a photoelectron in that time
+  gives a pulse up to 46 % short (56 % after 200 pe) and 0.7-1.2 ns late (up to 1.5 ns after 200 pe):
   see "Reading the recovery" under "Curves".
 - **Core area.** 10,982 um^2 against the 8,000 um^2 target (the input MIM of the current reuse, 3,600
   um^2, and the cascode came with the jitter attempts; C1b with the recovery; run C).
 - **Comparator delay.** 2.7 ns at 5 mV of overdrive at slow_hot against a 2 ns budget (no row gates
   it; doc/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
-  delay, 7.23 ns at typ (run C).
+  delay, 7.10 ns at typ (run C).
 
 ## Curves
 
@@ -292,28 +302,35 @@ the recovery bench at typ (`signoff sim signoff/sabit.toml recovery --corner typ
 
 Reading the recovery (run P; `doc/plots.py` prints the table from the recovery bench's runs at typ).
 The large event leaves the baseline above its rest while it comes back: the pull-up's charge during the
-pulse and the high-pass's return of the pulse's area (a lone photoelectron itself overshoots by 1.8 mV,
-42 ns after it). A photoelectron that arrives then gives its own pulse, but it starts from a higher
+pulse and the high-pass's return of the pulse's area (a lone photoelectron overshoots its rest too,
+by less). A photoelectron that arrives then gives its own pulse, but it starts from a higher
 baseline: its edge comes late and its ToT short, so the TDC times it late and reads it as less charge.
-200 ns after the large event both are back within 0.6 %.
+200 ns after the large event both are back within 0.8 %.
 
-| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 10.88 ns |
+| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 11.04 ns |
 |---|---|---|---|---|---|
-| 20 pe | 30 | -1.49 | +1.16 | 6.65 | -38.9 % |
-| 20 pe | 40 | +2.40 | +1.17 | 5.80 | -46.7 % |
-| 20 pe | 50 | +3.29 | +1.51 | 4.72 | -56.6 % |
-| 20 pe | 60 | +3.64 | +1.44 | 5.03 | -53.7 % |
-| 20 pe | 80 | +2.15 | +0.55 | 8.58 | -21.2 % |
-| 20 pe | 200 | -0.02 | -0.01 | 10.91 | +0.3 % |
-| 200 pe, clipped | 50 | +3.46 | +1.92 | 3.46 | -68.2 % |
-| 200 pe, clipped | 60 | +4.26 | +2.49 | 2.16 | -80.1 % |
-| 200 pe, clipped | 70 | +4.45 | +1.93 | 3.60 | -66.9 % |
-| 200 pe, clipped | 100 | +1.18 | +0.25 | 9.87 | -9.3 % |
-| 200 pe, clipped | 120 | +0.09 | -0.00 | 10.91 | +0.2 % |
-| 200 pe, clipped | 200 | +0.03 | +0.01 | 10.81 | -0.6 % |
+| 20 pe | 30 | -1.88 | +0.905 | 7.79 | -29.4 % |
+| 20 pe | 35 | +1.12 | +0.740 | 7.70 | -30.3 % |
+| 20 pe | 40 | +1.93 | +0.848 | 7.18 | -35.0 % |
+| 20 pe | 45 | +2.39 | +0.984 | 6.68 | -39.5 % |
+| 20 pe | 50 | +2.73 | +1.093 | 6.29 | -43.1 % |
+| 20 pe | 55 | +2.98 | +1.167 | 6.03 | -45.4 % |
+| 20 pe | 60 | +3.15 | +1.190 | 5.97 | -45.9 % |
+| 20 pe | 70 | +3.13 | +1.040 | 6.61 | -40.2 % |
+| 20 pe | 80 | +2.64 | +0.766 | 7.76 | -29.7 % |
+| 20 pe | 200 | -0.08 | -0.020 | 11.13 | +0.8 % |
+| 200 pe, clipped | 50 | +2.70 | +1.197 | 5.83 | -47.2 % |
+| 200 pe, clipped | 60 | +3.42 | +1.459 | 4.98 | -54.9 % |
+| 200 pe, clipped | 70 | +3.76 | +1.519 | 4.83 | -56.3 % |
+| 200 pe, clipped | 80 | +3.62 | +1.236 | 5.87 | -46.8 % |
+| 200 pe, clipped | 90 | +2.94 | +0.854 | 7.41 | -32.9 % |
+| 200 pe, clipped | 100 | +2.09 | +0.537 | 8.75 | -20.8 % |
+| 200 pe, clipped | 120 | +0.76 | +0.163 | 10.34 | -6.4 % |
+| 200 pe, clipped | 200 | -0.02 | -0.002 | 11.03 | -0.1 % |
 
-If you use ToT for energy or a walk correction, drop or flag a pulse that starts within about 100 ns
-(20 pe) or 120 ns (a clipped 200 pe) of a large event's edge.
+If you use ToT for energy or a walk correction, drop or flag a pulse that starts within 200 ns of a
+large event's edge: 80 ns after 20 pe its ToT is still 30 % short, and 120 ns after a clipped 200 pe 6 %
+short (no spacing between those and 200 ns was run).
 
 ![jitter against photoelectrons](img/sabit_timing.png)
 
@@ -325,54 +342,57 @@ beside it. Data: doc/data/timing_curve.csv (`make timing-curve`, run T) and doc/
 
 | photoelectrons | 1 | 2 | 3 | 5 | 10 | 20 |
 |---|---|---|---|---|---|---|
-| jitter, typ (ps rms) | 314.5 | 171.4 | 134.6 | 104.4 | 78.0 | 60.1 |
-| jitter, slow_hot (ps rms) | 353.8 | 197.6 | 156.5 | 122.3 | 91.6 | 71.3 |
-| slope at the threshold, typ (mV/ns) | 4.75 | 8.71 | 11.10 | 14.31 | 19.15 | 24.85 |
+| jitter, typ (ps rms) | 314.9 | 171.7 | 134.3 | 104.3 | 78.3 | 60.7 |
+| jitter, slow_hot (ps rms) | 355.0 | 198.7 | 157.2 | 122.6 | 92.7 | 71.8 |
+| slope at the threshold, typ (mV/ns) | 4.86 | 8.92 | 11.40 | 14.68 | 19.56 | 25.24 |
 
 | floor at 1 pe (run F) | e_n (nV/rtHz) | i_n (pA/rtHz) | poles (MHz) | floor (ps) |
 |---|---|---|---|---|
 | (a) ideal front end on 6.5 mW, 85 C | 0.223 | 5 | 200, 200, 238, 238 | 140.1 |
-| (b) the design's own noise, slow_hot | 0.707 | 7.69 | 100, 141, 141, 168 | 332.1 |
+| (b) the design's own noise, slow_hot | 0.698 | 7.80 | 119, 141, 141, 141 | 331.1 |
 
 ![supply budget](img/sabit_supply.png)
 
 *The board designer's supply budget: |H| from the board's avdd to `cin - vth` from 1 MHz to 1 GHz
 (top), and the ripple on the board's avdd that reaches half a photoelectron at each frequency
 (bottom), extracted core, typ and slow_hot, at rest with the threshold set. Data:
-doc/data/supply_transfer.csv (`make supply-curve`, run U): at most 36.3 V/V at 105 MHz (typ) and 37.5
-V/V at 95 MHz (slow_hot), so 0.24 and 0.22 mV of ripple there reach half a photoelectron (8.80 and
-8.24 mV). Keep the board's analog rail below that curve.*
+doc/data/supply_transfer.csv (`make supply-curve`, run U): at most 36.9 V/V at 105 MHz (typ) and 37.4
+V/V at 95 MHz (slow_hot), so 0.24 and 0.22 mV of ripple there reach half a photoelectron (8.95 and
+8.17 mV). Keep the board's analog rail below that curve.*
 
 ![ToT against photoelectrons](img/sabit_tot_curve.png)
 
 *Time over threshold from 1 to 20 photoelectrons at typ: the model (line), and the transistors
 (extracted core) at 1, 3, 10 and 20 photoelectrons with the model's error beside each. Data:
-doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -6.8 to +1.5 % of the
+doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -8.0 to +2.8 % of the
 transistors at the four points.*
 
 ![dark-count histogram](img/sabit_dark_hist.png)
 
 *ToT histogram of a dark-count run at 200 kcounts/s on the bench SiPM, with optical crosstalk, typ,
 from the model with its noise on; the dashed line is the transistors' 1-pe ToT (extracted core).
-Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,993 pulses, first peak 10.209 ns
-against the transistors' 10.885 ns (-6.21 %).*
+Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,992 pulses, first peak 10.269 ns
+against the transistors' 11.042 ns (-7.00 %).*
 
 ## Runs
 
-- **C**: CI's `bash .ci/run` on a clean clone: `signoff run signoff/sabit.toml` at typ, slow_cold,
-  slow_hot and fast_cold, the preamplifier and comparator extracted (merged fingers, capacitance), the
-  rest schematic, mismatch rows 30 fixed-seed samples at typ, the planted faults; `signoff run` of
-  signoff/sabit_preamp.toml and signoff/sabit_comp.toml. Its figures are README.md's "Results"; the
-  per-device figures above (noise, boost, `pout`) are from the same run's bench logs.
+- **C**: CI's `bash .ci/run` on a clean clone of commit d1ffae3 (24 min 53 s on 8 cores): `signoff run
+  signoff/sabit.toml` at typ, slow_cold, slow_hot and fast_cold, every leaf extracted (capacitance;
+  the preamplifier's fingers merged; the decoupling with its wiring's resistance), mismatch rows 30
+  fixed-seed samples at typ, the planted faults; `signoff run` of each leaf's own configuration
+  (signoff/sabit_preamp.toml, sabit_comp.toml, sabit_acc.toml, sabit_bias.toml, sabit_decap.toml).
+  Its figures are README.md's "Results"; the per-device figures above (noise, boost, `pout`) are from
+  the same run's bench logs.
 - **S**: `signoff sim signoff/sabit.toml BENCH -j 1 --corner typ --schematic --samples 0`, one bench
   at a time, for zin, tia, pe1, loop, jitter, power, headroom, train, kick, settle, supply and
   recovery; offset the same without `--samples 0` (30 samples). Every block from its schematic.
 - **P**: `make plots`: the tia, zin and pe1 benches at typ, each with and without `--schematic`
   (`--samples 0`, runs in build/plots/), and the recovery bench at typ, extracted; then doc/plots.py.
-  Its figures agree with runs S and C.
-- **O**: the operating point at typ of the deck that run C wrote for pe1 (extracted core), by hand in
-  ngspice with `op` in place of its control block and the threshold at V(base) - 8.8 mV: the pin
-  voltages and the dvdd current at rest.
+  Its extracted figures agree with run C; its schematic ones are of today's schematics (Cc 46 x 60 um,
+  the wider sink cascode), newer than run S: zin 16.41 ohm, tia_bw 169.6 MHz, pe_peak 18.23 mV at typ.
+- **O**: the operating point at typ of the deck that run C wrote for pe1 (every leaf extracted), by
+  hand in ngspice with `op` in place of its control block and the threshold at V(base) - 8.98 mV: the
+  pin voltages and the dvdd current at rest.
 - **M**: the model (model/sabit_channel.sv, in Icarus) with its parameters from the model bench's block
   runs at typ: `make tot-curve` and `make dark-count` (0.5 ns histogram bins, seed 1).
 - **F**: `make jitter-floor`: the jitter bench at slow_hot (extracted), then `benches/jitter_floor.sp`

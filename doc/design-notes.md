@@ -718,3 +718,10 @@ and `settle --corner typ -j 1`; hand runs of the decks signoff wrote, on scratch
   30 ns after 20 pe at every corner, 50, 50, 50, 70 ns after 200 pe, ToT 200 ns after them within 0.82
   % and 2.34 %; 46 x 70 um the same spacings with 4.0 % at slow_hot. Fix (kept): Cc 46 x 60 um (4.1
   pF), drawn taller; sabit_acc 5,321 um^2 (`signoff run signoff/sabit_acc.toml`: SIGNOFF PASS).
+- **What CI gave with every leaf drawn.** CI on a clean clone of d1ffae3 (run C of the datasheet; 24
+  min 53 s): SIGNOFF OPEN, 24 of 27 items, the three open ones those of `signoff/pending`; faults 2 of 2
+  caught; the five block configurations SIGNOFF PASS. Against the run on fe98947 (coupling, bias and
+  decoupling schematics, Cc 46 x 46 um): power 6.06 to 6.18 mW (the bias's sink cascode); model_delay
+  5.7-6.8 % to 7.5-9.4 %, 0.64 % from its limit at slow_cold; recovery_tot_clipped 1.33 to 2.33 % at
+  slow_hot; settle 3.26 to 6.01 ns at slow_hot (the decoupling's wiring extracted with resistance); the
+  1-pe ToT 10.88 to 11.04 ns and the model's 1-pe ToT error -6.8 to -8.0 % at typ (run M).
