@@ -35,9 +35,9 @@ xs_mc  xdut.xch.xpre.g1 xdut.xch.xpre.vcf  xdut.xch.xpre.nf avss shadow_n w=10u 
 xs_mp1 xdut.xch.xpre.x  xdut.xch.xpre.vbpf avdd avdd shadow_p w=2u  l=1u
 xs_mn2 in               xdut.xch.xpre.vbnf avss avss shadow_n w=2u  l=1u
 xs_mp2 xdut.xch.xpre.g1 xdut.xch.xpre.pg   avdd avdd shadow_p w=5u  l=0.5u
-* sabit_comp: pair M1 (d1 inn cs1, body cs1) and M2 (d2 inp cs1), tail MT (cs1 pb avdd); inn = cin, inp = vth
+* sabit_comp: pair M1 (d1 inn cs1, body cs1) and M2 (d2 inp cs1), tail MT (cs1 pb avdd); inn = cin, inp = vthc (the threshold)
 xs_p1  xdut.xch.xcmp.d1 xdut.xch.cin       xdut.xch.xcmp.cs1 xdut.xch.xcmp.cs1 shadow_p w=5u l=0.5u
-xs_p2  xdut.xch.xcmp.d2 vth                xdut.xch.xcmp.cs1 xdut.xch.xcmp.cs1 shadow_p w=5u l=0.5u
+xs_p2  xdut.xch.xcmp.d2 xdut.xch.vthc      xdut.xch.xcmp.cs1 xdut.xch.xcmp.cs1 shadow_p w=5u l=0.5u
 xs_mt  xdut.xch.xcmp.cs1 xdut.xch.xcmp.pb  avdd avdd shadow_p w=5u l=0.5u
 .control
 set num_threads=1

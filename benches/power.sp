@@ -10,7 +10,8 @@ xir avdd_b iref iref_src
 xsipm a in 0 sipm_in
 vvth vth_b 0 0.25
 rvth vth_b vth 1k
-xdut in vth iref out base avdd avss dvdd dvss sabit_top
+xdut in vth iref out base thr0 thr1 thr2 thr3 thr4 thr5 thr_ext avdd avss dvdd dvss sabit_top
+.include $ROOT/benches/thr_pins.inc
 xtdc tdc out dvdd dvss sg13g2_buf_1
 cout out dvss 10f
 .control

@@ -38,7 +38,7 @@ alterparam sp = -1e6
 reset
 alter vvth dc = $vthval
 tran 40p 90n
-wrdata rec_lone.txt v(out) v(xdut.xch.cin) v(vth)
+wrdata rec_lone.txt v(out) v(xdut.xch.cin) v(xdut.xch.vthc)
 * after 20 pe
 alterparam npre = 0
 alterparam nbig = 20
@@ -48,7 +48,7 @@ foreach s 30 35 40 45 50 55 60 70 80 200
   alter vvth dc = $vthval
   let tstop = (80 + $s)*1n
   tran 40p $&tstop
-  wrdata rec_20_$s v(out) v(xdut.xch.cin) v(vth)
+  wrdata rec_20_$s v(out) v(xdut.xch.cin) v(xdut.xch.vthc)
 end
 * after a clipped 200 pe
 alterparam nbig = 200
@@ -58,7 +58,7 @@ foreach s 50 60 70 80 90 100 120 200
   alter vvth dc = $vthval
   let tstop = (80 + $s)*1n
   tran 40p $&tstop
-  wrdata rec_200_$s v(out) v(xdut.xch.cin) v(vth)
+  wrdata rec_200_$s v(out) v(xdut.xch.cin) v(xdut.xch.vthc)
 end
 .endc
 .end

@@ -18,7 +18,7 @@
 * (half_pe_v: the ripple that reaches the threshold is half_pe_v/|H|; make supply-curve records it).
 * Then five transients. Each starts from the operating point at rest; the ripple starts at 20 ns (rip_t0,
 * set from ton below) and runs six periods or 100 ns, whichever is longer. Each is written with v(out),
-* cin_vth = v(cin) - v(vth) and its measuring window, win_from = rip_t0 to win_to = the run's end, so
+* cin_vth = v(cin) - v(vthc) and its measuring window, win_from = rip_t0 to win_to = the run's end, so
 * that the start from the operating point stays outside it. meas/ripple.tcl takes, inside the window, the
 * output pulses (ripple_pulses, rising edges), the fraction of the window that out is high
 * (ripple_high_frac, the largest over the five runs: a latched output counts one pulse but reads near 1
@@ -35,7 +35,8 @@ xsw avdd_b avdd dvdd_b dvdd avss dvss gnd_c supply_wires
 xir avdd_b iref iref_src
 vvth vth_b 0 0.3
 rvth vth_b vth 1k
-xdut in vth iref out base avdd avss dvdd dvss sabit_top
+xdut in vth iref out base thr0 thr1 thr2 thr3 thr4 thr5 thr_ext avdd avss dvdd dvss sabit_top
+.include $ROOT/benches/thr_pins.inc
 xtdc tdc out dvdd dvss sg13g2_buf_1
 cout out dvss 10f
 xsipm a in 0 sipm_in
@@ -68,7 +69,7 @@ set wr_vecnames
 * AC: board avdd, then the landing gnd_c, to cin - vth
 alter vavdd acmag = 1
 ac dec 50 1meg 1g
-let hr = mag(v(xdut.xch.cin) - v(vth))
+let hr = mag(v(xdut.xch.cin) - v(xdut.xch.vthc))
 let rail_gain_max = vecmax(hr)
 let rail_gain_mhz = vecmax(real(frequency)*(hr ge rail_gain_max))/1e6
 print rail_gain_max rail_gain_mhz
@@ -78,7 +79,7 @@ wrdata supply_ac.txt h_vv half_pe_v
 alter vavdd acmag = 0
 alter vgnd acmag = 1
 ac dec 50 1meg 2g
-let hg = mag(v(xdut.xch.cin) - v(vth))
+let hg = mag(v(xdut.xch.cin) - v(xdut.xch.vthc))
 let ground_gain_max = vecmax(hg)
 let ground_gain_mhz = vecmax(real(frequency)*(hg ge ground_gain_max))/1e6
 print ground_gain_max ground_gain_mhz
@@ -100,7 +101,7 @@ foreach fm 20 50 100 200 400
   reset
   alter vvth dc = $vthval
   tran 20p $tval
-  let cin_vth = v(xdut.xch.cin) - v(vth)
+  let cin_vth = v(xdut.xch.cin) - v(xdut.xch.vthc)
   let win_from = 0*time + $tonval
   let win_to = 0*time + $tval
   wrdata ripple_{$fm}.txt cin_vth v(out) win_from win_to

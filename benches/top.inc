@@ -2,6 +2,7 @@
 * Board supplies reach the chip through bond wires (one on avdd, dvdd, dvss, two on avss; DR-7);
 * the SiPM (added by each bench) returns to board ground (0); the reference current comes through iref_src; the threshold
 * through 1 kOhm from the bench source vvth; the output drives one sg13g2_buf_1 and 10 fF (the TDC).
+* The threshold pins: benches/thr_pins.inc (thr_ext_hi = 1, the bench voltage, unless a bench alters it).
 .include $ROOT/spice/sabit_channel.spice
 .include $ROOT/spice/sabit_top.spice
 vavdd avdd_b 0 {vdd}
@@ -15,6 +16,7 @@ rvth vth_b vth 1k
 * extraction is capacitance only; g1 (2.7 ohm) and Mf's source line (0.2 ohm) are left out (doc/design-notes.md)
 .param r_inpath = 1.04
 rinpath in in_core {r_inpath}
-xdut in_core vth iref out base avdd avss dvdd dvss sabit_top
+xdut in_core vth iref out base thr0 thr1 thr2 thr3 thr4 thr5 thr_ext avdd avss dvdd dvss sabit_top
+.include $ROOT/benches/thr_pins.inc
 xtdc tdc out dvdd dvss sg13g2_buf_1
 cout out dvss 10f

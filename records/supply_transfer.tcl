@@ -9,7 +9,7 @@ namespace eval records {
     variable F_LO 1e6
     variable F_HI 1e9
     # the sources that the supply bench's AC run depends on: a run older than any of them is stale
-    variable SOURCES {benches/supply.sp benches/parts.inc spice/sabit_top.spice spice/sabit_channel.spice}
+    variable SOURCES {benches/supply.sp benches/parts.inc benches/thr_pins.inc spice/sabit_top.spice spice/sabit_channel.spice}
     variable SOURCE_GLOBS {xschem/*.sch layout/*.tcl}
     # the frequencies printed in the summary (MHz)
     variable SUMMARY_MHZ {1 10 20 50 100 200 400 1000}
