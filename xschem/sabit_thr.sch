@@ -291,10 +291,10 @@ C {lab_pin.sym} 4520 1720 0 1 {name=l199 sig_type=std_logic lab=t5}
 C {lab_pin.sym} 4520 1780 0 1 {name=l200 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 4480 1750 0 0 {name=l201 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 4520 1750 0 1 {name=l202 sig_type=std_logic lab=avss}
-C {sg13g2_pr/rppd.sym} 5000 0 0 0 {name=Rd w=0.5e-6 l=112e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5000 0 0 0 {name=Rd w=0.5e-6 l=116e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5000 -30 0 0 {name=l203 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 5000 30 0 0 {name=l204 sig_type=std_logic lab=vdac}
-T {Rd ~57 kOhm (rppd, 224 sq, low TC): LSB = Rd x unit ~1.25 mV; 63 units ~79 mV below rep} 5040 -10 0 0 0.2 0.2 {}
+T {Rd ~59 kOhm (rppd, 232 sq, low TC): LSB = Rd x unit ~1.25 mV at typ; 63 units ~79 mV below rep} 5040 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5000 400 0 0 {name=Mep l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5020 430 0 1 {name=l205 sig_type=std_logic lab=en}
 C {lab_pin.sym} 5020 370 0 1 {name=l206 sig_type=std_logic lab=avdd}
@@ -334,10 +334,10 @@ C {lab_pin.sym} 5020 1230 0 1 {name=l230 sig_type=std_logic lab=vdac}
 C {lab_pin.sym} 4980 1200 0 0 {name=l231 sig_type=std_logic lab=en}
 C {lab_pin.sym} 5020 1200 0 1 {name=l232 sig_type=std_logic lab=avss}
 T {thr_ext low: the DAC to vthc; NMOS alone, vdac stays below 0.35 V} 5090 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5000 1400 0 0 {name=Cf model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5000 1400 0 0 {name=Cf model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5000 1370 0 0 {name=l233 sig_type=std_logic lab=vdac}
 C {lab_pin.sym} 5000 1430 0 0 {name=l234 sig_type=std_logic lab=avss}
-T {Cf ~1.95 pF on vdac: Rd's and the sources' noise at the comparator input <= 0.1 mV rms; behind Mdn (~0.4 kOhm, ~20 ps with the pair's gate) it takes the pair's kick; in thr_ext high it is off vthc, so the vth pin sees what it saw before the DAC} 5040 1390 0 0 0.2 0.2 {}
+T {Cf ~2.9 pF on vdac (at 1.95 pF the noise was 99 uV at code 63, typ): Rd's and the sources' noise at the comparator input <= 0.1 mV rms, 10 kHz - 10 GHz (kT/Cf and q x range / 2Cf from the sinks, benches/thr.sp); behind Mdn (~0.4 kOhm, ~20 ps with the pair's gate) it takes the pair's kick; in thr_ext high it is off vthc, so the vth pin sees what it saw before the DAC} 5040 1390 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p0 lab=vth}
 C {iopin.sym} -400 -260 0 0 {name=p1 lab=vthc}
 C {iopin.sym} -400 -220 0 0 {name=p2 lab=rep}
