@@ -10,6 +10,7 @@
 #                 delay and ToT on transistors; the noise at cin (.noise)
 #   model_cmp.sp  the comparator and the buffer: DC transfer and offset; the delay against overdrive for
 #                 the model's own cin at 1, 2 and 4 photoelectrons
+#   model_thr.sp  the threshold DAC: its end-point step and its code-0 threshold against cin at rest
 # The fits (meas/fit.tcl, each with its equation) give $SIGNOFF_DIR/model_params.txt. Then the model runs one
 # photoelectron (no noise) and the dark-count run (2,000 seeded Poisson arrivals at 200 kcounts/s, 5 %
 # crosstalk, noise on), meas/hist.tcl finds its ToT histogram's first peak, and this prints:
@@ -18,6 +19,10 @@
 #   delay_err_pct               100 |model - transistors| / transistors, arrival delay
 #   hist_events hist_peak_ns    model, dark-count run
 #   dark_peak_err_pct           100 |hist_peak - tot_1pe| / tot_1pe
+#   thr_lsb_mv thr_off_mv       the DAC's parameters
+#   thr_code_model thr_vth_model_mv tot_model_dac_ns
+#                               model, one photoelectron, threshold from the DAC at the code nearest half
+#                               the model's photoelectron
 # Any failed run, fit or measure exits non-zero. Nothing is cached or shared with other benches.
 
 # ---------------------------------------------------------------------------------------------- settings
@@ -294,6 +299,13 @@ param noise_rms_v $noise_v
 param noise_fc_hz $noise_fc
 param_comment "the benches' threshold source during the pre-run (benches/top.inc)"
 param vth_pre_v 0.3
+set log [run_deck model_thr]
+lap "model_thr.sp"
+set thr_lsb [figure $log thr_lsb_v model_thr]
+set thr_off [figure $log thr_off_v model_thr]
+param_comment "the threshold DAC (model_thr): vthc - cin at rest = thr_off_v - code x thr_lsb_v"
+param thr_off_v $thr_off
+param thr_lsb_v $thr_lsb
 set frontend $params
 
 # ---------------------------------------------------------------------------------------------- the model
@@ -468,6 +480,21 @@ set delay_model [expr {$mrise - $m::T_EVENT_NS}]
 set tot_model [expr {$mfall - $mrise}]
 set model_peak_mv [vvp_figure $out peak_mv]
 
+# the DAC's threshold: the code nearest half the model's photoelectron below cin's rest, and its 1-pe ToT
+set thr_code [expr {int(round(($thr_off + $model_peak_mv * 0.5e-3) / $thr_lsb))}]
+if {$thr_code < 0 || $thr_code > 63} { fail "half a photoelectron needs DAC code $thr_code, outside 0 to 63" }
+set out [vvp +params=[file join $dir model_params.txt] +events=[file join $dir model_1pe_events.txt] \
+             +out=[file join $dir model_dac_out.txt] +noise=0 +thr_code=$thr_code]
+if {[vvp_figure $out thr_code] != $thr_code} { fail "the model ran code [vvp_figure $out thr_code], not $thr_code" }
+set f [open [file join $dir model_dac_out.txt]]
+set lines [lrange [split [string trim [read $f]] \n] 1 end]
+close $f
+if {[llength $lines] != 1} { fail "the model gave [llength $lines] pulses for one photoelectron at DAC code $thr_code" }
+lassign [lindex $lines 0] drise dfall
+if {![string is double -strict $drise] || ![string is double -strict $dfall]} { fail "model_dac_out.txt: '[lindex $lines 0]'" }
+set tot_model_dac [expr {$dfall - $drise}]
+set vth_dac_mv [vvp_figure $out vth_mv]
+
 # the dark-count run
 set ev [file join $dir model_dark_events.txt]
 if {[catch {exec tclsh [file join $root model arrivals.tcl] $m::RATE_HZ $m::N_DARK $m::XTALK $m::SEED > $ev} msg]} {
@@ -495,3 +522,8 @@ puts [format "hist_events = %d" $hist_events]
 puts [format "hist_peak_ns = %.6g" $hist_peak]
 puts [format "dark_peak_err_pct = %.4g" [expr {100.0 * abs($hist_peak - $tot_tr) / $tot_tr}]]
 puts [format "dark_run_s = %.1f" $dark_s]
+puts [format "thr_lsb_mv = %.5g" [expr {$thr_lsb * 1e3}]]
+puts [format "thr_off_mv = %.5g" [expr {$thr_off * 1e3}]]
+puts [format "thr_code_model = %d" $thr_code]
+puts [format "thr_vth_model_mv = %.5g" $vth_dac_mv]
+puts [format "tot_model_dac_ns = %.6g" $tot_model_dac]

@@ -21,6 +21,8 @@
 //                dcout/dt = k vw tanh((xa - F^-1(cout)) / vw),  k = kr rising, kf falling
 //                F: cout against x at DC (a table)
 //   buffer       out rises td_r after cout rises through vm_r, falls td_f after it falls through vm_f
+//   threshold    vth = thr_off - code x lsb in the DAC's mode (thr_vth), else the bench's voltage;
+//                thr_off = V(vthc) - V(cin) at code 0 at rest (the replica's offset), lsb the DAC's end-point step
 //
 // Fine steps: the modes exactly, the rest by Heun; where h J > 1 cout's step is (1 - exp(-h J)) / J, J its own
 // stiffness -d(dcout/dt)/dcout, since the flat ends of F make it stiff.
@@ -60,6 +62,7 @@ module sabit_channel;
   real buf_vm_rise_v, buf_vm_fall_v, buf_td_rise_s, buf_td_fall_s;
   real noise_rms_v, noise_fc_hz;
   real vth_pre_v;
+  real thr_off_v, thr_lsb_v;         // the DAC: vthc - cin at rest = thr_off_v - code x thr_lsb_v
 
   // which named parameters were given
   string given[$];
@@ -145,6 +148,8 @@ module sabit_channel;
     else if (name == "noise_rms_v")   noise_rms_v = v;
     else if (name == "noise_fc_hz")   noise_fc_hz = v;
     else if (name == "vth_pre_v")     vth_pre_v = v;
+    else if (name == "thr_off_v")     thr_off_v = v;
+    else if (name == "thr_lsb_v")     thr_lsb_v = v;
     else begin
       set_param = 0;
       for (k = 1; k <= NP; k++) begin
@@ -251,6 +256,7 @@ module sabit_channel;
     need("buf_vm_rise_v"); need("buf_vm_fall_v"); need_pos("buf_td_rise_s", buf_td_rise_s);
     need_pos("buf_td_fall_s", buf_td_fall_s);
     need_pos("noise_rms_v", noise_rms_v); need_pos("noise_fc_hz", noise_fc_hz); need_pos("vth_pre_v", vth_pre_v);
+    need("thr_off_v"); need_pos("thr_lsb_v", thr_lsb_v);
     for (k = 1; k <= pre_np; k++) begin
       need($sformatf("pre_p%0d_re_hz", k)); need($sformatf("pre_p%0d_im_hz", k));
       if (!(pre_p_re[k] < 0.0)) $fatal(1, "sabit_channel: pole %0d is not stable (re %g Hz)", k, pre_p_re[k]);
@@ -373,6 +379,12 @@ module sabit_channel;
   endtask
 
   // ===================================================================== the equations
+
+  // the DAC's threshold at a code, relative to cin's rest
+  function automatic real thr_vth(input integer code);
+    if (code < 0 || code > 63) $fatal(1, "sabit_channel: DAC code %0d, want 0 to 63", code);
+    thr_vth = thr_off_v - code * thr_lsb_v;
+  endfunction
 
   function automatic real softplus(input real y);
     if (y > 30.0) softplus = y;

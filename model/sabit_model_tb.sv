@@ -2,7 +2,8 @@
 //
 // The threshold is set as the benches set it: a noiseless pre-run of one photoelectron with the
 // threshold far above the input (vth_pre_v, the comparator saturated) gives the peak at cin, and
-// vth = rest - peak / 2. Any missing, garbled or unknown input stops the run through $fatal.
+// vth = rest - peak / 2; or, with +thr_code=N, the DAC's threshold at code N (thr_off - N lsb).
+// Any missing, garbled or unknown input stops the run through $fatal.
 
 module sabit_model_tb;
 
@@ -12,7 +13,7 @@ module sabit_model_tb;
   localparam real T_AFTER = 20e-6;
 
   string params_path, events_path, out_path, trace_path, line, name, extra;
-  integer fd, n, seed, noise, lineno, ok, npe, i, fo;
+  integer fd, n, seed, noise, lineno, ok, npe, i, fo, code;
   real v, t_ns, peak, vth, t_prev, idle;
 
   // a line without its comment and surrounding blanks
@@ -76,6 +77,9 @@ module sabit_model_tb;
     peak = -ch.cin_min;
     if (!(peak > 1e-4)) $fatal(1, "sabit_model_tb: the 1-pe pre-run gave no peak at cin (%g V)", peak);
     vth = -peak / 2.0;
+    // or the DAC's threshold at a code (+thr_code=N, 0 to 63)
+    if ($value$plusargs("thr_code=%d", code)) vth = ch.thr_vth(code);
+    else code = -1;
     ch.ev_t.delete();
     ch.ev_n.delete();
 
@@ -128,6 +132,7 @@ module sabit_model_tb;
     idle = ch.t - ch.steps_fine * ch.dt_fine;
     $display("model: peak_mv = %.4f", peak * 1e3);
     $display("model: vth_mv = %.4f", vth * 1e3);
+    $display("model: thr_code = %0d", code);
     $display("model: events = %0d", ch.ev_t.size());
     $display("model: pulses = %0d", ch.rise_t.size());
     $display("model: steps_fine = %0d", ch.steps_fine);
