@@ -64,8 +64,9 @@ crossings: netlists layout extracted
 	signoff run crossings/sabit_crossings.toml
 
 # the datasheet's plots (doc/img/*.png, drawn by doc/plots.py): tia, zin and pe1 at typ on the
-# schematic and on the extracted core, one run at a time (runs in build/plots/BENCH.sch|ext), then the
-# ToT curve, the dark-count histogram, the supply budget and the timing curve with its floors from the records
+# schematic and on the extracted core, one run at a time (runs in build/plots/BENCH.sch|ext), the recovery
+# and the threshold DAC's transfer (thr) at typ, extracted; then the ToT curve, the dark-count histogram,
+# the supply budget and the timing curve with its floors from the records
 # doc/data/tot_curve.csv, dark_hist.csv, supply_transfer.csv, timing_curve.csv and jitter_floor.csv;
 # matplotlib goes into a venv of its own (build/venv) if it is missing
 PLOT_PY := build/venv/bin/python3
@@ -76,6 +77,7 @@ plots: netlists layout extracted build/venv/matplotlib.ok
 	  signoff sim signoff/sabit.toml $$b -j 1 --corner typ --samples 0 --out build/plots/$$b.ext || exit 1; \
 	done
 	signoff sim signoff/sabit.toml recovery -j 1 --corner typ --samples 0 --out build/plots/recovery.ext
+	signoff sim signoff/sabit.toml thr -j 1 --corner typ --samples 0 --out build/plots/thr.ext
 	$(PLOT_PY) doc/plots.py build/plots doc/img doc/data/tot_curve.csv doc/data/dark_hist.csv \
 	  doc/data/supply_transfer.csv doc/data/timing_curve.csv doc/data/jitter_floor.csv
 

@@ -41,11 +41,12 @@ xs_p2  xdut.xch.xcmp.d2 xdut.xch.vthc      xdut.xch.xcmp.cs1 xdut.xch.xcmp.cs1 s
 xs_mt  xdut.xch.xcmp.cs1 xdut.xch.xcmp.pb  avdd avdd shadow_p w=5u l=0.5u
 .control
 set num_threads=1
-* pre-run: baseline and 1-pe peak at cin
-tran 20p 150n
+* pre-run: baseline and 1-pe peak at cin; the peak comes 6-8 ns after the event at every corner, so the
+* run stops at 45 ns (the same peak as to 150 ns, a third of the time over the 34 runs of the rows)
+tran 20p 45n
 meas tran cin_rest find v(xdut.xch.cin) at=19n
 meas tran base_rest find v(base) at=19n
-meas tran cin_min min v(xdut.xch.cin) from=20n to=150n
+meas tran cin_min min v(xdut.xch.cin) from=20n to=45n
 let pk = cin_rest - cin_min
 if pk < 1m
   echo "headroom: the 1-pe pre-run gave no peak at cin"

@@ -10,8 +10,8 @@
 .include $ROOT/benches/parts.inc
 .include $ROOT/benches/top.inc
 xsipm a in 0 sipm_in
-* step check: a quarter of a photoelectron's peak current (1.97 uA), 200 ps edge, unbroken circuit
-isipm 0 a dc 0 pwl(0 0 10n 0 10.2n 0.5u)
+* no current at `in`: the step check is its own deck (benches/loop_step.sp)
+isipm 0 a dc 0
 * breaks: voltage injection in series from the driving net to the gate, current injection into the net
 vbrk1 xdut.xch.xpre.g1 xdut.xch.xpre.m1g dc 0 ac 0
 ibrk1 0 xdut.xch.xpre.g1 dc 0 ac 0
@@ -20,6 +20,9 @@ ibrk2 0 xdut.xch.xpre.x dc 0 ac 0
 * hold: 1 F to avss on g1 kills the Mf loop, on x the FVF loop
 chg1 xdut.xch.xpre.g1 avss 1e-18
 chx xdut.xch.xpre.x avss 1e-18
+* 1 TOhm from every node to ground (1 pA at 1 V against the DAC's 22 nA units): without it the operating
+* point of the broken circuit failed at slow_cold and in one mismatch sample (gmin and source stepping)
+.option rshunt=1e12
 .control
 set num_threads=1
 op
@@ -118,31 +121,5 @@ foreach cfg both fvf mf
   end
 end
 echo "pm_deg = $pmmin"
-* step check on the unbroken circuit, against the step (rest to the mean of 100-200 ns):
-* overshoot, the first dip against the rebound after it; ring, peak to peak over 180-200 ns;
-* growth, that ring over the one at 140-160 ns (above 1, an oscillation builds up)
-alter chg1 = 1e-18
-alter chx = 1e-18
-tran 20p 200n
-meas tran out_rest find v(xdut.xch.pout) at=9.9n
-meas tran out_end avg v(xdut.xch.pout) from=100n to=200n
-meas tran out_dip min v(xdut.xch.pout) from=10n to=50n
-meas tran t_dip min_at v(xdut.xch.pout) from=10n to=50n
-let t_back = t_dip + 30n
-meas tran out_back max v(xdut.xch.pout) from=$&t_dip to=$&t_back
-meas tran out_mid pp v(xdut.xch.pout) from=140n to=160n
-meas tran out_late pp v(xdut.xch.pout) from=180n to=200n
-let step = out_rest - out_end
-if step <= 0
-  echo "loop step: the output did not fall with the step"
-end
-let step_mv = 1000*step
-let step_overshoot_pct = 100*(out_back - out_dip)/step
-let step_ring_pct = 100*out_late/step
-let step_ring_growth = out_late/out_mid
-echo "step_mv = $&step_mv"
-echo "step_overshoot_pct = $&step_overshoot_pct"
-echo "step_ring_pct = $&step_ring_pct"
-echo "step_ring_growth = $&step_ring_growth"
 .endc
 .end

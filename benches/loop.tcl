@@ -92,7 +92,7 @@ foreach line [split $text \n] {
         puts $line
     }
 }
-foreach name {pm_deg pm_both_deg pm_fvf_deg pm_mf_deg fc_both_mhz fc_fvf_mhz fc_mf_mhz step_mv step_overshoot_pct step_ring_pct step_ring_growth} {
+foreach name {pm_deg pm_both_deg pm_fvf_deg pm_mf_deg fc_both_mhz fc_fvf_mhz fc_mf_mhz} {
     if {$name ni $printed} {
         fail "$name was not printed; see $log"
     }

@@ -1,5 +1,6 @@
-* train_dac: the train of benches/train.sp (1,2,3,1,2,3 photoelectrons 200 ns apart, benches/train_events.txt),
-* noiseless, with the threshold from the DAC (thr_ext low) at the code nearest half a photoelectron.
+* train_dac: the first half of benches/train.sp's train (1, 2, 3 photoelectrons 200 ns apart,
+* benches/train_dac_events.txt), noiseless, with the threshold from the DAC (thr_ext low) at the code
+* nearest half a photoelectron (one repetition: the whole train's two cost CI some 8 CPU-minutes).
 * Pre-run: one photoelectron at 20 ns with the bench threshold (thr_ext high, vth 0.3 V, no switching), its
 * peak at cin pk. The DAC's LSB: two operating points in DAC mode, lsb = (V(vthc) at code 0 - at code 63) / 63,
 * as benches/thr.sp defines it. Code = pk / 2 / lsb rounded, within 0 to 63. A failed pre-run or a code
@@ -11,8 +12,7 @@ xsipm a in 0 sipm_in
 .param npre=1
 * SiPM current into the anode node a: a sum of the specification's pulses
 bsipm 0 a i = {sipm_i0} * ( npre*f1(time,20n)
-+ + (1-npre)*( 1*f1(time,100n) + 2*f1(time,300n) + 3*f1(time,500n)
-+ + 1*f1(time,700n) + 2*f1(time,900n) + 3*f1(time,1100n) ) )
++ + (1-npre)*( 1*f1(time,100n) + 2*f1(time,300n) + 3*f1(time,500n) ) )
 .func f1(t,t0) {(t>t0) ? (1-exp(-(t-t0)/sipm_tau1))*exp(-(t-t0)/sipm_tau2) : 0}
 .control
 set num_threads=1
@@ -55,7 +55,7 @@ set lsbval = "$&lsb_mv"
 alterparam thr_code = $codeval
 alterparam npre = 0
 reset
-tran 40p 1300n
+tran 40p 720n
 set wr_singlescale
 set wr_vecnames
 wrdata train_wave.txt v(out)

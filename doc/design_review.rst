@@ -121,9 +121,12 @@ Second review of the plan (R2)
      - sabit_acc brings its rest level out on sabit_top's pin ``base``: first a replica of Mb and its
        source, now the reference diode (XMr1, XMr2, XMbr) that the restorer holds ``cin`` to (R4-2);
        every bench sets ``vth`` from ``base``, never from ``cin``; a threshold source that follows
-       ``base`` follows the baseline's temperature drift
+       ``base`` follows the baseline's temperature drift; the channel's own threshold DAC
+       ``sabit_thr`` works below a second replica ``rep`` on its own current, so ``base`` stays unloaded
      - project row ``base_track``: ``benches/pe1.sp`` prints \|V(cin) - V(base)\| at rest at every
-       corner (-20, 27 and 85 C)
+       corner (-20, 27 and 85 C); rows ``thr_rep`` (\|V(rep) - V(base)\| over the 64 codes, bench
+       ``thr``), ``one_pulse_dac`` and ``tot_rises_dac`` (the train on the DAC's threshold) at every
+       corner, and ``trim_residual`` (bench ``trim``, 30 mismatch samples at typ)
    * - R2-2
      - M2's current is a small difference of two mirrors, and no mismatch run covers it
      - medium

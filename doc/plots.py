@@ -477,7 +477,7 @@ def recovery_table(d, names):
 
 def plot_recovery(runs, imgdir):
     d = run_dir(runs, "recovery", "ext")
-    names = ("v(out)", "v(xdut.xch.cin)", "v(vth)")
+    names = ("v(out)", "v(xdut.xch.cin)", "v(xdut.xch.vthc)")
     recovery_table(d, names)
     fig, axes = plt.subplots(len(RECOVERY), 1, figsize=(5.6, 4.6), sharex=True)
     for ax, (npe, sp) in zip(axes, RECOVERY):
@@ -493,7 +493,7 @@ def plot_recovery(runs, imgdir):
             ax.axvspan(a * 1e9, b * 1e9, color="tab:orange", alpha=0.25, lw=0)
         ax.axhline(0, color="tab:red", lw=0.8, ls="--")
         ax.set_ylim(-12, 14)
-        ax.set_ylabel("cin - vth (mV)")
+        ax.set_ylabel("cin - vthc (mV)")
         ax.set_title(f"after {npe} pe{' (clipped)' if npe >= 200 else ''}: out high shaded, "
                      "threshold dashed", fontsize=9)
         ax.grid(True, lw=0.3)
@@ -501,6 +501,56 @@ def plot_recovery(runs, imgdir):
     axes[-1].set_xlim(10, 20 + max(sp for _n, sp in RECOVERY) + 60)
     axes[-1].set_xlabel("time (ns)")
     save(fig, imgdir, "sabit_recovery.png", TIMING_MAX_BYTES, colours=16)
+
+
+# the threshold DAC's transfer (benches/thr.sp at typ, its thr_transfer.txt: a header of vector names, then
+# rows of code, V(vthc), V(rep), V(base)): the threshold below base against the code, and each step's DNL
+def read_thr(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    rows = []
+    with open(path) as f:
+        head = f.readline().split()
+        want = ["v(vthc)", "v(rep)", "v(base)"]
+        if head[1:] != want:
+            raise PlotError(f"{path}: header {head}, want a sweep then {want}")
+        for n, line in enumerate(f, 2):
+            if not line.strip():
+                continue
+            v = [_num(path, x, f"line {n}") for x in line.split()]
+            if len(v) != 4:
+                raise PlotError(f"{path}:{n}: expected 4 columns")
+            rows.append(v)
+    if len(rows) != 64:
+        raise PlotError(f"{path}: {len(rows)} codes, want 64")
+    return rows
+
+
+def plot_thr(runs, imgdir):
+    d = run_dir(runs, "thr", "ext")
+    rows = read_thr(os.path.join(d, "thr_transfer.txt"))
+    code = [round(r[0]) for r in rows]
+    if code != list(range(64)):
+        raise PlotError(f"{d}/thr_transfer.txt: the codes are not 0 to 63 in order")
+    below = [1e3 * (r[3] - r[1]) for r in rows]
+    lsb = (below[63] - below[0]) / 63
+    dnl = [(below[k + 1] - below[k]) / lsb - 1 for k in range(63)]
+    rep = [1e3 * (r[2] - r[3]) for r in rows]
+    print(f"thr: LSB {lsb:.4f} mV, range {below[63] - below[0]:.2f} mV, base - vthc at code 0 {below[0]:.3f} mV, "
+          f"largest |DNL| {max(abs(x) for x in dnl):.3f} LSB, rep - base {min(rep):.3f} to {max(rep):.3f} mV")
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 4.2), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    a1.plot(code, below, ".-", color="tab:blue", ms=3, lw=0.8)
+    a1.set_ylabel("base - vthc (mV)")
+    a1.set_title(f"threshold DAC at typ: LSB {lsb:.3f} mV", fontsize=9)
+    a1.grid(True, lw=0.3)
+    a2.bar([k + 1 for k in range(63)], dnl, color="tab:red", width=0.7)
+    a2.axhline(0.5, color="black", lw=0.8, ls="--")
+    a2.axhline(-0.5, color="black", lw=0.8, ls="--")
+    a2.set_ylim(-0.6, 0.6)
+    a2.set_ylabel("DNL (LSB)")
+    a2.set_xlabel("code")
+    a2.grid(True, lw=0.3)
+    save(fig, imgdir, "sabit_thr.png", TIMING_MAX_BYTES, colours=16)
 
 
 def main(argv):
@@ -518,6 +568,7 @@ def main(argv):
         plot_supply(supply_csv, imgdir)
         plot_timing(timing_csv, floor_csv, imgdir)
         plot_recovery(runs, imgdir)
+        plot_thr(runs, imgdir)
     except PlotError as e:
         print(f"plots.py: {e}", file=sys.stderr)
         return 1

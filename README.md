@@ -12,9 +12,9 @@ tcltest; a real-number SystemVerilog model of the channel runs in Icarus. The da
  SiPM 45.9 pF || i(t) --[1.5 nH, 0.15 ohm]-- in                                      sabit_top
    sabit_preamp --pout--> sabit_acc ---cin--> sabit_comp --> sg13g2_buf_2 --> out (TDC input)
    FVF M1 M2 IB1, IB2     Cc (MIM), Rsh,       PMOS pair on     on dvdd/dvss
-   Mf + cascode MC        baseline restorer    diode loads,    <-- vth (threshold, 1 kOhm)
-   MP2 (gate on in), Rf   held to base         cascoded OTA
-   M3 = 15 x M2, RL       (reference diode)
+   Mf + cascode MC        baseline restorer    diode loads,    <-- vthc <-- sabit_thr <-- vth (thr_ext high)
+   MP2 (gate on in), Rf   held to base         cascoded OTA         6-bit DAC below a second
+   M3 = 15 x M2, RL       (reference diode)                         baseline replica (thr_ext low)
  iref 10 uA -> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
  sabit_decap (xschem leaf): damped decoupling on avdd-avss, decoupling on dvdd-dvss
 ```
@@ -38,22 +38,40 @@ datasheet).
 
 ## Using the channel
 
-`sabit_top` has the pins `in vth iref out base avdd avss dvdd dvss`.
+`sabit_top` has the pins `in vth iref out base thr0 thr1 thr2 thr3 thr4 thr5 thr_ext avdd avss dvdd dvss`.
 
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | in | SiPM anode through its bond wire; the avalanche current flows into the pin; rests near 0.3 V |
-| vth | analog | in | comparator threshold: set it to V(base) minus half a photoelectron (about 7 mV) |
+| vth | analog | in | the bench threshold, taken while thr_ext is high: set it to V(base) minus half a photoelectron (8.2-9.2 mV over the corners) |
+| thr0 ... thr5 | digital | in | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd; taken while thr_ext is low: the threshold sits code x LSB below a replica of the baseline (LSB 1.18-1.36 mV, range 74-85 mV over the corners) |
+| thr_ext | digital | in | CMOS on avdd: high, the comparator takes `vth`; low, the DAC |
 | iref | analog | in | 10 uA reference current into the chip |
 | out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT) |
 | base | analog | out | the comparator input's rest level, a reference diode's gate-source voltage: the restorer holds `cin` there (DC only; 0.243-0.319 V at the four corners, 0.180 V fast and hot at 1.08 V) |
 | avdd, avss | supply | | analog supply, 1.08-1.32 V; two bond wires on avss |
 | dvdd, dvss | supply | | the output buffer's supply, equal to avdd |
 
-Set the threshold from `base`, never as a fixed voltage: the rest level is the reference diode's
-gate-source voltage, which falls by about 0.6 mV per degree (320.1 mV at -20 C and 258.0 mV at 85 C,
-slow corners, run C), and the restorer holds `cin` to it (row `base_track`). The benches
-find half a photoelectron from a 1-pe run and set vth = V(base) - peak/2.
+### Setting the threshold
+
+The threshold is a number of photoelectrons below the baseline, and the baseline moves: it is a
+reference diode's gate-source voltage, which falls by about 0.6 mV per degree (320.1 mV at -20 C and
+258.0 mV at 85 C, slow corners, run C), and the restorer holds `cin` to it (row `base_track`). Never
+set the threshold as a fixed voltage. There are two ways.
+
+- **With the DAC (thr_ext low).** The channel's DAC `sabit_thr` sets the comparator's threshold to
+  V(rep) - code x LSB, where `rep` is a second replica of the baseline on its own current, so it
+  follows the baseline over temperature without loading `base`. For a threshold of k photoelectrons,
+  take code = round(k x P / LSB), P the 1-pe peak at the comparator input (16.5-18.4 mV over the
+  corners) and LSB the DAC's step (1.18-1.36 mV; row `thr_dnl` holds its steps within half an LSB):
+  half a photoelectron is code 7 at typ (6, 6 and 8 at slow_cold, slow_hot and fast_cold; bench
+  `train_dac`). A channel on silicon has its own offsets (the comparator's, the replica's against
+  `cin`): trim it by stepping the code until the dark-count rate or a known light pulse puts the
+  threshold where you want it; the trim search over 30 mismatch samples (bench `trim`) finds codes 4
+  to 10 for half a photoelectron and leaves at most 0.04 pe of error (row `trim_residual`).
+- **With a bench voltage (thr_ext high).** The comparator takes the `vth` pin through a transmission
+  gate. Set vth = V(base) - k x P from the `base` pin: the benches measure P in a 1-pe run and set
+  vth = V(base) - P/2 through 1 kOhm. Every row of the specification is judged this way.
 
 Keep supply ripple off the channel. From the board's avdd to the comparator input the channel gains
 up to 36.9 V/V (at 105 MHz, typ; 37.4 V/V at 95 MHz at slow_hot), so 0.24 mV of ripple there reaches
@@ -64,10 +82,13 @@ beside the chip's avss bond wires: a voltage between the two drives the SiPM's 4
 
 ## State
 
-Every block exists and every leaf is drawn, each signed off alone; every channel bench simulates
-the five leaves extracted, and the real-number model is held to it at every corner. Met at every corner: zin,
+Every block exists. The five leaves of the channel as it was specified are drawn, each signed off
+alone, and every channel bench simulates them extracted; the threshold DAC `sabit_thr` is a schematic,
+not yet drawn, and every channel bench simulates it from its schematic. The real-number model is held
+to the transistors at every corner. Met at every corner: zin,
 tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse, tot_rises, model_delay, dark_peak and
-the project's rows but two, the recovery rows among them; `make crossings` meets its seven rows at the
+the project's rows but two, the recovery rows and the threshold DAC's rows (thr_dnl, thr_monotonic,
+thr_rep, one_pulse_dac, tot_rises_dac, kick_dac, and trim_residual over 30 mismatch samples) among them; `make crossings` meets its seven rows at the
 four crossings of the ranges outside the lock's corners. Not met: jitter (out of reach at 6.5 mW,
 design review R4-1, the best figure after three recorded attempts) and supply rejection (both of its
 rows, the best figures after three recorded attempts). CI prints what is open from `signoff/pending`.
@@ -192,7 +213,8 @@ Build and run it (Icarus):
 - N: the noise's seed (needed with the noise on; `+noise=0` turns it off); F: the fine step in ps
   (100 by default, a convergence check); T: the main run's trace, `t_ns pout_v cin_v cout_v out pb_v`
   (deviations from rest, cout absolute).
-- The driver sets the threshold as the benches do, from a noiseless 1-pe pre-run: vth = rest - peak/2.
+- The driver sets the threshold as the benches do, from a noiseless 1-pe pre-run: vth = rest - peak/2;
+  with `+thr_code=N` it takes the DAC's threshold at code N instead, thr_off - N x LSB below the rest.
   A missing, garbled, unknown or repeated input stops it through `$fatal`.
 
 The parameters: `sipm_q_c`, `sipm_tau1_s`, `sipm_tau2_s` (the bench SiPM); `pre_zt_ohm` (Zt(0) with
@@ -209,14 +231,17 @@ capacitance changes with the pair's state, from AC runs in nine states); `noise_
 `vth_pre_v` (the pre-run's threshold source); `cmp_vos_v` (nominal offset at the corner); `cmp_dc_n`,
 `cmp_dcK_x_v`, `cmp_dcK_out_v` (the comparator's DC transfer); `cmp_kr_hz`, `cmp_kf_hz`, `cmp_tau_s`,
 `cmp_vw_v` (its dynamics, tau dxa/dt = x - xa and dcout/dt = k vw tanh((xa - F^-1(cout))/vw));
-`buf_vm_rise_v`, `buf_td_rise_s`, `buf_vm_fall_v`, `buf_td_fall_s` (the buffer).
+`buf_vm_rise_v`, `buf_td_rise_s`, `buf_vm_fall_v`, `buf_td_fall_s` (the buffer); `thr_off_v`,
+`thr_lsb_v` (the threshold DAC: its code-0 threshold against `cin` at rest and its end-point step).
 
 The bench `model` (`benches/model.tcl`, with the decks `benches/model_tia.sp`, `model_acc.sp`,
-`model_tr.sp`, `model_cmp.sp`) runs at each corner through the corner's header and cells: the block
+`model_tr.sp`, `model_cmp.sp`, `model_thr.sp`) runs at each corner through the corner's header and cells: the block
 runs and their fits give the parameters; the model and the transistors (the whole top with the SiPM,
 threshold at half a photoelectron) each run one photoelectron, and it prints `delay_err_pct`; the model
 runs 2,000 dark counts at 200 kcounts/s with 5 % crosstalk and its noise on, and `meas/hist.tcl`'s
-first peak against the transistors' 1-pe ToT gives `dark_peak_err_pct`. Any failed run, fit or
+first peak against the transistors' 1-pe ToT gives `dark_peak_err_pct`; the model also runs one
+photoelectron on the DAC's threshold at the code nearest half its photoelectron (`thr_code_model`,
+`tot_model_dac_ns`). Any failed run, fit or
 measure exits non-zero; it caches nothing. About 100 s a corner.
 
 ## Planted faults
@@ -307,7 +332,8 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 | ring | sabit_decap alone (signoff/sabit_decap.toml) on the supply bond wires, the channel's 20-pe step of supply current (5.21 mA at rest, +0.46 mA on a 0.1 ns edge); `meas/settle.tcl` on the avdd-avss ring | tau_ns, ring_decayed |
 | tia | SiPM and bond wires, v(pout)/i(SiPM); -3 dB from the mid-band maximum | bw_mhz |
 | pe1 | one photoelectron; peak at `cin`; `cin` against `base` at rest | peak_mv, base_err_mv |
-| loop | Tian double injection: at M1's gate (whole circuit), at M2's gate with g1 held (FVF loop alone), at M1's gate with x held (Mf loop alone); a step check | pm_deg (least), pm_both_deg, pm_fvf_deg, pm_mf_deg, step_* |
+| loop | Tian double injection: at M1's gate (whole circuit), at M2's gate with g1 held (FVF loop alone), at M1's gate with x held (Mf loop alone) | pm_deg (least), pm_both_deg, pm_fvf_deg, pm_mf_deg |
+| loop_step | the unbroken channel, a quarter of a photoelectron's peak current stepped into the SiPM node: overshoot, and the ring 170-190 ns after the step against the one 130-150 ns after it | step_mv, step_overshoot_pct, step_ring_pct, step_ring_growth |
 | offset | comparator alone with its load, DC sweep of inp at the `cin` common mode, 30 mismatch samples | vos_mv |
 | jitter | `.noise` at `cin` and the comparator's input noise at its trip point, over the 1-pe slope at threshold; the input's series and parallel noise | sigma_ps, the largest contributors, en_nv_rthz, in_pa_rthz, in_fit_dev_pct |
 | timing | the jitter deck with `npe` photoelectrons in its timed transient, noise and threshold those of one (no row; for the timing curve) | sigma_ps, slope_mv_ns |
@@ -320,6 +346,10 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 | recovery | the whole channel: a 1-pe event at swept spacings after 20 pe (30-80 ns) and after a clipped 200 pe (50-120 ns), and 200 ns after each; a lone 1-pe event | space_20pe_ns, space_200pe_ns, tot_err_20pe_pct, tot_err_200pe_pct, tot_lone_ns |
 | model | command bench (`benches/model.tcl`): block runs for the model's parameters, the model's and the transistors' 1-pe events, the model's dark-count run (see "The model") | delay_err_pct, dark_peak_err_pct, delay_model_ns, delay_tr_ns, tot_1pe_ns, hist_peak_ns |
 | tot_pe | the whole channel, one event of `npe` photoelectrons at 50 ns, threshold from a 1-pe pre-run (no row; for the records) | tot_ns, delay_ns, pulses |
+| thr | sabit_thr in the DAC's mode with sabit_bias on 10 uA and sabit_acc for `base` (its `in` at the preamplifier's rest level through its output resistance), the comparator and its buffer as the load; the code a DC sweep over the 64 codes through kit buffers on avdd; `.noise` at codes 7 and 63 | lsb_mv, range_mv, dnl_lsb, inl_lsb, monotonic, rep_err_mv, noise_dac_uv, noise_vthc_uv; `thr_transfer.txt` |
+| train_dac | the train's 1, 2, 3, 1, 2, 3 photoelectrons, noiseless, the threshold from the DAC (thr_ext low) at round(peak / 2 / LSB), the peak from a 1-pe pre-run on the bench threshold and the LSB from codes 0 and 63 | code, lsb_mv, pkmv, wrong_pulses, tot_rising |
+| kick_dac | the kick bench with the comparator's threshold from the DAC at half a photoelectron | kick_mv |
+| trim | command bench (`benches/trim.tcl`, deck `benches/trim.sp`, choice `meas/trim.tcl`), one mismatch sample a run, 30 at typ: the channel's rest, the comparator's trip from a DC sweep of `vth`, the sample's own 1-pe peak, then codes walked at DC from the nominal guess until two adjacent codes bracket half a photoelectron below the rest | code, residual_pe, vos_mv, peak_mv, rest_mv, thr_mv |
 
 A shadow device is one finger of a device at the leaf's finger size, its four terminals driven by
 ideal bench sources to the voltages of the channel's nets: it reads vdsat and gm where an extracted
@@ -429,10 +459,18 @@ parameters of the wrong sign.
 `all.tcl: N passed, M failed` (exit 1 on any failure); `tclsh tests/meas.test` runs the measurement
 tests alone.
 
+`meas/trim.tcl` is a library that `benches/trim.tcl` sources (namespace `trim`): `trim::parse` reads the
+trim search's lines of an ngspice log (`trim_rest`, `trim_trip`, `trim_peak` once each, `trim_code` once a
+code run), and `trim::choose ROWS VOS PEAK` gives the code, its error and its residual in photoelectrons:
+each code's error e = vthc + vos - (cin - peak/2) falls as the code rises, and the answer is the nearer of
+two adjacent codes with e >= 0 and e < 0, or an end of the range. It fails on a missing, garbled or
+repeated line, a code outside 0-63, a vthc that does not fall from code to code, a peak that is not
+positive, or rows that bracket nothing.
+
 ## Files
 
 - `xschem/`: the leaf cells (schematics and symbols: bias, preamplifier, coupling and restorer, comparator,
-  decoupling); `make netlists` writes `build/netlist/`.
+  decoupling, threshold DAC); `make netlists` writes `build/netlist/`.
 - `layout/`: the Magic scripts of the drawn leaves, the finger merge and the layout picture's generator.
 - `crossings/`: the configuration of the crossing corners (outside CI).
 - `spice/`: `sabit_channel` and `sabit_top`, the levels above the leaves; they hold instances only.

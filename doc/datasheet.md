@@ -32,8 +32,9 @@ are listed under "Runs".
                                           FVF M1 M2 IB1, IB2      Cc 4.1 pF MIM,    PMOS pair,      on dvdd/dvss
                                           boost Mf + cascode,     Rsh 10 kOhm,      cascoded OTA,
                                           MP2 (gate on in), Rf    baseline          clamp            (TDC input)
-                                          M3 = 15 x M2, RL        restorer,        <-- vth (through 1 kOhm)
-                                                                  reference diode -> base
+                                          M3 = 15 x M2, RL        restorer,        <-- vthc <-- sabit_thr <-- vth (thr_ext high)
+                                                                  reference diode   6-bit DAC below a second replica
+                                                                  -> base           of the baseline (thr_ext low), code thr0-thr5
  iref 10 uA -------------------> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
  sabit_decap: avdd-avss 29.4 pF MIM, damped by 9.6 ohm + 58.8 pF; dvdd-dvss 14.7 pF MIM
 ```
@@ -47,18 +48,21 @@ capacitance shapes the pulse. Between events a baseline restorer holds `cin` at 
 voltage of a reference diode: a 0.3 uA pull-up against a pull-down whose gate is driven from the
 difference by a gain stage of about 18. A pulse cuts the pull-down off, so only the small pull-up
 recharges Cc while the pulse lasts, and the channel is ready for the next photoelectron within tens of
-nanoseconds of a large event. The comparator's output rises when `cin` falls below `vth`; you set the
-threshold from `base`.
+nanoseconds of a large event. The comparator's output rises when `cin` falls below its threshold
+`vthc`: the `vth` pin, which you set from `base` (thr_ext high), or the channel's threshold DAC, a
+code's number of steps below a second replica of the baseline (thr_ext low).
 
 ## Pins
 
-`sabit_top` (spice/sabit_top.spice) has the ports `in vth iref out base avdd avss dvdd dvss`, in that
-order.
+`sabit_top` (spice/sabit_top.spice) has the ports `in vth iref out base thr0 thr1 thr2 thr3 thr4 thr5
+thr_ext avdd avss dvdd dvss`, in that order.
 
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.318 V (typ, extracted, run O). 1 to 200 photoelectrons shown (ToT curve, recovery bench) |
-| vth | analog | input (voltage) | comparator threshold. Set it to V(base) minus half a photoelectron: 245.3 mV at typ (V(base) 254.2 mV, half a photoelectron 8.98 mV; extracted, run C). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
+| vth | analog | input (voltage) | the bench threshold, taken through a transmission gate while thr_ext is high. Set it to V(base) minus half a photoelectron: 245.3 mV at typ (V(base) 254.2 mV, half a photoelectron 8.98 mV; extracted, run C). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
+| thr0 ... thr5 | digital | input | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd (avss to avdd), one small inverter's gate each; taken while thr_ext is low (see "Threshold DAC") |
+| thr_ext | digital | input | CMOS on avdd: high, the comparator's threshold is the `vth` pin; low, the DAC's |
 | iref | analog | input (current) | reference current, 10 uA into the chip; the pin sits at 0.887 V (typ, extracted, run O) |
 | out | digital | output | CMOS, dvss to dvdd, from sg13g2_buf_2; low at rest; high from the threshold crossing to the return, the ToT. Run into one sg13g2_buf_1 and 10 fF |
 | base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 254.2 mV at typ; 320.1, 258.0 and 243.9 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 180.0 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
@@ -85,7 +89,7 @@ Unless a figure says otherwise, it is at typ:
 | input connection | bond wire 1.5 nH, 0.15 ohm (1.5 mm of 25 um gold); 0.15 pF pad; the drawn input path's 1.04 ohm (wcs) in series at `in` |
 | supplies | ideal board sources, each through one bond wire (avdd, dvdd, dvss) or two in parallel (avss) |
 | reference | 10 uA into `iref`, 10 MOhm in parallel |
-| threshold | V(base) - half a photoelectron, from a bench source through 1 kOhm |
+| threshold | thr_ext high: V(base) - half a photoelectron, from a bench source through 1 kOhm (the DAC's rows: thr_ext low, code nearest half a photoelectron); code pins and thr_ext each at a rail of avdd/avss through 1 kOhm |
 | load | one sg13g2_buf_1 and 10 fF on `out` (the TDC's input) |
 
 ## Operating conditions
@@ -200,6 +204,45 @@ against its pull-up, fitted on pb itself, the noise at `cin` and its spectrum, t
 transfer, offset, input capacitance and dynamics, and the buffer's delays (README.md, "The model").
 It leaves the restorer's gain-stage pole out, and its 1-pe ToT comes out short of the transistors'
 by 8.0 % at typ.
+
+## Threshold DAC
+
+`sabit_thr` sets the comparator's threshold `vthc` to V(rep) - code x LSB while thr_ext is low. `rep` is
+a second replica of the baseline (the reference diode's twin on its own current), so it follows `base`
+over process, supply and temperature and leaves `base` unloaded. Six binary current sinks of about 22
+nA a unit are steered by the code bits either through a 59 kOhm resistor (the step) or straight into
+`rep`, so the replica's current does not change with the code. A 2.9 pF MIM behind the mode switch
+filters the DAC's noise and takes the comparator's kick. It draws about 8.5 uA. It is a schematic and is
+not drawn yet.
+
+To set a threshold of k photoelectrons, take code = round(k x P / LSB), P the 1-pe peak at `cin` (row
+pe_peak). The comparator's offset and the replica's mismatch against `cin` move the trip level by a
+few millivolts from channel to channel: trim each channel's code (the trim search below finds it from
+the channel's own rest, offset and peak).
+
+| figure | limit | typ | slow_cold | slow_hot | fast_cold | state |
+|---|---|---|---|---|---|---|
+| LSB (mV) | | @LSB@ | | |
+| range, codes 0 to 63 (mV) | | @RANGE@ | | |
+| thr_dnl: largest \|DNL\| (LSB) | <= 0.5 | @DNL@ | met |
+| INL, end-point fit (LSB) | | @INL@ | no row |
+| thr_monotonic | 1 | @MONO@ | met |
+| thr_rep: \|V(rep) - V(base)\| over the codes (mV) | <= 1 | @REP@ | met |
+| the DAC's noise at `vdac`, codes 7 and 63, 10 kHz-10 GHz (uV rms) | <= 100 (design aim) | @NOISE@ | met |
+| train_dac: the code nearest half a photoelectron | | @CODE@ | |
+| one_pulse_dac: wrong pulses in the train on the DAC's threshold | 0 | @OPD@ | met |
+| tot_rises_dac: ToT rises with charge on the DAC's threshold | 1 | @TRD@ | met |
+| kick_dac: differential threshold kick on the DAC's threshold (mV) | <= 1 | @KICK@ | met |
+
+Over 30 mismatch samples at typ (bench trim, run C), the trim search finds codes @TRIMCODES@ for half a
+photoelectron and leaves at most @TRIMRES@ pe between the trip level and half the sample's own peak below
+its own rest (row trim_residual, at most 0.1 pe: met); the comparator's offset spreads @VOS@ mV and the
+replica against `cin` @REPCIN@ mV in those samples.
+
+![threshold DAC](img/sabit_thr.png)
+
+*The DAC's transfer at typ: the threshold below `base` against the code, and each step's DNL with the
+0.5 LSB limit. Data: `make plots`, the thr bench at typ (run P).*
 
 ## Power
 

@@ -725,3 +725,64 @@ and `settle --corner typ -j 1`; hand runs of the decks signoff wrote, on scratch
   5.7-6.8 % to 7.5-9.4 %, 0.64 % from its limit at slow_cold; recovery_tot_clipped 1.33 to 2.33 % at
   slow_hot; settle 3.26 to 6.01 ns at slow_hot (the decoupling's wiring extracted with resistance); the
   1-pe ToT 10.88 to 11.04 ns and the model's 1-pe ToT error -6.8 to -8.0 % at typ (run M).
+
+## Threshold DAC and trim
+
+`sabit_thr` (xschem/sabit_thr.sch, a schematic; not drawn yet) sets the comparator's threshold `vthc`
+to V(rep) - code x LSB, rep a second replica of the baseline: Mbr's twin (12u/2u, ng=2) on twins of
+Mr1/Mr2 (~4.7 uA) with 0.15 pF, so `base` stays unloaded. Six binary NMOS sinks of 2^k units (0.5u/16u,
+~22 nA each) are each steered by a bit either through Rd (rppd, 0.5 x 116 um, ~59 kOhm) to `vdac` or
+straight into `rep`, so rep always gives up the same 63 units. Cf (a 44 x 44 um MIM, ~2.9 pF) holds
+`vdac`; an NMOS switch takes it to `vthc` with thr_ext low, a transmission gate takes the `vth` pin with
+thr_ext high. The DAC draws ~8.5 uA (~10 uW).
+
+- **Sinks on a local mirror, not vbn.** The sinks' drains sit at 0.17-0.32 V, below what a cascoded
+  vbn sink needs (0.35-0.4 V); and a PMOS source that gives rep its current back and NMOS sinks from
+  the bias bus differ by up to 3.5 % (row bias_out), which moves rep by up to ~0.8 mV at 4.7 uA. Fix:
+  the sinks copy a local diode of 63 units (Mnd) fed by a PMOS unit Mi1 at vbp, and its twin Mc1 puts
+  the 63 units back into rep, so the replica diode carries Mbr's current at every code. vbn and vbnc
+  are ports of the fixed interface that the leaf does not use.
+- **Sink length.** A unit's current moves about 2 % per 40 mV of its drain voltage, and the drains
+  move with the code: the sinks are 16 um long. The remaining bow leaves INL 0.52-0.57 LSB (no row);
+  DNL is 0.033-0.038 LSB.
+- **Cf on vthc moved the bench mode.** With Cf on `vthc`, pe1's peak rose from 17.96 to 18.35 mV
+  (+2.2 %): the comparator's kick and its input see Cf in both modes. Fix: Cf on `vdac`, behind the
+  mode switch; the bench mode sees what it saw before the DAC (pe1 17.90 mV).
+- **First Cf too small.** At 1.95 pF the DAC's noise at `vdac` was 98.7 uV rms at code 63 (typ),
+  against 0.1 mV. The sinks' term is q x range / (2 Cf) whatever Rd is, so only Cf lowers it. Fix: 2.9
+  pF, 77-83 uV over the corners (bench thr, `noise_dac_uv`: the DAC with the bias bus and a little of
+  the comparator's noise thrown back through its gate, so it overstates the DAC alone).
+- **LSB low.** Rd at 112 um gave 1.21 mV. Fix: 116 um (1.252 mV at typ).
+- **Noise analysis after a code step.** `.noise` after `alter vcode` stopped with "Too many iterations
+  without convergence" (the code's sources are steps). Fix: an explicit `op` first, and `ac 1` on vvth.
+- **Per-device noise inside a deck.** ngspice's control language reads the dots of per-device noise
+  names as plot separators, so the DAC's share cannot be summed in the deck; the DAC's noise is taken at
+  `vdac` instead. (ngspice's own per-device total for an OSDI device is wrong; the mechanisms must be
+  added, as `meas/jitter.tcl` does.)
+
+The trim search (`benches/trim.tcl`, `benches/trim.sp`, `meas/trim.tcl`) runs once for each of 30
+mismatch samples at typ, each sample one ngspice run (signoff keeps a sample's mismatch across
+`alterparam` and `reset`).
+
+- **Values lost between analyses.** A `let` made after an analysis lives in that analysis's plot, and
+  the next analysis loses it. Fix: the search keeps its state in vectors made before the first
+  analysis and passes measured values through `set` strings.
+- **Too slow.** A bisection over six codes, a 20 ps transient and one fine trip sweep took 6 min for 30
+  samples on 2 cores. Fix: a walk from the nominal guess (two codes in every sample), a 50 ps step to 12
+  ns (the peak within 1 uV), a coarse trip sweep then a fine one: 3 min 41 s.
+- **What the trim takes up.** Under mismatch, base - cin spreads sigma 0.99 mV (-2.07 to +2.02 mV) and
+  rep - cin sigma 1.42 mV (up to 3.0 mV), against the 1 mV of base_track and thr_rep, which are judged
+  at the nominal corners; the comparator's offset spreads -2.30 to +2.19 mV. A threshold set from `base`
+  or `rep` without trim carries them; the trim takes them up (codes 4-10 at typ).
+- **CI past 30 minutes with the DAC in the channel.** CI on a clean clone of c8162f4 took 35 min 41 s
+  on 8 cores (the sign-off's benches 1,829 s, against 1,245 s before the DAC), and the loop bench's
+  operating point failed at slow_cold and in mismatch sample 25 (gmin and source stepping). Cause: the
+  DAC and the seven kit buffers on its pins add ~90 transistors to the ~310 of the channel, and
+  every channel bench costs in proportion (the train 1,981 CPU-s against ~1,470, the recovery 2,141
+  against ~1,470); the benches already used 7.8 of the 8 cores. The broken loop circuit with the DAC's
+  22 nA units had no operating point that stepping found. Fixes: the channel benches hold the code
+  pins at a rail through 1 kOhm (the DAC's own bench keeps kit buffers); the loop's step check, which
+  took 49 of its 82 s, is its own deck `loop_step` at the four corners (row loop_ring) instead of a
+  part of every one of the 34 loop runs; the headroom bench's 1-pe pre-run stops at 45 ns (the peak
+  comes 6-7 ns after the event); the DAC train runs one 1, 2, 3-pe repetition; 1 TOhm from every node
+  to ground in the loop deck (`.option rshunt=1e12`) lets the operating point converge.
