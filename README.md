@@ -64,7 +64,7 @@ set the threshold as a fixed voltage. There are two ways.
   follows the baseline over temperature without loading `base`. For a threshold of k photoelectrons,
   take code = round(k x P / LSB), P the 1-pe peak at the comparator input (16.5-18.4 mV over the
   corners) and LSB the DAC's step (1.18-1.36 mV; row `thr_dnl` holds its steps within half an LSB):
-  half a photoelectron is code 7 at typ (6, 6 and 8 at slow_cold, slow_hot and fast_cold; bench
+  half a photoelectron is code 7 at typ (7, 6 and 8 at slow_cold, slow_hot and fast_cold; bench
   `train_dac`). A channel on silicon has its own offsets (the comparator's, the replica's against
   `cin`): trim it by stepping the code until the dark-count rate or a known light pulse puts the
   threshold where you want it; the trim search over 30 mismatch samples (bench `trim`) finds codes 4
@@ -98,54 +98,64 @@ attempts' descriptions, and the row stands open under `sabit:spec:jitter` either
 
 ## Results
 
-Source: every leaf extracted from its layout (capacitance; the decoupling with its wiring's resistance
-too; the drawn input path's 1.04 ohm in series at `in`), the kit's buffers from their netlists.
-signoff labels such a mixed run "on the schematic". Run: CI's `signoff run signoff/sabit.toml` on a
-clean clone of commit d1ffae3 (run C of the datasheet; 24 min 53 s for the whole of `.ci/run` on 8
-cores; the commits after it up to this table's change only documents), at the corners of the lock: typ
-(tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V,
--20 C).
+Source: every drawn leaf extracted from its layout (capacitance; the decoupling with its wiring's
+resistance too; the drawn input path's 1.04 ohm in series at `in`), the threshold DAC `sabit_thr` (not
+drawn) and the kit's buffers from their netlists. signoff labels such a mixed run "on the schematic".
+Run: CI's `signoff run signoff/sabit.toml` on a clean clone of commit @CICOMMIT@ (run C of the datasheet;
+@CITIME@ for the whole of `.ci/run` on 8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C). Every
+row but the DAC's own runs with the bench threshold (thr_ext high).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.38 | 14.78 | 20.07 | 14.42 | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 165.6 | 180.0 | 149.7 | 172.5 | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.96 | 17.81 | 16.48 | 18.35 | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.39 | 14.80 | 20.08 | 14.42 | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 165.6 | 179.7 | 149.7 | 172.5 | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.90 | 17.80 | 16.42 | 18.29 | met |
 | loop_pm: least loop phase margin (deg) | >= 50 | 57.7 | 58.1 | 57.2 | 61.6 | met |
+| loop_ring: ring 170-190 ns after a current step (%) | <= 5 | 0.19 | 0.20 | 0.33 | 0.08 | met |
 | offset: comparator offset, sigma of 30 (mV) | <= 1.5 | 0.91 | | | | met (and the 1 mV stretch row) |
-| jitter at 1 pe, estimate (ps) | <= 150 | 314.9 | 283.5 | 355.0 | 290.8 | missed: out of reach, best of three attempts |
-| power (mW) | <= 6.5 | 6.18 | | | | met |
+| jitter at 1 pe, estimate (ps) | <= 150 | 317.3 | 288.5 | 358.9 | 293.0 | missed: out of reach, best of three attempts |
+| power (mW) | <= 6.5 | 6.19 | | | | met |
 | headroom: least Vds - vdsat (mV) | >= 0 | 68.8 | 88.2 | 81.0 | 60.1 | met |
 | one_pulse: wrong pulses in the train | 0 | 0 | 0 | 0 | 0 | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 | 1 | met |
-| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.147 | 0.053 | 0.115 | 0.196 | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 0.81 | 1.14 | 6.01 | 1.64 | met (rings fall below the floor) |
-| supply_loop: supply loop gain | <= 0.5 | -0.045 | -0.071 | -0.107 | 0.044 | met |
+| base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.147 | 0.053 | 0.115 | 0.195 | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 0.82 | 1.16 | 5.76 | 1.60 | met (rings fall below the floor) |
+| supply_loop: supply loop gain | <= 0.5 | -0.045 | -0.072 | -0.107 | 0.045 | met |
 | kick: differential threshold kick (mV) | <= 1 | 0.55 | 0.70 | 0.55 | 0.53 | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 23 | 23 | 41 | missed |
-| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.626 | 0.668 | 0.593 | 0.652 | missed |
+| supply_rejection: pulses under 5 mV ripple | 0 | 40 | 23 | 23 | 41 | missed |
+| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.627 | 0.670 | 0.594 | 0.653 | missed |
 | recovery: least spacing after 20 pe for a 1-pe pulse of its own (ns) | <= 50 | 30 | 30 | 30 | 30 | met |
 | recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 50 | 70 | met |
-| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.83 | 0.08 | 0.16 | 0.36 | met |
-| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.08 | 0.19 | 2.33 | 0.33 | met |
-| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 153.9 | | | | met |
-| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 54.4 | | | | met |
-| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 56.3 | | | | met |
-| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 8.75 | 9.36 | 8.92 | 7.54 | met |
-| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 7.00 | 3.35 | 4.38 | 5.43 | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.84 | 0.08 | 0.16 | 0.37 | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.07 | 0.19 | 2.41 | 0.32 | met |
+| thr_dnl: the DAC's largest \|DNL\| (LSB) | <= 0.5 | 0.033 | 0.035 | 0.038 | 0.033 | met |
+| thr_monotonic: the DAC falls at every code | 1 | 1 | 1 | 1 | 1 | met |
+| thr_rep: \|V(rep) - V(base)\| over the codes (mV) | <= 1 | 0.26 | 0.26 | 0.31 | 0.23 | met |
+| one_pulse_dac: wrong pulses in the 1, 2, 3-pe train on the DAC's threshold | 0 | 0 | 0 | 0 | 0 | met |
+| tot_rises_dac: ToT rises with charge on the DAC's threshold | 1 | 1 | 1 | 1 | 1 | met |
+| kick_dac: the kick on the DAC's threshold (mV) | <= 1 | 0.42 | 0.40 | 0.40 | 0.44 | met |
+| trim_residual: threshold error after the trim, largest of 30 at typ (pe) | <= 0.1 | 0.036 | | | | met (codes 4 to 10, the stretch row trim_code) |
+| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 154.0 | | | | met |
+| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 54.5 | | | | met |
+| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 55.4 | | | | met |
+| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 8.07 | 7.35 | 7.31 | 6.70 | met |
+| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 7.61 | 4.26 | 4.80 | 5.54 | met |
 
 Mismatch rows run 30 fixed-seed samples at typ. The block rows run on the drawn block alone in the same
 CI run, each SIGNOFF PASS with drc, lvs and pex passed: `signoff run signoff/sabit_preamp.toml` (zin of
 the preamplifier alone, at most 22.23 ohm at slow_hot), `signoff/sabit_comp.toml` (offset, 0.91 mV
 sigma over 30 samples at typ), `signoff/sabit_acc.toml` (base_match, at most 0.196 mV at fast_cold),
 `signoff/sabit_bias.toml` (bias_out, at most 3.45 % at slow_hot) and `signoff/sabit_decap.toml`
-(decap_ring, at most 0.82 ns at fast_cold). The train at typ gives ToT 11.04, 16.49 and 19.02 ns for
-1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.10 ns. Stretch rows (offset <= 1 mV, jitter
-<= 100 ps) are printed and gate nothing. model_delay comes within 0.64 % of its limit at slow_cold (5.7-6.8 % in the run on
-fe98947, before the coupling, bias and decoupling were drawn and Cc grew to 46 x 60 um); the model leaves
-the restorer's gain-stage pole out (doc/design-notes.md, "Recovery after large events").
+(decap_ring, at most 0.82 ns at fast_cold). The train at typ gives ToT 11.06, 16.60 and 19.16 ns for
+1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.17 ns; on the DAC's threshold (code 7, 9.03 mV
+below the rest against half the pre-run's 17.72 mV peak) 9.99, 15.67 and 18.22 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps, and the trim's
+code spread) are printed and gate nothing. model_delay reaches 8.1 % at typ (9.4 % at slow_cold in the
+run before the DAC, on d1ffae3); the model leaves the restorer's gain-stage pole out (doc/design-notes.md,
+"Recovery after large events").
 
-Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`):
+Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`), made on
+commit 31d02ea, before the DAC was in the channel:
 
 | photoelectrons | 1 | 3 | 10 | 20 |
 |---|---|---|---|---|

@@ -9,12 +9,14 @@ avalanche: you read the time from the edge and the number of photoelectrons from
 
 - Input for a 45.9 pF SiPM at 8x10^4 gain (12.8 fC a photoelectron), through its bond wire
 - |Zin| at most 16.4 ohm from 1 to 100 MHz, transimpedance bandwidth 166 MHz (typ, extracted, run C)
-- 18.0 mV at the comparator input for one photoelectron (typ, extracted, run C)
-- One output pulse per event; ToT 11.04, 16.49 and 19.02 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
+- 17.9 mV at the comparator input for one photoelectron (typ, extracted, run C)
+- One output pulse per event; ToT 11.06, 16.60 and 19.16 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
 - A photoelectron 30 ns after a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its own
   pulse, at every corner (extracted, run C)
-- 6.18 mW at 1.2 V (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
-- Jitter at one photoelectron 314.9 ps rms at typ: the 150 ps target is out of reach at this power
+- A 6-bit threshold DAC below a replica of the baseline, LSB 1.18-1.36 mV, DNL within 0.04 LSB; after a
+  trim search the threshold sits within 0.036 pe of half a photoelectron over 30 mismatch samples (run C)
+- 6.19 mW at 1.2 V (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
+- Jitter at one photoelectron 317.3 ps rms at typ: the 150 ps target is out of reach at this power
   (see "What is not met" and the timing curve)
 
 Every figure below says where it comes from: **extracted** (every leaf simulated from its drawn
@@ -60,13 +62,13 @@ thr_ext avdd avss dvdd dvss`, in that order.
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.318 V (typ, extracted, run O). 1 to 200 photoelectrons shown (ToT curve, recovery bench) |
-| vth | analog | input (voltage) | the bench threshold, taken through a transmission gate while thr_ext is high. Set it to V(base) minus half a photoelectron: 245.3 mV at typ (V(base) 254.2 mV, half a photoelectron 8.98 mV; extracted, run C). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
+| vth | analog | input (voltage) | the bench threshold, taken through a transmission gate while thr_ext is high. Set it to V(base) minus half a photoelectron: 245.4 mV at typ (V(base) 254.2 mV, half a photoelectron 8.86 mV; extracted, run C, the jitter bench). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
 | thr0 ... thr5 | digital | input | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd (avss to avdd), one small inverter's gate each; taken while thr_ext is low (see "Threshold DAC") |
 | thr_ext | digital | input | CMOS on avdd: high, the comparator's threshold is the `vth` pin; low, the DAC's |
 | iref | analog | input (current) | reference current, 10 uA into the chip; the pin sits at 0.887 V (typ, extracted, run O) |
 | out | digital | output | CMOS, dvss to dvdd, from sg13g2_buf_2; low at rest; high from the threshold crossing to the return, the ToT. Run into one sg13g2_buf_1 and 10 fF |
 | base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 254.2 mV at typ; 320.1, 258.0 and 243.9 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 180.0 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
-| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.15 mA at typ (extracted, run C, the power bench); two bond wires on avss |
+| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.16 mA at typ (extracted, run C, the power bench); two bond wires on avss |
 | dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 0.72 uA at rest (typ, extracted, run O) |
 
 Set the threshold from `base`, never as a fixed voltage: the baseline is the reference diode's
@@ -109,36 +111,38 @@ At the crossings the shortest benches meet their rows: zin at most 23.5 ohm (ss_
 ## Results
 
 Schematic figures are at typ (run S); extracted figures are at typ and at the worst of the four
-corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit d1ffae3, every leaf
-extracted). The schematic column is older: run S was made before the coupling, bias and decoupling
-were drawn, with Cc at 46 x 46 um and the bias's narrower sink cascode (Mnsc). "not run": no such run
-was made.
+corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit @CICOMMIT@, every drawn
+leaf extracted, the threshold DAC from its schematic, the bench threshold). The schematic column is
+older: run S was made before the coupling, bias and decoupling were drawn, with Cc at 46 x 46 um, the
+bias's narrower sink cascode (Mnsc) and no DAC. "not run": no such run was made. The DAC's rows are
+under "Threshold DAC".
 
 | row | limit | schematic, typ | extracted, typ | extracted, worst (corner) | state |
 |---|---|---|---|---|---|
 | zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.7 | 16.4 | 20.1 (slow_hot) | met |
 | tia_bw: transimpedance -3 dB (MHz) | >= 100 | 167.5 | 165.6 | 149.7 (slow_hot) | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 18.0 | 16.5 (slow_hot) | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 17.9 | 16.4 (slow_hot) | met |
 | loop_pm: least loop phase margin (deg) | >= 50 | 62.3 | 57.7 | 57.2 (slow_hot) | met |
+| loop_ring: ring 170-190 ns after a current step (%) | <= 5 | not run | 0.19 | 0.33 (slow_hot) | met |
 | offset: comparator offset, sigma of 30 samples (mV) | <= 1.5 (stretch 1) | 1.19 | 0.91 | typ only | met; stretch met extracted, missed on the schematic |
-| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 314.9 | 355.0 (slow_hot) | missed: out of reach |
-| power (mW) | <= 6.5 | 6.07 | 6.18 | typ only | met |
+| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 317.3 | 358.9 (slow_hot) | missed: out of reach |
+| power (mW) | <= 6.5 | 6.07 | 6.19 | typ only | met |
 | headroom: least Vds - vdsat (mV) | >= 0 | 68.0 | 68.8 | 60.1 (fast_cold) | met |
 | one_pulse: wrong pulses in the 1,2,3,1,2,3 pe train | 0 | 0 | 0 | 0 (every corner) | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 (every corner) | met |
 | base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.15 | 0.15 | 0.20 (fast_cold) | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 0.81 | 6.01 (slow_hot) | met |
-| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.045 | 0.044 (fast_cold) | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 0.82 | 5.76 (slow_hot) | met |
+| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.045 | 0.045 (fast_cold) | met |
 | kick: differential threshold kick (mV) | <= 1 | 0.56 | 0.55 | 0.70 (slow_cold) | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 41 | 41 (typ, fast_cold) | missed |
-| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.626 | 0.668 (slow_cold) | missed |
+| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 40 | 41 (fast_cold) | missed |
+| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.627 | 0.670 (slow_cold) | missed |
 | recovery: least spacing after 20 pe for the 1-pe event's own pulse (ns) | <= 50 | 30 | 30 | 30 (every corner) | met |
 | recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 70 (fast_cold) | met |
-| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.83 | 0.83 (typ) | met |
-| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.08 | 2.33 (slow_hot) | met |
-| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 153.9 | typ only | met |
-| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 54.4 | typ only | met |
-| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 56.3 | typ only | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.84 | 0.84 (typ) | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.07 | 2.41 (slow_hot) | met |
+| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 154.0 | typ only | met |
+| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 54.5 | typ only | met |
+| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 55.4 | typ only | met |
 
 The drawn blocks alone, in the same run C, each SIGNOFF PASS with drc, lvs and pex passed:
 
@@ -163,15 +167,15 @@ At typ. Schematic: run S; extracted: run C, or run O where named.
 | \|Zin\| at 1 MHz (ohm) | not recorded | 8.86 (C) |
 | boost A = \|v(g1)/v(in)\| at 1 MHz | not recorded | 19.9 (C) |
 | 1-pe peak at `pout` (mV) | not recorded | 25.4 (C) |
-| threshold, half a photoelectron below `base` (mV) | not recorded | 245.3 (C) |
-| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 11.04, 16.49, 19.02 (C) |
-| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.10 (C) |
-| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.53 (C) |
-| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.86 (C) |
+| threshold, half a photoelectron below `base` (mV) | not recorded | 245.4 (C) |
+| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 11.06, 16.60, 19.16 (C) |
+| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.17 (C) |
+| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.56 (C) |
+| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.91 (C) |
 | comparator input noise at its trip point (uV rms) | not recorded | 44.1 (C) |
-| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.579 nV/rtHz, 7.67 pA/rtHz (C) |
+| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.580 nV/rtHz, 7.67 pA/rtHz (C) |
 | wrong pulses in the train with seeded noise | 0 (S) | 0 at every corner (C) |
-| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 11.04 (C) |
+| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 11.06 (C) |
 
 ### The model against the transistors
 
@@ -181,7 +185,7 @@ figures: the runs named in doc/data/tot_curve.csv and doc/data/dark_hist.csv.
 
 | figure | limit | model | transistors | error | state |
 |---|---|---|---|---|---|
-| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 8.75 % at typ, 9.36 % at worst (slow_cold) | met (run C) |
+| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 8.07 % at typ and at worst | met (run C) |
 | dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 10.269 | 11.042 | -7.00 % at typ, 7.00 % at worst (typ) | met (runs M and C) |
 | ToT at 1 pe (ns) | | 10.163 | 11.042 | -7.96 % | run M |
 | ToT at 3 pe (ns) | | 19.343 | 18.995 | +1.84 % | run M |
@@ -193,10 +197,10 @@ At every corner (run C, the model bench; |model - transistors| / transistors):
 
 | corner | arrival delay | dark-count peak against the 1-pe ToT |
 |---|---|---|
-| typ | 8.75 % | 7.00 % |
-| slow_cold | 9.36 % | 3.35 % |
-| slow_hot | 8.92 % | 4.38 % |
-| fast_cold | 7.54 % | 5.43 % |
+| typ | 8.07 % | 7.61 % |
+| slow_cold | 7.35 % | 4.26 % |
+| slow_hot | 7.31 % | 4.80 % |
+| fast_cold | 6.70 % | 5.54 % |
 
 The model reads its parameters from block runs at the same corner: the transimpedance's poles and
 zeros with the SiPM and bond wire, the output clip, the coupling and shaping, the restorer's pull-down
@@ -222,22 +226,26 @@ the channel's own rest, offset and peak).
 
 | figure | limit | typ | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| LSB (mV) | | @LSB@ | | |
-| range, codes 0 to 63 (mV) | | @RANGE@ | | |
-| thr_dnl: largest \|DNL\| (LSB) | <= 0.5 | @DNL@ | met |
-| INL, end-point fit (LSB) | | @INL@ | no row |
-| thr_monotonic | 1 | @MONO@ | met |
-| thr_rep: \|V(rep) - V(base)\| over the codes (mV) | <= 1 | @REP@ | met |
-| the DAC's noise at `vdac`, codes 7 and 63, 10 kHz-10 GHz (uV rms) | <= 100 (design aim) | @NOISE@ | met |
-| train_dac: the code nearest half a photoelectron | | @CODE@ | |
-| one_pulse_dac: wrong pulses in the train on the DAC's threshold | 0 | @OPD@ | met |
-| tot_rises_dac: ToT rises with charge on the DAC's threshold | 1 | @TRD@ | met |
-| kick_dac: differential threshold kick on the DAC's threshold (mV) | <= 1 | @KICK@ | met |
+| LSB, end-point (mV) | | 1.252 | 1.338 | 1.355 | 1.177 | |
+| range, codes 0 to 63 (mV) | | 78.9 | 84.3 | 85.4 | 74.2 | |
+| thr_dnl: largest \|DNL\| (LSB) | <= 0.5 | 0.033 | 0.035 | 0.038 | 0.033 | met |
+| INL, end-point fit (LSB) | | 0.53 | 0.55 | 0.57 | 0.52 | no row |
+| thr_monotonic | 1 | 1 | 1 | 1 | 1 | met |
+| thr_rep: \|V(rep) - V(base)\| over the codes (mV) | <= 1 | 0.26 | 0.26 | 0.31 | 0.23 | met |
+| the DAC's noise at `vdac`, the larger of codes 7 and 63, 10 kHz-10 GHz (uV rms) | <= 100 (design aim) | 82.4 | 77.0 | 83.3 | 81.3 | met |
+| train_dac: the code nearest half a photoelectron | | 7 | 7 | 6 | 8 | |
+| one_pulse_dac: wrong pulses in the 1, 2, 3-pe train on the DAC's threshold | 0 | 0 | 0 | 0 | 0 | met |
+| tot_rises_dac: ToT rises with charge on the DAC's threshold | 1 | 1 | 1 | 1 | 1 | met |
+| kick_dac: differential threshold kick on the DAC's threshold (mV) | <= 1 | 0.42 | 0.40 | 0.40 | 0.44 | met |
 
-Over 30 mismatch samples at typ (bench trim, run C), the trim search finds codes @TRIMCODES@ for half a
-photoelectron and leaves at most @TRIMRES@ pe between the trip level and half the sample's own peak below
-its own rest (row trim_residual, at most 0.1 pe: met); the comparator's offset spreads @VOS@ mV and the
-replica against `cin` @REPCIN@ mV in those samples.
+All from run C (benches thr, train_dac and kick_dac). The noise figure is taken at the DAC's output behind
+its mode switch, with the bias bus and a little of the comparator's noise thrown back through its gate,
+so it overstates the DAC alone.
+
+Over 30 mismatch samples at typ (bench trim, run C), the trim search finds codes 4 to 10 for half a
+photoelectron and leaves at most 0.036 pe between the trip level and half the sample's own peak below
+its own rest (row trim_residual, at most 0.1 pe: met); the comparator's offset spreads -2.30 to +2.19 mV and the
+replica against `cin` -2.83 to +3.02 mV in those samples.
 
 ![threshold DAC](img/sabit_thr.png)
 
@@ -246,9 +254,9 @@ replica against `cin` @REPCIN@ mV in those samples.
 
 ## Power
 
-6.18 mW at typ, 1.2 V, extracted (run C; schematic 6.07 mW, run S, before the bias's sink cascode
-was widened): the mean supply current from 3 to 4 us after a 1 us supply ramp, with no event. The
-analog supply takes 5.15 mA (run C); the restorer
+6.19 mW at typ, 1.2 V, extracted (run C; schematic 6.07 mW, run S, before the bias's sink cascode
+was widened and the DAC was added): the mean supply current from 3 to 4 us after a 1 us supply ramp,
+with no event. The analog supply takes 5.16 mA (run C), the threshold DAC about 8.5 uA of it; the restorer
 draws about 21 uA of it. The output buffer's supply draws 0.72 uA at rest (run O), and its switching
 current per pulse was not run.
 
@@ -282,8 +290,8 @@ the damper between them).*
 The first two are rows of the specification and stand in `signoff/pending` with their best figures;
 the others are aims and budgets that no row gates.
 
-- **Jitter at one photoelectron.** 314.9 ps rms at typ, 355.0 ps at slow_hot, 283.5 ps at slow_cold
-  and 290.8 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
+- **Jitter at one photoelectron.** 317.3 ps rms at typ, 358.9 ps at slow_hot, 288.5 ps at slow_cold
+  and 293.0 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
   6.5 mW (design review R4-1) and this is the best of three recorded attempts (current reuse, the
   parallel noise terms, shaping and current; doc/design-notes.md, "Jitter: three attempts"). The
   floor deck `benches/jitter_floor.sp` (run F) puts an ideal front end with all of 6.5 mW in its input
@@ -294,7 +302,7 @@ the others are aims and budgets that no row gates.
   timing curve below). The figure is an estimate: integrated `.noise` over the slope of a 1-pe
   transient at the threshold.
 - **Supply rejection.** With 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz and no
-  event, the channel gives 41 pulses at typ and fast_cold and 23 at slow_cold and slow_hot, and
+  event, the channel gives 40 pulses at typ, 41 at fast_cold and 23 at slow_cold and slow_hot, and
   `out` is high for up to 0.67 of a run (slow_cold; extracted, run C). From 20 to 200 MHz `out` follows
   the ripple, one pulse a cycle or fewer; at 400 MHz it stays low. The supply budget below gives the
   ripple that reaches half a photoelectron at each frequency: 0.24 mV at 105 MHz (typ) and 0.22 mV at
@@ -308,11 +316,13 @@ the others are aims and budgets that no row gates.
   3.8 mV at 70 ns (typ, extracted, run P). The recovery rows are met, but a photoelectron in that time
   gives a pulse up to 46 % short (56 % after 200 pe) and 0.7-1.2 ns late (up to 1.5 ns after 200 pe):
   see "Reading the recovery" under "Curves".
+- **The threshold DAC is not drawn.** `sabit_thr` is simulated from its schematic in every channel
+  bench; its area (a 44 x 44 um MIM, a 59 kOhm rppd, about 60 devices) is not in the area table.
 - **Core area.** 10,982 um^2 against the 8,000 um^2 target (the input MIM of the current reuse, 3,600
   um^2, and the cascode came with the jitter attempts; C1b with the recovery; run C).
 - **Comparator delay.** 2.7 ns at 5 mV of overdrive at slow_hot against a 2 ns budget (no row gates
   it; doc/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
-  delay, 7.10 ns at typ (run C).
+  delay, 7.17 ns at typ (run C).
 
 ## Curves
 
@@ -419,9 +429,10 @@ against the transistors' 11.042 ns (-7.00 %).*
 
 ## Runs
 
-- **C**: CI's `bash .ci/run` on a clean clone of commit d1ffae3 (24 min 53 s on 8 cores): `signoff run
-  signoff/sabit.toml` at typ, slow_cold, slow_hot and fast_cold, every leaf extracted (capacitance;
-  the preamplifier's fingers merged; the decoupling with its wiring's resistance), mismatch rows 30
+- **C**: CI's `bash .ci/run` on a clean clone of commit @CICOMMIT@ (@CITIME@ on 8 cores): `signoff run
+  signoff/sabit.toml` at typ, slow_cold, slow_hot and fast_cold, every drawn leaf extracted (capacitance;
+  the preamplifier's fingers merged; the decoupling with its wiring's resistance), the threshold DAC
+  from its schematic, mismatch rows 30
   fixed-seed samples at typ, the planted faults; `signoff run` of each leaf's own configuration
   (signoff/sabit_preamp.toml, sabit_comp.toml, sabit_acc.toml, sabit_bias.toml, sabit_decap.toml).
   Its figures are README.md's "Results"; the per-device figures above (noise, boost, `pout`) are from
@@ -433,11 +444,12 @@ against the transistors' 11.042 ns (-7.00 %).*
   (`--samples 0`, runs in build/plots/), and the recovery bench at typ, extracted; then doc/plots.py.
   Its extracted figures agree with run C; its schematic ones are of today's schematics (Cc 46 x 60 um,
   the wider sink cascode), newer than run S: zin 16.41 ohm, tia_bw 169.6 MHz, pe_peak 18.23 mV at typ.
-- **O**: the operating point at typ of the deck that run C wrote for pe1 (every leaf extracted), by
-  hand in ngspice with `op` in place of its control block and the threshold at V(base) - 8.98 mV: the
-  pin voltages and the dvdd current at rest.
+- **O**: the operating point at typ of the deck that CI's run on 0a98e58 wrote for pe1 (every drawn leaf
+  extracted, the DAC's schematic, the bench threshold), by hand in ngspice with `op` in place of its
+  control block and the threshold at V(base) - 8.95 mV: the pin voltages and the dvdd current at rest.
 - **M**: the model (model/sabit_channel.sv, in Icarus) with its parameters from the model bench's block
-  runs at typ: `make tot-curve` and `make dark-count` (0.5 ns histogram bins, seed 1).
+  runs at typ: `make tot-curve` and `make dark-count` (0.5 ns histogram bins, seed 1), on commit 31d02ea,
+  every leaf drawn, before the DAC was in the channel. Runs F, T and U were made on the same commit.
 - **F**: `make jitter-floor`: the jitter bench at slow_hot (extracted), then `benches/jitter_floor.sp`
   with its e_n and i_n (doc/data/jitter_floor.csv).
 - **T**: `make timing-curve`: the bench timing at typ and slow_hot, `--at npe=1,2,3,5,10,20`
