@@ -53,8 +53,10 @@ Review of the plan (DR)
        leave the Mf loop closed through M1's drain and M2 (see the design notes), so the bench breaks
        at M1's gate with the FVF loop closed (every Mf route, and the supply loop through g1), at M2's
        gate with g1 held (FVF alone), and at M1's gate with x held (Mf alone); a step check beside it
+       (``benches/loop_step.sp``, on the unbroken channel)
      - ``benches/loop.sp`` with ``benches/loop.tcl``, its printed margins (pm_both_deg,
-       pm_fvf_deg, pm_mf_deg; pm_deg the least)
+       pm_fvf_deg, pm_mf_deg; pm_deg the least); row ``loop_ring`` (the step's ring 170-190 ns after
+       it, at most 0.33 % of the step, run C)
    * - DR-5
      - the coupling network missed its own budget and the 10 mV row
      - high
@@ -92,8 +94,8 @@ Review of the plan (DR)
        capacitance
      - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
        ``doc/data/tot_curve.csv``: the model -8.0 % at 1 pe and +1.8 to +2.8 % at 3 to 20 pe, run
-       M); rows ``model_delay`` and ``dark_peak`` (bench ``model``) at every corner, 7.5-9.4 % and
-       3.4-7.0 % (run C)
+       M); rows ``model_delay`` and ``dark_peak`` (bench ``model``) at every corner, 6.7-8.1 % and
+       4.3-7.6 % (run C)
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
@@ -132,8 +134,8 @@ Second review of the plan (R2)
      - medium
      - project rows over a 30-sample fixed-seed mismatch run of the whole channel, with sabit_bias and
        sabit_preamp: ``tia_bw_mismatch``, ``loop_pm_mismatch``, ``headroom_mismatch``
-     - those rows, met with every leaf extracted: tia_bw 153.9 MHz, loop_pm 54.4 deg, headroom
-       56.3 mV least of 30; the bias drawn and signed off alone (``signoff/sabit_bias.toml``, row
+     - those rows, met with every leaf extracted: tia_bw 154.0 MHz, loop_pm 54.5 deg, headroom
+       55.4 mV least of 30; the bias drawn and signed off alone (``signoff/sabit_bias.toml``, row
        ``bias_out``: a PMOS and an NMOS output unit with their cascodes within 3.45 % of iref at every
        corner, slow_hot worst)
    * - R2-3
@@ -259,10 +261,10 @@ Review of the drawn core (R4)
        (``benches/recovery.sp`` with ``meas/recovery.tcl``, ``tests/recovery.test``) at every corner:
        a 1-pe event gives its own pulse from 30 ns after 20 pe at every corner and from 50, 50, 50
        and 70 ns after a clipped 200 pe (typ, slow_cold, slow_hot, fast_cold); its ToT 200 ns after
-       them within 0.83 % and 2.33 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
+       them within 0.84 % and 2.41 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
        ``tia_bw``, ``loop_pm``, ``kick``, ``settle``, ``power`` held (run C); the datasheet's recovery
        plot and its reading (run P): the baseline 2.7 mV above rest 50 ns after 20 pe, the 1-pe pulse
-       there up to 46 % short and 0.7-1.2 ns late
+       there up to 47 % short and 0.8-1.2 ns late
    * - R4-3
      - the input branch leaves saturation fast and hot at 1.08 V
      - high
@@ -294,7 +296,8 @@ Review of the drawn core (R4)
      - medium
      - the restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the diode's
        source drew 4.7 uA; IB1 and IB2 each 20 uA lower (R4-3)
-     - row ``power``: 6.18 mW at typ (run C; the bias's wider sink cascode took it from 6.06 mW)
+     - row ``power``: 6.19 mW at typ (run C; the bias's wider sink cascode took it from 6.06 mW, the
+       threshold DAC adds about 10 uW)
    * - R4-7
      - two document folders and a stale review table
      - low

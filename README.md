@@ -101,8 +101,8 @@ attempts' descriptions, and the row stands open under `sabit:spec:jitter` either
 Source: every drawn leaf extracted from its layout (capacitance; the decoupling with its wiring's
 resistance too; the drawn input path's 1.04 ohm in series at `in`), the threshold DAC `sabit_thr` (not
 drawn) and the kit's buffers from their netlists. signoff labels such a mixed run "on the schematic".
-Run: CI's `signoff run signoff/sabit.toml` on a clean clone of commit @CICOMMIT@ (run C of the datasheet;
-@CITIME@ for the whole of `.ci/run` on 8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C),
+Run: CI's `signoff run signoff/sabit.toml` on a clean clone of commit d4021de (run C of the datasheet;
+30 min 12 s for the whole of `.ci/run` on 8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C). Every
 row but the DAC's own runs with the bench threshold (thr_ext high).
 
@@ -261,8 +261,8 @@ copy of the project, rebuilds, runs the row that the configuration names and exp
 
 | patch | the slip | caught by |
 |---|---|---|
-| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (9.13 mW) |
-| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (16.05-429.2 mV over the corners, run C) |
+| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (9.34 mW, run C) |
+| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (16.06-429.2 mV over the corners, run C) |
 | `layout_ring_tie.patch` | the guard-ring ties of the preamplifier's drawing left out | lvs of `signoff/sabit_preamp.toml` |
 | `decap_damper_short.patch` | the damper's two metal1 head sheets drawn from the resistor's centre line instead of its heads, so they meet over its body: a strap across Rd shorts the 9.6 ohm that damps the supply tank | lvs of `signoff/sabit_decap.toml` |
 

@@ -111,7 +111,7 @@ At the crossings the shortest benches meet their rows: zin at most 23.5 ohm (ss_
 ## Results
 
 Schematic figures are at typ (run S); extracted figures are at typ and at the worst of the four
-corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit @CICOMMIT@, every drawn
+corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit d4021de, every drawn
 leaf extracted, the threshold DAC from its schematic, the bench threshold). The schematic column is
 older: run S was made before the coupling, bias and decoupling were drawn, with Cc at 46 x 46 um, the
 bias's narrower sink cascode (Mnsc) and no DAC. "not run": no such run was made. The DAC's rows are
@@ -314,7 +314,7 @@ the others are aims and budgets that no row gates.
 - **The baseline after a large event.** 50 ns after the start of a 20-pe event the baseline is still
   2.7 mV above its rest (3.2 mV at 60 ns), against an aim of about 2 mV; after a clipped 200-pe event
   3.8 mV at 70 ns (typ, extracted, run P). The recovery rows are met, but a photoelectron in that time
-  gives a pulse up to 46 % short (56 % after 200 pe) and 0.7-1.2 ns late (up to 1.5 ns after 200 pe):
+  gives a pulse up to 47 % short (58 % after 200 pe) and 0.8-1.2 ns late (up to 1.6 ns after 200 pe):
   see "Reading the recovery" under "Curves".
 - **The threshold DAC is not drawn.** `sabit_thr` is simulated from its schematic in every channel
   bench; its area (a 44 x 44 um MIM, a 59 kOhm rppd, about 60 devices) is not in the area table.
@@ -360,29 +360,29 @@ by less). A photoelectron that arrives then gives its own pulse, but it starts f
 baseline: its edge comes late and its ToT short, so the TDC times it late and reads it as less charge.
 200 ns after the large event both are back within 0.8 %.
 
-| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 11.04 ns |
+| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 11.06 ns |
 |---|---|---|---|---|---|
-| 20 pe | 30 | -1.88 | +0.905 | 7.79 | -29.4 % |
-| 20 pe | 35 | +1.12 | +0.740 | 7.70 | -30.3 % |
-| 20 pe | 40 | +1.93 | +0.848 | 7.18 | -35.0 % |
-| 20 pe | 45 | +2.39 | +0.984 | 6.68 | -39.5 % |
-| 20 pe | 50 | +2.73 | +1.093 | 6.29 | -43.1 % |
-| 20 pe | 55 | +2.98 | +1.167 | 6.03 | -45.4 % |
-| 20 pe | 60 | +3.15 | +1.190 | 5.97 | -45.9 % |
-| 20 pe | 70 | +3.13 | +1.040 | 6.61 | -40.2 % |
-| 20 pe | 80 | +2.64 | +0.766 | 7.76 | -29.7 % |
-| 20 pe | 200 | -0.08 | -0.020 | 11.13 | +0.8 % |
-| 200 pe, clipped | 50 | +2.70 | +1.197 | 5.83 | -47.2 % |
-| 200 pe, clipped | 60 | +3.42 | +1.459 | 4.98 | -54.9 % |
-| 200 pe, clipped | 70 | +3.76 | +1.519 | 4.83 | -56.3 % |
-| 200 pe, clipped | 80 | +3.62 | +1.236 | 5.87 | -46.8 % |
-| 200 pe, clipped | 90 | +2.94 | +0.854 | 7.41 | -32.9 % |
-| 200 pe, clipped | 100 | +2.09 | +0.537 | 8.75 | -20.8 % |
-| 200 pe, clipped | 120 | +0.76 | +0.163 | 10.34 | -6.4 % |
-| 200 pe, clipped | 200 | -0.02 | -0.002 | 11.03 | -0.1 % |
+| 20 pe | 30 | -2.07 | +0.911 | 7.76 | -29.9 % |
+| 20 pe | 35 | +0.90 | +0.764 | 7.63 | -31.0 % |
+| 20 pe | 40 | +1.92 | +0.873 | 7.09 | -35.9 % |
+| 20 pe | 45 | +2.37 | +1.016 | 6.57 | -40.6 % |
+| 20 pe | 50 | +2.72 | +1.130 | 6.17 | -44.2 % |
+| 20 pe | 55 | +2.97 | +1.209 | 5.90 | -46.7 % |
+| 20 pe | 60 | +3.14 | +1.233 | 5.84 | -47.2 % |
+| 20 pe | 70 | +3.13 | +1.077 | 6.49 | -41.3 % |
+| 20 pe | 80 | +2.64 | +0.791 | 7.68 | -30.5 % |
+| 20 pe | 200 | -0.08 | -0.020 | 11.15 | +0.8 % |
+| 200 pe, clipped | 50 | +2.68 | +1.240 | 5.69 | -48.5 % |
+| 200 pe, clipped | 60 | +3.42 | +1.521 | 4.80 | -56.6 % |
+| 200 pe, clipped | 70 | +3.76 | +1.586 | 4.64 | -58.1 % |
+| 200 pe, clipped | 80 | +3.62 | +1.283 | 5.73 | -48.2 % |
+| 200 pe, clipped | 90 | +2.94 | +0.883 | 7.31 | -33.9 % |
+| 200 pe, clipped | 100 | +2.10 | +0.554 | 8.70 | -21.3 % |
+| 200 pe, clipped | 120 | +0.76 | +0.168 | 10.34 | -6.5 % |
+| 200 pe, clipped | 200 | -0.02 | -0.002 | 11.05 | -0.1 % |
 
 If you use ToT for energy or a walk correction, drop or flag a pulse that starts within 200 ns of a
-large event's edge: 80 ns after 20 pe its ToT is still 30 % short, and 120 ns after a clipped 200 pe 6 %
+large event's edge: 80 ns after 20 pe its ToT is still 31 % short, and 120 ns after a clipped 200 pe 7 %
 short (no spacing between those and 200 ns was run).
 
 ![jitter against photoelectrons](img/sabit_timing.png)
@@ -429,7 +429,7 @@ against the transistors' 11.042 ns (-7.00 %).*
 
 ## Runs
 
-- **C**: CI's `bash .ci/run` on a clean clone of commit @CICOMMIT@ (@CITIME@ on 8 cores): `signoff run
+- **C**: CI's `bash .ci/run` on a clean clone of commit d4021de (30 min 12 s on 8 cores): `signoff run
   signoff/sabit.toml` at typ, slow_cold, slow_hot and fast_cold, every drawn leaf extracted (capacitance;
   the preamplifier's fingers merged; the decoupling with its wiring's resistance), the threshold DAC
   from its schematic, mismatch rows 30
@@ -440,10 +440,12 @@ against the transistors' 11.042 ns (-7.00 %).*
 - **S**: `signoff sim signoff/sabit.toml BENCH -j 1 --corner typ --schematic --samples 0`, one bench
   at a time, for zin, tia, pe1, loop, jitter, power, headroom, train, kick, settle, supply and
   recovery; offset the same without `--samples 0` (30 samples). Every block from its schematic.
-- **P**: `make plots`: the tia, zin and pe1 benches at typ, each with and without `--schematic`
-  (`--samples 0`, runs in build/plots/), and the recovery bench at typ, extracted; then doc/plots.py.
-  Its extracted figures agree with run C; its schematic ones are of today's schematics (Cc 46 x 60 um,
-  the wider sink cascode), newer than run S: zin 16.41 ohm, tia_bw 169.6 MHz, pe_peak 18.23 mV at typ.
+- **P**: doc/plots.py on the runs of `make plots` (build/plots/): the tia, zin and pe1 benches at typ
+  with `--schematic` (`--samples 0`), on commit 31d02ea, before the DAC (zin 16.41 ohm, tia_bw 169.6
+  MHz, pe_peak 18.23 mV at typ: today's schematics then, Cc 46 x 60 um and the wider sink cascode,
+  newer than run S); the extracted tia, zin, pe1, recovery and thr runs at typ are the run folders of
+  CI's run on 0a98e58 (the DAC in the channel), copied into build/plots/BENCH.ext, whose figures are
+  those of run C. `make plots` itself reruns all of them.
 - **O**: the operating point at typ of the deck that CI's run on 0a98e58 wrote for pe1 (every drawn leaf
   extracted, the DAC's schematic, the bench threshold), by hand in ngspice with `op` in place of its
   control block and the threshold at V(base) - 8.95 mV: the pin voltages and the dvdd current at rest.

@@ -786,3 +786,11 @@ mismatch samples at typ, each sample one ngspice run (signoff keeps a sample's m
   part of every one of the 34 loop runs; the headroom bench's 1-pe pre-run stops at 45 ns (the peak
   comes 6-7 ns after the event); the DAC train runs one 1, 2, 3-pe repetition; 1 TOhm from every node
   to ground in the loop deck (`.option rshunt=1e12`) lets the operating point converge.
+- **The DAC train's pre-run switched the comparator at slow_cold.** Its 1-pe pre-run held the bench
+  threshold at 0.3 V, below `base` (0.32 V) at slow_cold, so the comparator switched and its kick cut
+  the peak to 14.9 mV (pe1: 17.8 mV), and the train ran at code 6 instead of 7. Fix: the pre-run's
+  threshold 50 mV above `base`, as pe1's; code 7 at slow_cold.
+  With these, CI on a clean clone of d4021de took 30 min 12 s (the sign-off's benches 1,456 s, with
+  recovery started 6 minutes in instead of 14 by listing the longest benches first): 12 s over the
+  30-minute budget. Still to cut: the comparator's own offset sign-off (89 s, 30 samples of Magic's
+  unmerged netlist) and the two planted faults' runs (160 s).
