@@ -43,8 +43,8 @@ datasheet).
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | in | SiPM anode through its bond wire; the avalanche current flows into the pin; rests near 0.3 V |
-| vth | analog | in | the bench threshold, taken while thr_ext is high: set it to V(base) minus half a photoelectron (8.2-9.2 mV over the corners) |
-| thr0 ... thr5 | digital | in | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd; taken while thr_ext is low: the threshold sits code x LSB below a replica of the baseline (LSB 1.18-1.36 mV, range 74-85 mV over the corners) |
+| vth | analog | in | the bench threshold, taken while thr_ext is high: set it to V(base) minus half a photoelectron (8.2-9.1 mV over the corners, extracted, run C below) |
+| thr0 ... thr5 | digital | in | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd; taken while thr_ext is low: the threshold sits code x LSB below a replica of the baseline (LSB 1.18-1.36 mV, range 74-85 mV over the corners; DAC schematic in the extracted channel, run C below) |
 | thr_ext | digital | in | CMOS on avdd: high, the comparator takes `vth`; low, the DAC |
 | iref | analog | in | 10 uA reference current into the chip |
 | out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT) |
@@ -62,13 +62,13 @@ set the threshold as a fixed voltage. There are two ways.
 - **With the DAC (thr_ext low).** The channel's DAC `sabit_thr` sets the comparator's threshold to
   V(rep) - code x LSB, where `rep` is a second replica of the baseline on its own current, so it
   follows the baseline over temperature without loading `base`. For a threshold of k photoelectrons,
-  take code = round(k x P / LSB), P the 1-pe peak at the comparator input (16.5-18.4 mV over the
-  corners) and LSB the DAC's step (1.18-1.36 mV; row `thr_dnl` holds its steps within half an LSB):
+  take code = round(k x P / LSB), P the 1-pe peak at the comparator input (16.4-18.3 mV over the
+  corners, run C) and LSB the DAC's step (1.18-1.36 mV, run C; row `thr_dnl` holds its steps within half an LSB):
   half a photoelectron is code 7 at typ (7, 6 and 8 at slow_cold, slow_hot and fast_cold; bench
   `train_dac`). A channel on silicon has its own offsets (the comparator's, the replica's against
   `cin`): trim it by stepping the code until the dark-count rate or a known light pulse puts the
   threshold where you want it; the trim search over 30 mismatch samples (bench `trim`) finds codes 4
-  to 10 for half a photoelectron and leaves at most 0.04 pe of error (row `trim_residual`).
+  to 10 for half a photoelectron and leaves at most 0.036 pe of error (row `trim_residual`, run C).
 - **With a bench voltage (thr_ext high).** The comparator takes the `vth` pin through a transmission
   gate. Set vth = V(base) - k x P from the `base` pin: the benches measure P in a 1-pe run and set
   vth = V(base) - P/2 through 1 kOhm. Every row of the specification is judged this way.

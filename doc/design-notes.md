@@ -793,4 +793,7 @@ mismatch samples at typ, each sample one ngspice run (signoff keeps a sample's m
   With these, CI on a clean clone of d4021de took 30 min 12 s (the sign-off's benches 1,456 s, with
   recovery started 6 minutes in instead of 14 by listing the longest benches first): 12 s over the
   30-minute budget. Still to cut: the comparator's own offset sign-off (89 s, 30 samples of Magic's
-  unmerged netlist) and the two planted faults' runs (160 s).
+  unmerged netlist) and the two planted faults' runs (160 s). Tried by hand and not taken: the
+  comparator's fingers merged in the channel (148 devices to 33) ran pe1 at typ in 21.6 s against 34.2
+  s, but moved its peak from 17.90 to 18.61 mV; the merge changes the comparator's input capacitance,
+  and it was not studied further.
