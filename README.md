@@ -65,7 +65,7 @@ set the threshold as a fixed voltage. There are two ways.
   take code = round(k x P / LSB), P the 1-pe peak at the comparator input (16.4-18.3 mV over the
   corners, run C) and LSB the DAC's step (1.18-1.36 mV, run C; row `thr_dnl` holds its steps within half an LSB):
   half a photoelectron is code 7 at typ (7, 6 and 8 at slow_cold, slow_hot and fast_cold; bench
-  `train_dac`). A channel on silicon has its own offsets (the comparator's, the replica's against
+  `train_dac`, run C). A channel on silicon has its own offsets (the comparator's, the replica's against
   `cin`): trim it by stepping the code until the dark-count rate or a known light pulse puts the
   threshold where you want it; the trim search over 30 mismatch samples (bench `trim`) finds codes 4
   to 10 for half a photoelectron and leaves at most 0.036 pe of error (row `trim_residual`, run C).
