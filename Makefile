@@ -48,14 +48,15 @@ layout-png: $(patsubst %,build/layout/%.gds,$(filter-out sabit_decap,$(DRAWN)) s
 	@mkdir -p doc/img
 	$${PYTHON_EXE:-python3} layout/png.py doc/img/sabit_layout.png $^
 
-# the drawn core's extraction for the channel benches: Magic's netlist (signoff extract), its parallel
-# fingers merged into one device each (generated: build/extracted/CELL.merged.spice)
+# the drawn core's extraction for the channel benches: Magic's netlist (signoff extract) with its identical
+# fingers folded into one device of m copies each, which simulates as Magic's netlist does (generated:
+# build/extracted/CELL.folded.spice)
 .PHONY: extracted
-extracted: build/extracted/sabit_preamp.merged.spice
+extracted: build/extracted/sabit_preamp.folded.spice
 
-build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.tcl
+build/extracted/%.folded.spice: build/layout/%.gds build/netlist/%.spice layout/fold_fingers.tcl
 	signoff extract signoff/$*.toml $*
-	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
+	tclsh layout/fold_fingers.tcl build/extracted/$*.spice $@
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 # (crossings/sabit_crossings.toml); the results are recorded in doc/design-notes.md

@@ -4,6 +4,8 @@
 * gm1, gds1 and gm2 from shadows (one finger of M1 and of M2, the leaf's finger sizes, driven to the
 * voltages of the channel's nets, times the leaf's finger count: M1 24, M2 2), and the boost A = |v(g1)/v(in)|
 * at 1 MHz, measured.
+* The comparator rests as in operation (out low): vth 7.5 mV below the baseline replica `base`, read from
+* a first operating point (half a photoelectron is 8.2-9.1 mV).
 .include $ROOT/benches/parts.inc
 .include $ROOT/benches/top.inc
 iac 0 in dc 0 ac 1
@@ -18,6 +20,9 @@ xs_m1 xdut.xch.xpre.x xdut.xch.xpre.g1 in   avss shadow_n w=5u l=0.5u
 xs_m2 in              xdut.xch.xpre.x  avss avss shadow_n w=1.25u l=0.25u
 .control
 set num_threads=1
+op
+let vthv = v(base) - 7.5m
+alter vvth dc = $&vthv
 op
 let gm1_ms = 24*@n.xs_m1.xm.nsg13_lv_nmos[gm]*1000
 let gds1_ms = 24*@n.xs_m1.xm.nsg13_lv_nmos[gds]*1000
