@@ -12,28 +12,29 @@ array set dev {
     MF  {w 10  l 0.5 nf 90 rows 2}
     MC  {w 10  l 0.3 nf 80}
     M1  {w 5   l 0.5 nf 24}
-    M23 {w 1.25 l 0.25 nf 34}
-    MN2 {w 2   l 1   nf 10}
+    M23 {w 1.25 l 0.25 nf 24}
+    MN2 {w 2   l 1   nf 11}
     MN3 {w 2   l 1   nf 2}
     MN4 {w 1   l 1   nf 2}
     MD  {w 1   l 3   nf 1}
     MN5 {w 2   l 1   nf 1}
-    MP1 {w 2   l 1   nf 13}
+    MP1 {w 2   l 1   nf 14}
     MP3 {w 5   l 0.5 nf 2}
     MP4 {w 2   l 1   nf 1}
     MP2 {w 5   l 0.5 nf 85 rows 4}
     RB  {w 0.5 l 40}
     R4  {w 0.5 l 10}
     RF  {w 2   l 8}
+    RL  {w 2   l 12}
     CR  {w 30 units 4}
     CB  {w 30}
     C1  {w 30 units 2}
     C6  {w 20}
     C3  {w 10}
 }
-# M2-M3: 32 fingers of 1.25 um, M2 the two fingers on the middle drain strip, a dummy at each end
+# M2-M3: 22 fingers of 1.25 um, M2 the two fingers on the middle drain strip, a dummy at each end
 # (gate, source and drain on avss). MP5 (nb2) is one more finger at the right end of the MP1 array.
-# MN2 and MP3 keep the places they had beside a 0.3 um M2-M3 and a 15-finger MP1. Cr 60 x 60 um is drawn as four 30 x 30 um units (the generator's
+# MN2 and MP3 keep the places they had beside a 0.3 um M2-M3, a 12-finger MN2 and a 15-finger MP1. Cr 60 x 60 um is drawn as four 30 x 30 um units (the generator's
 # largest), side by side on one bottom plate; C1 is two such units, 2.7 pF on vbpf.
 
 # Series resistance of the drawn paths (R2-4): Magic's resistance extraction of this layout (extresist,
@@ -87,24 +88,31 @@ set y3 [expr {$y2 + 2 * [ry MF] + $G}]
 set nf [d MC nf]
 set bc [mos xmc sg13_lv_nmos [d MC w] [d MC l] $nf [expr {$XL + [rx MC]}] $y3 vcf [alt $nf g1 nf]]
 set nf [d M23 nf]
+set mid [expr {2 * ($nf / 4)}]
 set strips {avss}
 set gates {avss}
 for {set i 1} {$i < $nf} {incr i} {
-    if {$i % 2} {lappend strips avss} elseif {$i == $nf / 2 - 1} {lappend strips in} else {lappend strips out}
+    if {$i % 2} {lappend strips avss} elseif {$i == $mid} {lappend strips in} else {lappend strips out}
     lappend gates [expr {$i == $nf - 1 ? "avss" : "x"}]
 }
 lappend strips avss
 # the middle drain strip (M2) under the `in` lane at x = 85.1
-set b23 [mos xm23 sg13_lv_nmos [d M23 w] [d M23 l] $nf [expr {85.1 + [pitch M23]}] $y3 $gates $strips {avss {out in}}]
+set x23 [expr {85.1 + ($nf / 2.0 - $mid) * [pitch M23]}]
+set b23 [mos xm23 sg13_lv_nmos [d M23 w] [d M23 l] $nf $x23 $y3 $gates $strips {avss {out in}}]
+# the out straps reach on to the out lanes (slots C of lanes 8 and 10, at x = 77.5 and 91.5)
+lassign $::strap(xm23,out) - sy1 - sy2
+set x0 [expr {$x23 - $nf * [pitch M23] / 2.0}]
+wire out 3 77.4 $sy1 [expr {$x0 + 2 * [pitch M23]}] $sy2
+wire out 3 [expr {$x0 + ($nf - 2) * [pitch M23]}] $sy1 92.8 $sy2
 set nf [d MN2 nf]
 set bn2 [mos xmn2 sg13_lv_nmos [d MN2 w] [d MN2 l] $nf [expr {98.4 + [rx MN2 12]}] $y3 vbnf [alt $nf in avss]]
 # ---- PMOS: the n-well 1.5 um clear of the NMOS rings; row 4: MP1, MP3, MP4; then MP2
 set nwb [expr {[lindex $bc 3] + 1.5}]
 set y4 [expr {$nwb + 0.31 + [ry MP3]}]
-# MP1's 13 fingers and MP5's one: strips x avdd ... avdd nb2; the nb2 strap reaches the lane beyond the ring
+# MP1's 14 fingers and MP5's one: strips avdd x ... x avdd nb2; the nb2 strap reaches the lane beyond the ring
 set nf [expr {[d MP1 nf] + 1}]
 set ::sext(xmp1) 0.7
-set bp1 [mos xmp1 sg13_lv_pmos [d MP1 w] [d MP1 l] $nf [expr {$XL + [rx MP1 $nf]}] $y4 vbpf [concat [alt [d MP1 nf] x avdd] nb2] {x nb2 avdd}]
+set bp1 [mos xmp1 sg13_lv_pmos [d MP1 w] [d MP1 l] $nf [expr {$XL + [rx MP1 $nf]}] $y4 vbpf [concat [alt [d MP1 nf] avdd x] nb2] {x nb2 avdd}]
 set bp3 [mos xmp3 sg13_lv_pmos [d MP3 w] [d MP3 l] 2 [expr {$XL + 2 * [rx MP1 15] + $G + [rx MP3]}] $y4 pd {pd avdd pd}]
 set bp4 [mos xmp4 sg13_lv_pmos [d MP4 w] [d MP4 l] 1 [expr {[lindex $bp3 2] + $G + [rx MP4]}] $y4 vbpf {vcf avdd}]
 set y [expr {$y4 + [ry MP3] + $G + [ry MP2]}]
@@ -129,10 +137,11 @@ set r4y [expr {0.3 + [d R4 l] / 2.0 + 0.99}]
 set r4t [expr {[d R4 l] / 2.0 + 0.24}]
 res xr4 rhigh [d R4 w] [d R4 l] $r4x $r4y pg pd
 set y5r [expr {$rby + [d RB l] / 2.0 + 0.99 + 0.9 + [d RF l] / 2.0 + 0.99}]
-set y6r [expr {$y5r + [d RF l] + 1.98 + 0.9}]
+set y6r [expr {$y5r + [d RF l] / 2.0 + 1.98 + 0.9 + [d RL l] / 2.0}]
 res xr5 rppd [d RF w] [d RF l] 2.25 $y5r avdd g1
-res xr6 rppd [d RF w] [d RF l] 7.25 $y6r avdd out
+res xr6 rppd [d RL w] [d RL l] 7.25 $y6r avdd out
 set ft [expr {[d RF l] / 2.0 + 0.24}]
+set lt [expr {[d RL l] / 2.0 + 0.24}]
 
 # ---- MIMs: tier 1 at y 0.3, tier 2 above the band; Cr units 30.6 um apart on one plate
 set cw [d CB w]
@@ -284,7 +293,7 @@ foreach i {0 1} {
 rect m1 [expr {[lindex $rbx 2] + 0.73}] [expr {$r4y - 0.15}] $xs [expr {$r4y + 0.15}]
 set rtop [expr {$rby + [d RB l] / 2.0 + 0.99}]
 rect m1 [expr {[lindex $rbx 0] - 0.08}] [expr {$rtop - 0.1}] [expr {[lindex $rbx 0] + 0.08}] [expr {$y5r - [d RF l] / 2.0 - 0.91}]
-rect m1 [expr {[lindex $rbx 2] - 0.08}] [expr {$rtop - 0.1}] [expr {[lindex $rbx 2] + 0.08}] [expr {$y6r - [d RF l] / 2.0 - 0.91}]
+rect m1 [expr {[lindex $rbx 2] - 0.08}] [expr {$rtop - 0.1}] [expr {[lindex $rbx 2] + 0.08}] [expr {$y6r - [d RL l] / 2.0 - 0.91}]
 # ties of the rings to the avss and avdd lanes: via1 and via2 on the left ring side, metal3 to the lane
 foreach {net y h} [list avss $y2 [expr {[d MF w] / 2.0 - 0.6}] avss $y3 [expr {[d MC w] / 2.0 - 0.6}]] {
     lappend ties $net $y $h
@@ -307,11 +316,11 @@ wire pd 4 [expr {$r4x - 0.3}] [expr {$r4y - $r4t - 0.3}] [expr {$r4x + 0.3}] [ex
 wire pg 3 [expr {$r4x - 0.3}] [expr {$r4y + $r4t - 0.3}] 10.4 [expr {$r4y + $r4t + 0.3}]
 wire pg 4 9.8 [expr {$r4y + $r4t - 0.3}] 10.4 [expr {$t_pg + 0.5}]
 wire g1 4 1.95 [expr {$t_g1 - 0.5}] 2.55 [expr {$y5r - $ft + 0.3}]
-wire out 4 6.95 [expr {$t_out - 0.5}] 7.55 [expr {$y6r - $ft + 0.3}]
+wire out 4 6.95 [expr {$t_out - 0.5}] 7.55 [expr {$y6r - $lt + 0.3}]
 # avdd and avss: the left tie lanes reach the slot lanes on metal3 strips along the top and bottom edges
 set ya [expr {$ytop - 0.25}]
 wire avdd 4 1.95 [expr {$y5r + $ft - 0.3}] 2.55 $ytop
-wire avdd 4 6.95 [expr {$y6r + $ft - 0.3}] 7.55 $ytop
+wire avdd 4 6.95 [expr {$y6r + $lt - 0.3}] 7.55 $ytop
 wire avdd 3 1.7 [expr {$ya - 0.15}] 24.45 [expr {$ya + 0.15}]
 wire avss 3 16.45 0.3 20.95 0.5
 
