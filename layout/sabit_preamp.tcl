@@ -12,7 +12,7 @@ array set dev {
     MF  {w 10  l 0.5 nf 90 rows 2}
     MC  {w 10  l 0.3 nf 80}
     M1  {w 5   l 0.5 nf 24}
-    M23 {w 1.25 l 0.25 nf 24}
+    M23 {w 1.25 l 0.25 nf 20}
     MN2 {w 2   l 1   nf 11}
     MN3 {w 2   l 1   nf 2}
     MN4 {w 1   l 1   nf 2}
@@ -25,14 +25,14 @@ array set dev {
     RB  {w 0.5 l 40}
     R4  {w 0.5 l 10}
     RF  {w 2   l 8}
-    RL  {w 2   l 12}
+    RL  {w 2   l 15}
     CR  {w 30 units 4}
     CB  {w 30}
     C1  {w 30 units 2}
     C6  {w 20}
     C3  {w 10}
 }
-# M2-M3: 22 fingers of 1.25 um, M2 the two fingers on the middle drain strip, a dummy at each end
+# M2-M3: 18 fingers of 1.25 um, M2 the two fingers on the middle drain strip, a dummy at each end
 # (gate, source and drain on avss). MP5 (nb2) is one more finger at the right end of the MP1 array.
 # MN2 and MP3 keep the places they had beside a 0.3 um M2-M3, a 12-finger MN2 and a 15-finger MP1. Cr 60 x 60 um is drawn as four 30 x 30 um units (the generator's
 # largest), side by side on one bottom plate; C1 is two such units, 2.7 pF on vbpf.

@@ -13,7 +13,7 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=vbnc}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=avdd}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=avss}
 T {sabit_preamp: flipped voltage follower (M1, M2, IB1) with the Mf-Rf boost of M1 (LUCAS, "A CMOS-Based Fast Readout ASIC for SiPMs - Measurement and Performance Evaluation", Sec. II, eq. 1).} -400 -520 0 0 0.3 0.3 {}
-T {Rin = 1/(gm1 gm2 RB1 (1 + A)), A = (gmf + k gmp2) (Rf||ro(MP2)): MP2 is the second transconductor (current reuse, gate on in through CR, k = 0.7); gain v(out)/i(in) = -N RL, N = M3/M2 = 10. SiPM current into in; out falls.} -400 -490 0 0 0.3 0.3 {}
+T {Rin = 1/(gm1 gm2 RB1 (1 + A)), A = (gmf + k gmp2) (Rf||ro(MP2)): MP2 is the second transconductor (current reuse, gate on in through CR, k = 0.7); gain v(out)/i(in) = -N RL, N = M3/M2 = 8. SiPM current into in; out falls.} -400 -490 0 0 0.3 0.3 {}
 T {vbpc and vbn are not used here: no PMOS cascode fits avdd - V(x) ~ 0.4 V at slow_cold (1.08 V), and IB2 and the Mf-source feed take their gate from the local diode MN5 (half the bias unit's current density); the ports keep the bias bus uniform.} -400 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rhigh body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vbp}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l13 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 400 0 0 {name=l14 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 370 0 1 {name=l15 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 400 0 1 {name=l16 sig_type=std_logic lab=avdd}
-T {IB1 = 140 uA: 14 PMOS units of the bias (2u/1u each), in one array with MP5, so IB2 tracks IB1; long L for output resistance RB1 (FVF loop gain gm2 RB1); gm1 (1 + A) sets |Zin| up to 100 MHz: 140 uA, not 130, takes it from 24.2 to 23.3 ohm at ff, 1.08 V, 85 C} 90 380 0 0 0.2 0.2 {}
+T {IB1 = 140 uA: 14 PMOS units of the bias (2u/1u each), in one array with MP5, so IB2 tracks IB1; long L for output resistance RB1 (FVF loop gain gm2 RB1); 140 uA, not 130, for gm1 (1 + A), which sets |Zin| up to 100 MHz} 90 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MN3 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l17 sig_type=std_logic lab=ndc}
 C {lab_pin.sym} 380 400 0 0 {name=l18 sig_type=std_logic lab=vbnf}
@@ -102,22 +102,22 @@ C {lab_pin.sym} 980 1000 0 0 {name=l48 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 1030 0 1 {name=l49 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1020 1000 0 1 {name=l50 sig_type=std_logic lab=avss}
 T {M2: IB1 - IB2 = 30 uA; V(x) = Vgs(M2) must hold Vds of M1, and V(in) = Vgs(Mf) must hold Vds of M2: W/L 10 (not 6.7) lowers M2's vdsat by ~35 mV at ff, 1.08 V, 85 C, where V(in) is least, and L = 0.25u (a higher threshold than 0.3u) gives back part of V(x), so M1 keeps ~60 mV; gm2 against C(x); 1.25 um fingers} 1090 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=M3 l=0.25u w=25u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=M3 l=0.25u w=20u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 1000 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 1030 0 1 {name=l53 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l54 sig_type=std_logic lab=avss}
-T {M3 = 10 x M2 (N = 10): 0.3 mA output branch, gain N RL = 16 kOhm; as M2, L = 0.25u; its Cgd, Miller-multiplied by gm3 RL, is most of C(x): N = 15 on 1.07 kOhm put 1.5 ohm more on |Zin| at 100 MHz} 1490 980 0 0 0.2 0.2 {}
+T {M3 = 8 x M2 (N = 8): 0.24 mA output branch, gain N RL = 16 kOhm; as M2, L = 0.25u; its Cgd, Miller-multiplied by gm3 RL, is most of C(x), which limits |Zin| near 100 MHz (ff, 1.08 V, 85 C: 25.7 ohm with N = 15 and IB1 130 uA, 22.6 with N = 8 and IB1 140 uA)} 1490 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN2 l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l55 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 1000 0 0 {name=l56 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 620 1030 0 1 {name=l57 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 620 1000 0 1 {name=l58 sig_type=std_logic lab=avss}
 T {IB2 = 110 uA: 11 x MN5 (2u/1u at 10 uA, half the bias unit's density) sink at in, so M2 runs at 30 uA while M1 keeps 140 uA; the low density lowers vdsat by ~55 mV, to 219 mV against V(in) = Vgs(Mf) = 237 mV at ff, 1.08 V, 85 C (1u/1u units left it 39 mV short)} 690 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R6 w=2e-6 l=12e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=R6 w=2e-6 l=15e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l59 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1800 1030 0 0 {name=l60 sig_type=std_logic lab=out}
-T {RL = 1.6 kOhm (rppd, 6 sq): 0.3 mA puts out ~0.5-0.7 V} 1840 990 0 0 0.2 0.2 {}
+T {RL = 2.0 kOhm (rppd, 7.5 sq): 0.24 mA puts out ~0.5-0.7 V} 1840 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MC l=0.3u w=800u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l71 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1980 400 0 0 {name=l72 sig_type=std_logic lab=vcf}
