@@ -14,9 +14,9 @@ vdvdd dvdd 0 {dvdd}
 iref avdd iref dc 10u
 xbias iref vbp vbpc vbn vbnc avdd avss sabit_bias
 
-* preamplifier output at its rest level (0.55 V at typ) through its output resistance (RL, 1.07 kOhm)
+* preamplifier output at its rest level (0.55 V at typ) through its output resistance (RL, 2.0 kOhm)
 vpout pout_s 0 0.55
-rpout pout_s pout 1.07k
+rpout pout_s pout 2.0k
 
 xdut pout cin base vbp vbpc avdd avss sabit_acc
 

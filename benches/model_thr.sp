@@ -11,7 +11,7 @@ vdvdd dvdd 0 {dvdd}
 iref avdd iref dc 10u
 xbias iref vbp vbpc vbn vbnc avdd avss sabit_bias
 vpout pout_s 0 0.55
-rpout pout_s pout 1.07k
+rpout pout_s pout 2.0k
 xacc pout cin base vbp vbpc avdd avss sabit_acc
 vvth vth_b 0 0.3
 rvth vth_b vth 1k

@@ -1,6 +1,6 @@
 * thr: the threshold DAC's transfer over its 64 codes, and its replica against base
 * sabit_bias on the 10 uA reference; sabit_acc for base, its in held at the preamplifier's rest level (0.55 V
-* at typ) through its output resistance (RL, 1.07 kOhm), its out on the comparator's inn; sabit_thr in DAC
+* at typ) through its output resistance (RL, 2.0 kOhm), its out on the comparator's inn; sabit_thr in DAC
 * mode (thr_ext low), vthc on the comparator's inp; every code pin driven by a kit buffer on avdd/avss.
 * The code is a DC sweep of vcode from 0 to 63: each buffer's input is bit k of the code at a rail, so
 * each point is an operating point of one code.
@@ -23,7 +23,7 @@ xbias iref vbp vbpc vbn vbnc avdd avss sabit_bias
 
 * preamplifier output at its rest level through its output resistance
 vpout pout_s 0 0.55
-rpout pout_s pout 1.07k
+rpout pout_s pout 2.0k
 xacc pout cin base vbp vbpc avdd avss sabit_acc
 
 * the DAC, the bench threshold pin through 1 kOhm (not taken in DAC mode)
