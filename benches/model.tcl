@@ -124,15 +124,16 @@ set pout_rest [figure $log pout_rest model_tia]
 set cin_rest [figure $log cin_rest model_tia]
 
 # Zt(s) = N(s) / D(s), D(0) = 1, fitted by Sanathanan-Koerner iterations (s in Grad/s) from 100 kHz to
-# 700 MHz; the first of the orders {3 6} {2 5} {1 4} whose poles are all stable and whose rms log error
-# is below MAX_FIT_RMS
+# 700 MHz; the first of the orders {4 8} {3 6} {2 5} {1 4} whose poles are all stable and whose rms log
+# error is below MAX_FIT_RMS (at typ Zt dips by a tenth near 3-9 MHz, which the lower orders miss by
+# more than that)
 set ac {}
 foreach r [fit read_rows [file join $dir model_tia_ac.txt] 3] {
     lassign $r f hr hi
     if {$f >= 1e5 && $f <= 7e8} { lappend ac [list $f $hr $hi] }
 }
 set fitted 0
-foreach order {{3 6} {2 5} {1 4}} {
+foreach order {{4 8} {3 6} {2 5} {1 4}} {
     lassign $order nz np
     lassign [fit rational $ac $nz $np 30] num den rms
     set poles {}
