@@ -23,6 +23,10 @@ chx xdut.xch.xpre.x avss 1e-18
 * 1 TOhm from every node to ground (1 pA at 1 V against the DAC's 22 nA units): without it the operating
 * point of the broken circuit failed at slow_cold and in one mismatch sample (gmin and source stepping)
 .option rshunt=1e12
+* a first guess at four nodes of the preamplifier (x, g1, in, pout), near their rest levels: without it
+* the operating point failed at ss, 1.08 V, -20 C with nominal passives (a crossing), and 100 GOhm in
+* place of 1 TOhm moved the failure to slow_cold
+.nodeset v(xdut.xch.xpre.x)=0.55 v(xdut.xch.xpre.g1)=0.8 v(in)=0.32 v(xdut.xch.pout)=0.55
 .control
 set num_threads=1
 op
