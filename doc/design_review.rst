@@ -2,7 +2,8 @@ SABIT design review table
 =========================
 
 Every finding of the reviews of SABIT: the review of the plan (DR), the second review of the plan (R2),
-the review of the first cut (R3) and the review of the drawn core (R4). Each row gives the case, its
+the review of the first cut (R3) and the review of the drawn core (R4), and one finding after the
+drawn channel (A). Each row gives the case, its
 severity, the fix (or the reason for none) and the bench, run or test that covers it. A bench is a deck
 in ``benches/`` that ``signoff run signoff/sabit.toml`` runs at every corner of the lock (typ, slow_cold,
 slow_hot, fast_cold). Where a row or part is still open it stands in ``signoff/pending`` under the key
@@ -56,7 +57,7 @@ Review of the plan (DR)
        (``benches/loop_step.sp``, on the unbroken channel)
      - ``benches/loop.sp`` with ``benches/loop.tcl``, its printed margins (pm_both_deg,
        pm_fvf_deg, pm_mf_deg; pm_deg the least); row ``loop_ring`` (the step's ring 170-190 ns after
-       it, at most 0.33 % of the step, run C)
+       it, at most 0.62 % of the step, run C)
    * - DR-5
      - the coupling network missed its own budget and the 10 mV row
      - high
@@ -93,9 +94,9 @@ Review of the plan (DR)
        pb itself; the preamplifier's output clip fitted to a DC run; the comparator's nonlinear input
        capacitance
      - the model's ToT curve against the transistors at 1, 3, 10 and 20 pe (``make tot-curve``,
-       ``doc/data/tot_curve.csv``: the model -8.0 % at 1 pe and +1.8 to +2.8 % at 3 to 20 pe, run
-       M); rows ``model_delay`` and ``dark_peak`` (bench ``model``) at every corner, 6.7-8.1 % and
-       4.3-7.6 % (run C)
+       ``doc/data/tot_curve.csv``: the model -9.7 % at 1 pe, -4.1 and -7.3 % at 3 and 10 pe and -10.4 %
+       at 20 pe, a miss listed in ``signoff/pending``, run M); rows ``model_delay`` and ``dark_peak``
+       (bench ``model``) at every corner, 6.5-8.0 % and 5.3-9.3 % (run C)
    * - DR-10
      - the headroom row missed the devices that run out first
      - high
@@ -245,7 +246,7 @@ Review of the drawn core (R4)
        resistors for e_n and i_n, four ideal real poles placed by a grid), computes the floor; the jitter
        bench prints the design's input-referred e_n and i_n; the datasheet's timing curve gives jitter
        against 1 to 20 photoelectrons with the floors beside it
-     - ``make jitter-floor`` (run F): 140.1 ps for the ideal 6.5 mW front end and 331.1 ps with the
+     - ``make jitter-floor`` (run F): 140.1 ps for the ideal 6.5 mW front end and 343.7 ps with the
        design's own noise at slow_hot (``doc/data/jitter_floor.csv``); ``make timing-curve`` (run T,
        ``doc/data/timing_curve.csv``, ``doc/img/sabit_timing.png``); open: ``sabit:spec:jitter``, out
        of reach, best figure in ``signoff/pending``
@@ -259,19 +260,20 @@ Review of the drawn core (R4)
        large event leaves a shorter tail on ``pout`` (doc/design-notes.md, "Recovery after large events")
      - project rows ``recovery``, ``recovery_clipped``, ``recovery_tot``, ``recovery_tot_clipped``
        (``benches/recovery.sp`` with ``meas/recovery.tcl``, ``tests/recovery.test``) at every corner:
-       a 1-pe event gives its own pulse from 30 ns after 20 pe at every corner and from 50, 50, 50
+       a 1-pe event gives its own pulse from 30, 35, 30 and 30 ns after 20 pe and from 50, 50, 50
        and 70 ns after a clipped 200 pe (typ, slow_cold, slow_hot, fast_cold); its ToT 200 ns after
-       them within 0.84 % and 2.41 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
+       them within 0.56 % and 3.41 % of the lone 1-pe ToT (run C); ``base_track``, ``pe_peak``,
        ``tia_bw``, ``loop_pm``, ``kick``, ``settle``, ``power`` held (run C); the datasheet's recovery
-       plot and its reading (run P): the baseline 2.7 mV above rest 50 ns after 20 pe, the 1-pe pulse
-       there up to 47 % short and 0.8-1.2 ns late
+       plot and its reading (run P): the baseline 2.8 mV above rest 50 ns after 20 pe, the 1-pe pulse
+       there up to 50 % short and 0.8-1.4 ns late
    * - R4-3
      - the input branch leaves saturation fast and hot at 1.08 V
      - high
      - IB2 and the Mf-source feed on a local diode at half the bias unit's density (MN5, fed by MP5),
-       IB1 130 uA and IB2 100 uA, M2 and M3 at 2.5u/0.25u (N = 15), drawn
+       IB1 140 uA and IB2 110 uA, M2 at 2.5u/0.25u and M3 at 20u/0.25u (N = 8), drawn
      - ``make crossings`` (run X, ``crossings/sabit_crossings.toml``): SIGNOFF PASS, 7 of 7 rows at the
-       four crossings, headroom least 12.2 mV (ff_hot_low, MC), zin 23.5 ohm at ss_bcs
+       six crossings, headroom least 13.9 mV fast and hot at 1.08 V (MC) and 9.4 mV at 1.32 V with
+       fast passives (the comparator's pair), zin 23.96 ohm at ss_bcs
        (doc/design-notes.md, "Crossings"); row ``headroom`` at the lock's corners (run C)
    * - R4-4
      - kit devices stood in a SPICE level
@@ -288,19 +290,37 @@ Review of the drawn core (R4)
        datasheet's supply budget (|H| from the board's avdd to cin - vth, 1 MHz-1 GHz, and the ripple
        that reaches half a photoelectron)
      - rows ``supply_rejection`` and ``supply_rejection_high``: 23-41 pulses under 5 mV of ripple
-       and out high for 0.59-0.67 of the window (run C); open, in
+       and out high for 0.60-0.67 of the window (run C); open, in
        ``signoff/pending``; ``make supply-curve`` (run U, ``doc/data/supply_transfer.csv``,
        ``doc/img/sabit_supply.png``)
    * - R4-6
      - power had 3 % left
      - medium
      - the restorer draws ~21 uA (its 19 uA tail, its cascode bias and pull-up) where the diode's
-       source drew 4.7 uA; IB1 and IB2 each 20 uA lower (R4-3)
-     - row ``power``: 6.19 mW at typ (run C; the bias's wider sink cascode took it from 6.06 mW, the
-       threshold DAC adds about 10 uW)
+       source drew 4.7 uA; the preamplifier's output branch 0.24 mA (N = 8) where it drew 0.45 mA
+     - row ``power``: 6.07 mW at typ, read at rest 12-13 us after the supply ramp (run C; the threshold
+       DAC adds about 10 uW)
    * - R4-7
      - two document folders and a stale review table
      - low
      - one ``doc/`` folder (the design notes moved there); this table current, each row naming the run
        that shows it
      - this file; ``doc/design-notes.md``
+
+After the drawn channel (A)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 30 36
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - A-1
+     - ng-merged fingers hid \|Zin\| over 25 ohm
+     - high
+     - Magic's fingers folded with m; N = 8 on 2.0 kOhm, IB1 140 uA
+     - row ``zin`` (21.87 ohm, slow_hot, run C); ``make crossings`` (23.96 ohm, ss_bcs, run X)

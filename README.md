@@ -14,7 +14,7 @@ tcltest; a real-number SystemVerilog model of the channel runs in Icarus. The da
    FVF M1 M2 IB1, IB2     Cc (MIM), Rsh,       PMOS pair on     on dvdd/dvss
    Mf + cascode MC        baseline restorer    diode loads,    <-- vthc <-- sabit_thr <-- vth (thr_ext high)
    MP2 (gate on in), Rf   held to base         cascoded OTA         6-bit DAC below a second
-   M3 = 15 x M2, RL       (reference diode)                         baseline replica (thr_ext low)
+   M3 = 8 x M2, RL        (reference diode)                         baseline replica (thr_ext low)
  iref 10 uA -> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
  sabit_decap (xschem leaf): damped decoupling on avdd-avss, decoupling on dvdd-dvss
 ```
@@ -24,15 +24,16 @@ after LUCAS ("LUCAS: A CMOS-Based Fast Readout ASIC for Silicon Photomultipliers
 Performance Evaluation", Sec. II, eq. 1): Rin = 1/(gm1 gm2 RB1 (1 + A)). Here the boost is
 A = (gmf + k gmp2)(Rf || ro): Mf's current source MP2 has its gate on `in` through a MIM (current
 reuse), so it is a second transconductor, and a cascode holds Mf's drain. A second current source
-IB2 < IB1 at the input lets M2 run on IB1 - IB2, so the output mirror M3 = 15 x M2 gives the gain
-N RL without more output current. Rsh in sabit_acc shapes the pulse with the comparator's input
+IB2 < IB1 at the input lets M2 run on IB1 - IB2, so the output mirror M3 = 8 x M2 gives the gain
+N RL without more output current; a small N keeps M3's Miller capacitance off M2's gate, which
+sets |Zin| near 100 MHz. Rsh in sabit_acc shapes the pulse with the comparator's input
 capacitance before it is compared.
 
 The coupling's baseline restorer holds the comparator input at `base` between events: a 0.3 uA pull-up
 against a pull-down whose gate is driven from `pb - base` by a PMOS pair on a cascoded mirror, with a
 gain of about 18. A pulse cuts the pull-down off, so only the small pull-up recharges the coupling
 capacitor while the pulse lasts, and what it leaves behind is taken back within tens of nanoseconds: a
-photoelectron 30 ns after the start of a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its
+photoelectron 30-35 ns after the start of a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its
 own pulse at every corner (rows `recovery` and `recovery_clipped` below; the waveforms are in the
 datasheet).
 
@@ -43,12 +44,12 @@ datasheet).
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | in | SiPM anode through its bond wire; the avalanche current flows into the pin; rests near 0.3 V |
-| vth | analog | in | the bench threshold, taken while thr_ext is high: set it to V(base) minus half a photoelectron (8.2-9.1 mV over the corners, extracted, run C below) |
+| vth | analog | in | the bench threshold, taken while thr_ext is high: set it to V(base) minus half a photoelectron (7.8-8.7 mV over the corners, extracted, run C below) |
 | thr0 ... thr5 | digital | in | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd; taken while thr_ext is low: the threshold sits code x LSB below a replica of the baseline (LSB 1.18-1.36 mV, range 74-85 mV over the corners; DAC schematic in the extracted channel, run C below) |
 | thr_ext | digital | in | CMOS on avdd: high, the comparator takes `vth`; low, the DAC |
 | iref | analog | in | 10 uA reference current into the chip |
-| out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT) |
-| base | analog | out | the comparator input's rest level, a reference diode's gate-source voltage: the restorer holds `cin` there (DC only; 0.243-0.319 V at the four corners, 0.180 V fast and hot at 1.08 V) |
+| out | digital | out | rises when a pulse crosses the threshold; its width is the time over threshold (ToT). After the supply comes up, `out` stays high for about 7 us at typ while the coupling capacitor charges, and events in that time give no pulse of their own (it falls 6.96 us after the start of a 1 us supply ramp; the power bench, run C below) |
+| base | analog | out | the comparator input's rest level, a reference diode's gate-source voltage: the restorer holds `cin` there (DC only; 0.244-0.320 V at the four corners, 0.182 V fast and hot at 1.08 V) |
 | avdd, avss | supply | | analog supply, 1.08-1.32 V; two bond wires on avss |
 | dvdd, dvss | supply | | the output buffer's supply, equal to avdd |
 
@@ -62,9 +63,9 @@ set the threshold as a fixed voltage. There are two ways.
 - **With the DAC (thr_ext low).** The channel's DAC `sabit_thr` sets the comparator's threshold to
   V(rep) - code x LSB, where `rep` is a second replica of the baseline on its own current, so it
   follows the baseline over temperature without loading `base`. For a threshold of k photoelectrons,
-  take code = round(k x P / LSB), P the 1-pe peak at the comparator input (16.4-18.3 mV over the
+  take code = round(k x P / LSB), P the 1-pe peak at the comparator input (15.6-17.5 mV over the
   corners, run C) and LSB the DAC's step (1.18-1.36 mV, run C; row `thr_dnl` holds its steps within half an LSB):
-  half a photoelectron is code 7 at typ (7, 6 and 8 at slow_cold, slow_hot and fast_cold; bench
+  half a photoelectron is code 7 at typ (6, 6 and 7 at slow_cold, slow_hot and fast_cold; bench
   `train_dac`, run C). A channel on silicon has its own offsets (the comparator's, the replica's against
   `cin`): trim it by stepping the code until the dark-count rate or a known light pulse puts the
   threshold where you want it; the trim search over 30 mismatch samples (bench `trim`) finds codes 4
@@ -74,7 +75,7 @@ set the threshold as a fixed voltage. There are two ways.
   vth = V(base) - P/2 through 1 kOhm. Every row of the specification is judged this way.
 
 Keep supply ripple off the channel. From the board's avdd to the comparator input the channel gains
-up to 36.9 V/V (at 105 MHz, typ; 37.4 V/V at 95 MHz at slow_hot), so 0.24 mV of ripple there reaches
+up to 34.3 V/V (at 100 MHz, typ; 33.9 V/V at 87 MHz at slow_hot), so 0.25 mV of ripple there reaches
 half a photoelectron, and 5 mV fires it (rows `supply_rejection` and `supply_rejection_high`, not met;
 `make supply-curve`, `doc/data/supply_transfer.csv`; doc/design-notes.md, "Supply ripple: three
 attempts"). Feed avdd from a rail filtered next to the chip, and land the SiPM's return
@@ -83,13 +84,14 @@ beside the chip's avss bond wires: a voltage between the two drives the SiPM's 4
 ## State
 
 Every block exists. The five leaves of the channel as it was specified are drawn, each signed off
-alone, and every channel bench simulates them extracted; the threshold DAC `sabit_thr` is a schematic,
+alone, and every channel bench simulates them as Magic extracts them (the preamplifier's identical fingers
+folded, which simulates the same); the threshold DAC `sabit_thr` is a schematic,
 not yet drawn, and every channel bench simulates it from its schematic. The real-number model is held
 to the transistors at every corner. Met at every corner: zin,
 tia_bw, pe_peak, loop_pm, offset, headroom, power, one_pulse, tot_rises, model_delay, dark_peak and
 the project's rows but two, the recovery rows and the threshold DAC's rows (thr_dnl, thr_monotonic,
 thr_rep, one_pulse_dac, tot_rises_dac, kick_dac, and trim_residual over 30 mismatch samples) among them; `make crossings` meets its seven rows at the
-four crossings of the ranges outside the lock's corners. Not met: jitter (out of reach at 6.5 mW,
+six crossings of the ranges outside the lock's corners. Not met: jitter (out of reach at 6.5 mW,
 design review R4-1, the best figure after three recorded attempts) and supply rejection (both of its
 rows, the best figures after three recorded attempts). CI prints what is open from `signoff/pending`.
 signoff reads each of the lock's three jitter attempts as the name of a file and reports that there is
@@ -108,27 +110,27 @@ row but the DAC's own runs with the bench threshold (thr_ext high).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | state |
 |---|---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.39 | 14.80 | 20.08 | 14.42 | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 165.6 | 179.7 | 149.7 | 172.5 | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.90 | 17.80 | 16.42 | 18.29 | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 57.7 | 58.1 | 57.2 | 61.6 | met |
-| loop_ring: ring 170-190 ns after a current step (%) | <= 5 | 0.19 | 0.20 | 0.33 | 0.08 | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 17.39 | 15.77 | 21.87 | 14.76 | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 156.1 | 170.3 | 136.4 | 169.8 | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.11 | 17.07 | 15.64 | 17.46 | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 57.1 | 57.1 | 58.9 | 57.7 | met |
+| loop_ring: ring 170-190 ns after a current step (%) | <= 5 | 0.38 | 0.33 | 0.62 | 0.03 | met |
 | offset: comparator offset, sigma of 30 (mV) | <= 1.5 | 0.91 | | | | met (and the 1 mV stretch row) |
-| jitter at 1 pe, estimate (ps) | <= 150 | 317.3 | 288.5 | 358.9 | 293.0 | missed: out of reach, best of three attempts |
-| power (mW) | <= 6.5 | 6.19 | | | | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | 68.8 | 88.2 | 81.0 | 60.1 | met |
+| jitter at 1 pe, estimate (ps) | <= 150 | 324.1 | 293.7 | 369.2 | 297.2 | missed: out of reach, best of three attempts |
+| power (mW) | <= 6.5 | 6.07 | | | | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 69.0 | 88.1 | 81.3 | 60.1 | met |
 | one_pulse: wrong pulses in the train | 0 | 0 | 0 | 0 | 0 | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 | 1 | met |
 | base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.147 | 0.053 | 0.115 | 0.195 | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 0.82 | 1.16 | 5.76 | 1.60 | met (rings fall below the floor) |
-| supply_loop: supply loop gain | <= 0.5 | -0.045 | -0.072 | -0.107 | 0.045 | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 1.65 | 1.26 | 15.81 | 1.36 | met (rings fall below the floor) |
+| supply_loop: supply loop gain | <= 0.5 | -0.157 | -0.168 | -0.162 | -0.146 | met |
 | kick: differential threshold kick (mV) | <= 1 | 0.55 | 0.70 | 0.55 | 0.53 | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 40 | 23 | 23 | 41 | missed |
-| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.627 | 0.670 | 0.594 | 0.653 | missed |
-| recovery: least spacing after 20 pe for a 1-pe pulse of its own (ns) | <= 50 | 30 | 30 | 30 | 30 | met |
+| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 23 | 23 | 41 | missed |
+| supply_rejection_high: share of the run `out` is high under that ripple | 0 | 0.629 | 0.672 | 0.597 | 0.655 | missed |
+| recovery: least spacing after 20 pe for a 1-pe pulse of its own (ns) | <= 50 | 30 | 35 | 30 | 30 | met |
 | recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 50 | 70 | met |
-| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.84 | 0.08 | 0.16 | 0.37 | met |
-| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.07 | 0.19 | 2.41 | 0.32 | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.56 | 0.28 | 0.53 | 0.40 | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.81 | 0.33 | 3.41 | 0.46 | met |
 | thr_dnl: the DAC's largest \|DNL\| (LSB) | <= 0.5 | 0.033 | 0.035 | 0.038 | 0.033 | met |
 | thr_monotonic: the DAC falls at every code | 1 | 1 | 1 | 1 | 1 | met |
 | thr_rep: \|V(rep) - V(base)\| over the codes (mV) | <= 1 | 0.26 | 0.26 | 0.31 | 0.23 | met |
@@ -136,36 +138,37 @@ row but the DAC's own runs with the bench threshold (thr_ext high).
 | tot_rises_dac: ToT rises with charge on the DAC's threshold | 1 | 1 | 1 | 1 | 1 | met |
 | kick_dac: the kick on the DAC's threshold (mV) | <= 1 | 0.42 | 0.40 | 0.40 | 0.44 | met |
 | trim_residual: threshold error after the trim, largest of 30 at typ (pe) | <= 0.1 | 0.036 | | | | met (codes 4 to 10, the stretch row trim_code) |
-| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 154.0 | | | | met |
-| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 54.5 | | | | met |
-| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 55.4 | | | | met |
-| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 8.07 | 7.35 | 7.31 | 6.70 | met |
-| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 7.61 | 4.26 | 4.80 | 5.54 | met |
+| tia_bw_mismatch, least of 30 at typ (MHz) | >= 100 | 137.8 | | | | met |
+| loop_pm_mismatch, least of 30 at typ (deg) | >= 50 | 51.6 | | | | met |
+| headroom_mismatch, least of 30 at typ (mV) | >= 0 | 50.8 | | | | met |
+| model_delay: 1-pe arrival delay, model against transistors (%) | <= 10 | 7.95 | 6.47 | 6.86 | 6.53 | met |
+| dark_peak: dark-count ToT peak against the 1-pe ToT (%) | <= 10 | 9.18 | 8.19 | 5.32 | 9.26 | met |
 
 Mismatch rows run 30 fixed-seed samples at typ. The block rows run on the drawn block alone in the same
 CI run, each SIGNOFF PASS with drc, lvs and pex passed: `signoff run signoff/sabit_preamp.toml` (zin of
-the preamplifier alone, at most 22.23 ohm at slow_hot), `signoff/sabit_comp.toml` (offset, 0.91 mV
+the preamplifier alone, at most 19.97 ohm at slow_hot), `signoff/sabit_comp.toml` (offset, 0.91 mV
 sigma over 30 samples at typ), `signoff/sabit_acc.toml` (base_match, at most 0.196 mV at fast_cold),
 `signoff/sabit_bias.toml` (bias_out, at most 3.45 % at slow_hot) and `signoff/sabit_decap.toml`
-(decap_ring, at most 0.82 ns at fast_cold). The train at typ gives ToT 11.06, 16.60 and 19.16 ns for
-1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.17 ns; on the DAC's threshold (code 7, 9.03 mV
-below the rest against half the pre-run's 17.72 mV peak) 9.99, 15.67 and 18.22 ns. Stretch rows (offset <= 1 mV, jitter <= 100 ps, and the trim's
-code spread) are printed and gate nothing. model_delay reaches 8.1 % at typ (9.4 % at slow_cold in the
-run before the DAC, on d1ffae3); the model leaves the restorer's gain-stage pole out (doc/design-notes.md,
-"Recovery after large events").
+(decap_ring, at most 0.82 ns at fast_cold). The train at typ gives ToT 11.28, 16.94 and 19.56 ns for
+1, 2 and 3 photoelectrons and a 1-pe arrival delay of 7.39 ns; on the DAC's threshold (code 7, 9.03 mV
+below the rest against half the pre-run's 17.11 mV peak) 9.56, 15.65 and 18.28 ns. Stretch rows
+(offset <= 1 mV, jitter <= 100 ps, and the trim's code spread) are printed and gate nothing.
+model_delay reaches 7.95 % at typ and dark_peak 9.26 % at fast_cold; the model's 1-pe ToT is 9.7 %
+short of the transistors' at typ, and the model leaves the restorer's gain-stage pole out
+(doc/design-notes.md, "Recovery after large events").
 
 Records of the model at typ (`make tot-curve`, `make dark-count`; committed in `doc/data/`), made on
-commit 31d02ea, before the DAC was in the channel:
+commit 389a6cc, whose circuits, benches and model are those of run C:
 
 | photoelectrons | 1 | 3 | 10 | 20 |
 |---|---|---|---|---|
-| ToT, model (ns) | 10.163 | 19.343 | 26.101 | 29.500 |
-| ToT, transistors, every leaf extracted (ns) | 11.042 | 18.995 | 25.398 | 28.703 |
-| error | -7.96 % | +1.84 % | +2.77 % | +2.77 % |
+| ToT, model (ns) | 10.180 | 18.746 | 24.221 | 26.424 |
+| ToT, transistors, every leaf extracted (ns) | 11.276 | 19.549 | 26.138 | 29.496 |
+| error | -9.72 % | -4.11 % | -7.33 % | -10.42 % (a miss: more than 10 %, listed in `signoff/pending`) |
 
 The dark-count run (2,000 arrivals at 200 kcounts/s, 5 % optical crosstalk: 1,889, 107 and 4 events
 of 1, 2 and 3 photoelectrons) gives 1,992 pulses; the first peak of its ToT histogram (0.5 ns bins)
-is 10.269 ns against the transistors' 1-pe ToT of 11.042 ns (-7.00 %).
+is 10.240 ns against the transistors' 1-pe ToT of 11.276 ns (-9.18 %).
 
 ## Layout
 
@@ -189,10 +192,13 @@ Each leaf is signed off alone by its own configuration (drc, lvs, pex and one ro
 `signoff/sabit_preamp.toml` (zin), `sabit_comp.toml` (offset), `sabit_acc.toml` (base_match: the rest
 level against `base`), `sabit_bias.toml` (bias_out: the output currents against iref) and
 `sabit_decap.toml` (decap_ring: the damped tank's decay). `make extracted` takes Magic's extraction
-of the preamplifier (`signoff extract`) and merges its parallel fingers (`tclsh
-layout/merge_fingers.tcl IN OUT`: fingers with the same nets, finger width and length become one
-device of ng fingers with their junctions summed; it fails on a garbled number or a netlist with no
-MOS device); the other leaves go into the channel as signoff extracts them, the decoupling with its
+of the preamplifier (`signoff extract`) and folds its identical fingers (`tclsh
+layout/fold_fingers.tcl IN OUT`: fingers with the same nets, size and junctions, drain and source in
+either order, become one device of m copies; it fails on a garbled number, a parameter given twice or a
+netlist with no MOS device). The fold simulates as Magic's netlist does (|Zin| to 2e-7 at typ and
+slow_hot) in a quarter of the time; the m copies of a device share one mismatch draw, scaled by their
+total area (doc/design-notes.md, "Input impedance on the true extraction"). The other leaves go into
+the channel as signoff extracts them, the decoupling with its
 wiring's resistance (the damper's 9.6 ohm is the design). `make layout-png` draws the picture above
 (KLayout's Python module, `$PYTHON_EXE`).
 
@@ -261,8 +267,8 @@ copy of the project, rebuilds, runs the row that the configuration names and exp
 
 | patch | the slip | caught by |
 |---|---|---|
-| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (9.34 mW, run C) |
-| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (16.06-429.2 mV over the corners, run C) |
+| `mf_source_double.patch` | MP2, Mf's current source, at 680 fingers instead of 340 in its schematic and its drawing | row `power` (10.10 mW at rest, run C) |
+| `mb_source_ratio.patch` | the restorer's pull-up XMs1 at a tenth of its length (1.25 um instead of 12.5 um), in its schematic and its drawing: it sources many times the current that the pull-down is sized to carry at rest, and `cin` rests far above `base` | row `base_track` (16.05-412.8 mV over the corners, run C) |
 | `layout_ring_tie.patch` | the guard-ring ties of the preamplifier's drawing left out | lvs of `signoff/sabit_preamp.toml` |
 | `decap_damper_short.patch` | the damper's two metal1 head sheets drawn from the resistor's centre line instead of its heads, so they meet over its body: a strap across Rd shorts the 9.6 ohm that damps the supply tank | lvs of `signoff/sabit_decap.toml` |
 
@@ -335,7 +341,7 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 
 | bench | what it runs | figures |
 |---|---|---|
-| zin | AC current into `in`, whole channel, no SiPM, 1-100 MHz; the terms of Rin from shadow devices | zin_max_ohm, zin_1mhz_ohm, gm1_ms, gds1_ms, gm2_ms, boost_a |
+| zin | AC current into `in`, whole channel, no SiPM, 1-100 MHz, the comparator at rest (vth 7.5 mV below `base`); the terms of Rin from shadow devices | zin_max_ohm, zin_1mhz_ohm, gm1_ms, gds1_ms, gm2_ms, boost_a |
 | zin_pre | the preamplifier alone (signoff/sabit_preamp.toml) | zin_max_ohm |
 | acc_match | sabit_acc alone (signoff/sabit_acc.toml): bias from the sabit_bias schematic on 10 uA, `in` at the preamplifier's rest level through its output resistance, `out` on the comparator and its buffer; operating point, then 2 us of transient | base_err_mv, drift_mv |
 | bias_out | sabit_bias alone (signoff/sabit_bias.toml): 10 uA into iref, a PMOS unit with its cascode on vbp/vbpc (drain at 0.3 V) and an NMOS unit with its cascode on vbn/vbnc (drain at vdd - 0.6 V) | err_pct (the larger \|I_unit / I(iref) - 1\|), the currents and bias voltages |
@@ -347,7 +353,7 @@ While you design, run one bench at one corner: `signoff sim signoff/sabit.toml B
 | offset | comparator alone with its load, DC sweep of inp at the `cin` common mode, 30 mismatch samples | vos_mv |
 | jitter | `.noise` at `cin` and the comparator's input noise at its trip point, over the 1-pe slope at threshold; the input's series and parallel noise | sigma_ps, the largest contributors, en_nv_rthz, in_pa_rthz, in_fit_dev_pct |
 | timing | the jitter deck with `npe` photoelectrons in its timed transient, noise and threshold those of one (no row; for the timing curve) | sigma_ps, slope_mv_ns |
-| power | sabit_top from a supply ramp, mean supply current after settling | p_mw |
+| power | sabit_top from a 1 us supply ramp, mean supply current 12-13 us after its start, once `out` has fallen (a run whose `out` is still high fails); when `out` last falls | p_mw, out_low_us |
 | headroom | operating point at the working threshold: Vds - vdsat of the input branch and the comparator's pair and tail, read through shadow devices | margin_mv |
 | train | the whole channel fed 1, 2, 3, 1, 2, 3 photoelectrons 200 ns apart; again with seeded noise | wrong_pulses, tot_k_ns, tot_rising, wrong_pulses_noisy |
 | kick | the comparator with its real source impedances, one 1-pe event with and without switching | kick_mv |
@@ -481,7 +487,7 @@ positive, or rows that bracket nothing.
 
 - `xschem/`: the leaf cells (schematics and symbols: bias, preamplifier, coupling and restorer, comparator,
   decoupling, threshold DAC); `make netlists` writes `build/netlist/`.
-- `layout/`: the Magic scripts of the drawn leaves, the finger merge and the layout picture's generator.
+- `layout/`: the Magic scripts of the drawn leaves, the finger fold and the layout picture's generator.
 - `crossings/`: the configuration of the crossing corners (outside CI).
 - `spice/`: `sabit_channel` and `sabit_top`, the levels above the leaves; they hold instances only.
 - `benches/`: the ngspice decks, `parts.inc` (SiPM, bond wires, reference, threshold source) and

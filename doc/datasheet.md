@@ -8,15 +8,15 @@ below the threshold, so its width, the time over threshold (ToT), grows with the
 avalanche: you read the time from the edge and the number of photoelectrons from the width.
 
 - Input for a 45.9 pF SiPM at 8x10^4 gain (12.8 fC a photoelectron), through its bond wire
-- |Zin| at most 16.4 ohm from 1 to 100 MHz, transimpedance bandwidth 166 MHz (typ, extracted, run C)
-- 17.9 mV at the comparator input for one photoelectron (typ, extracted, run C)
-- One output pulse per event; ToT 11.06, 16.60 and 19.16 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
-- A photoelectron 30 ns after a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its own
+- |Zin| at most 17.4 ohm from 1 to 100 MHz, transimpedance bandwidth 156 MHz (typ, extracted, run C)
+- 17.1 mV at the comparator input for one photoelectron (typ, extracted, run C)
+- One output pulse per event; ToT 11.28, 16.94 and 19.56 ns at 1, 2 and 3 photoelectrons (typ, extracted, run C)
+- A photoelectron 30-35 ns after a 20-pe event, or 50-70 ns after a clipped 200-pe event, gives its own
   pulse, at every corner (extracted, run C)
 - A 6-bit threshold DAC below a replica of the baseline, LSB 1.18-1.36 mV, DNL within 0.04 LSB; after a
   trim search the threshold sits within 0.036 pe of half a photoelectron over 30 mismatch samples (run C)
-- 6.19 mW at 1.2 V (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
-- Jitter at one photoelectron 317.3 ps rms at typ: the 150 ps target is out of reach at this power
+- 6.07 mW at 1.2 V at rest (typ, extracted, run C); 1.08 to 1.32 V, -20 to 85 C
+- Jitter at one photoelectron 324.1 ps rms at typ: the 150 ps target is out of reach at this power
   (see "What is not met" and the timing curve)
 
 Every figure below says where it comes from: **extracted** (every leaf simulated from its drawn
@@ -34,7 +34,7 @@ are listed under "Runs".
                                           FVF M1 M2 IB1, IB2      Cc 4.1 pF MIM,    PMOS pair,      on dvdd/dvss
                                           boost Mf + cascode,     Rsh 10 kOhm,      cascoded OTA,
                                           MP2 (gate on in), Rf    baseline          clamp            (TDC input)
-                                          M3 = 15 x M2, RL        restorer,        <-- vthc <-- sabit_thr <-- vth (thr_ext high)
+                                          M3 = 8 x M2, RL         restorer,        <-- vthc <-- sabit_thr <-- vth (thr_ext high)
                                                                   reference diode   6-bit DAC below a second replica
                                                                   -> base           of the baseline (thr_ext low), code thr0-thr5
  iref 10 uA -------------------> sabit_bias (cascoded mirrors) -> vbp vbpc vbn vbnc
@@ -62,14 +62,14 @@ thr_ext avdd avss dvdd dvss`, in that order.
 | pin | type | direction | range, use |
 |---|---|---|---|
 | in | analog | input (current) | SiPM anode through its bond wire; the avalanche current flows into the pin. Rests at 0.318 V (typ, extracted, run O). 1 to 200 photoelectrons shown (ToT curve, recovery bench) |
-| vth | analog | input (voltage) | the bench threshold, taken through a transmission gate while thr_ext is high. Set it to V(base) minus half a photoelectron: 245.4 mV at typ (V(base) 254.2 mV, half a photoelectron 8.86 mV; extracted, run C, the jitter bench). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
+| vth | analog | input (voltage) | the bench threshold, taken through a transmission gate while thr_ext is high. Set it to V(base) minus half a photoelectron: 245.7 mV at typ (V(base) 254.2 mV, half a photoelectron 8.48 mV; extracted, run C, the jitter bench). Keep it near V(base): the comparator's common mode is the baseline's, and its offset and headroom rows are run there. The benches drive it through 1 kOhm |
 | thr0 ... thr5 | digital | input | the threshold DAC's code, thr0 the least significant bit; CMOS inputs on avdd (avss to avdd), one small inverter's gate each; taken while thr_ext is low (see "Threshold DAC") |
 | thr_ext | digital | input | CMOS on avdd: high, the comparator's threshold is the `vth` pin; low, the DAC's |
 | iref | analog | input (current) | reference current, 10 uA into the chip; the pin sits at 0.887 V (typ, extracted, run O) |
-| out | digital | output | CMOS, dvss to dvdd, from sg13g2_buf_2; low at rest; high from the threshold crossing to the return, the ToT. Run into one sg13g2_buf_1 and 10 fF |
-| base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 254.2 mV at typ; 320.1, 258.0 and 243.9 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 180.0 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
-| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.16 mA at typ (extracted, run C, the power bench); two bond wires on avss |
-| dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 0.72 uA at rest (typ, extracted, run O) |
+| out | digital | output | CMOS, dvss to dvdd, from sg13g2_buf_2; low at rest; high from the threshold crossing to the return, the ToT. Run into one sg13g2_buf_1 and 10 fF. After the supply comes up, `out` stays high for about 7 us at typ while the coupling capacitor charges, and events in that time give no pulse of their own (it falls 6.96 us after the start of a 1 us supply ramp; run C, the power bench) |
+| base | analog | output (voltage) | the baseline: the restorer holds `cin` at it. 254.2 mV at typ; 320.1, 258.0 and 243.9 mV at slow_cold, slow_hot and fast_cold (extracted, run C); 181.5 mV fast and hot at 1.08 V (run X). `cin` rests within 0.2 mV of it at every corner (row base_track). Its source is the reference diode on a small current from the bias, with a 10 x 10 um MIM: load it with a gate only |
+| avdd, avss | supply | | analog supply, 1.08-1.32 V, 5.05 mA at typ at rest (extracted, run C, the power bench); two bond wires on avss |
+| dvdd, dvss | supply | | the output buffer's supply, equal to avdd; 0.76 uA at rest (typ, extracted, run O) |
 
 Set the threshold from `base`, never as a fixed voltage: the baseline is the reference diode's
 gate-source voltage, which falls by about 0.6 mV per degree (320.1 mV at -20 C, 258.0 mV at 85 C, slow
@@ -102,11 +102,12 @@ Unless a figure says otherwise, it is at typ:
 | temperature | -20 to 85 C |
 | process | the kit's ss, tt and ff |
 | corners run in CI | typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, wcs), slow_hot (ss, 1.08 V, 85 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) |
-| crossings run outside CI | ss_cold (ss, 1.08 V, -20 C, nominal passives), ff_hot_low (ff, 1.08 V, 85 C), ss_bcs (ss, 1.08 V, 85 C, bcs), ff_wcs (ff, 1.32 V, -20 C, wcs): `make crossings`, run X |
+| crossings run outside CI | ss_cold (ss, 1.08 V, -20 C, nominal passives), ff_hot_low (ff, 1.08 V, 85 C), ff_hot_low_bcs (ff, 1.08 V, 85 C, bcs), ff_hot_high_bcs (ff, 1.32 V, 85 C, bcs), ss_bcs (ss, 1.08 V, 85 C, bcs), ff_wcs (ff, 1.32 V, -20 C, wcs): `make crossings`, run X |
 
-At the crossings the shortest benches meet their rows: zin at most 23.5 ohm (ss_bcs), tia_bw at least
-136.6 MHz (ss_bcs), loop_pm at least 57.5 deg (ff_wcs), pe_peak at least 15.6 mV, base_track at most
-0.35 mV and headroom at least 12.2 mV (ff_hot_low), kick at most 0.64 mV (ss_cold) (run X).
+At the crossings the shortest benches meet their rows: zin at most 23.96 ohm (ss_bcs), tia_bw at least
+129.9 MHz (ss_bcs), loop_pm at least 54.6 deg (ff_wcs), pe_peak at least 14.9 mV (ff_hot_low_bcs),
+base_track at most 0.43 mV and headroom at least 9.4 mV (ff_hot_high_bcs, the comparator's pair), kick
+at most 0.66 mV (ss_cold) (run X).
 
 ## Results
 
@@ -114,41 +115,42 @@ Schematic figures are at typ (run S); extracted figures are at typ and at the wo
 corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit d4021de, every drawn
 leaf extracted, the threshold DAC from its schematic, the bench threshold). The schematic column is
 older: run S was made before the coupling, bias and decoupling were drawn, with Cc at 46 x 46 um, the
-bias's narrower sink cascode (Mnsc) and no DAC. "not run": no such run was made. The DAC's rows are
+bias's narrower sink cascode (Mnsc), no DAC and the preamplifier's output branch at N = 15 on 1.07 kOhm
+with IB1 130 uA; its power was read 3-4 us after the supply ramp. "not run": no such run was made. The DAC's rows are
 under "Threshold DAC".
 
 | row | limit | schematic, typ | extracted, typ | extracted, worst (corner) | state |
 |---|---|---|---|---|---|
-| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.7 | 16.4 | 20.1 (slow_hot) | met |
-| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 167.5 | 165.6 | 149.7 (slow_hot) | met |
-| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 17.9 | 16.4 (slow_hot) | met |
-| loop_pm: least loop phase margin (deg) | >= 50 | 62.3 | 57.7 | 57.2 (slow_hot) | met |
-| loop_ring: ring 170-190 ns after a current step (%) | <= 5 | not run | 0.19 | 0.33 (slow_hot) | met |
+| zin: largest \|Zin\|, 1-100 MHz (ohm) | <= 25 | 16.7 | 17.4 | 21.9 (slow_hot) | met |
+| tia_bw: transimpedance -3 dB (MHz) | >= 100 | 167.5 | 156.1 | 136.4 (slow_hot) | met |
+| pe_peak: 1-pe peak at `cin` (mV) | >= 10 | 17.8 | 17.1 | 15.6 (slow_hot) | met |
+| loop_pm: least loop phase margin (deg) | >= 50 | 62.3 | 57.1 | 57.1 (typ) | met |
+| loop_ring: ring 170-190 ns after a current step (%) | <= 5 | not run | 0.38 | 0.62 (slow_hot) | met |
 | offset: comparator offset, sigma of 30 samples (mV) | <= 1.5 (stretch 1) | 1.19 | 0.91 | typ only | met; stretch met extracted, missed on the schematic |
-| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 317.3 | 358.9 (slow_hot) | missed: out of reach |
-| power (mW) | <= 6.5 | 6.07 | 6.19 | typ only | met |
-| headroom: least Vds - vdsat (mV) | >= 0 | 68.0 | 68.8 | 60.1 (fast_cold) | met |
+| jitter at 1 pe, estimate (ps rms) | <= 150 (stretch 100) | 322.3 | 324.1 | 369.2 (slow_hot) | missed: out of reach |
+| power (mW) | <= 6.5 | 6.07 | 6.07 | typ only | met |
+| headroom: least Vds - vdsat (mV) | >= 0 | 68.0 | 69.0 | 60.1 (fast_cold) | met |
 | one_pulse: wrong pulses in the 1,2,3,1,2,3 pe train | 0 | 0 | 0 | 0 (every corner) | met |
 | tot_rises: ToT rises with charge | 1 | 1 | 1 | 1 (every corner) | met |
 | base_track: \|V(cin) - V(base)\| (mV) | <= 1 | 0.15 | 0.15 | 0.20 (fast_cold) | met |
-| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 0.82 | 5.76 (slow_hot) | met |
-| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.045 | 0.045 (fast_cold) | met |
+| settle: ring decay after 20 pe (ns) | <= 40 | 0.78 | 1.65 | 15.81 (slow_hot) | met |
+| supply_loop: supply loop gain | <= 0.5 | -0.055 | -0.157 | -0.146 (fast_cold) | met |
 | kick: differential threshold kick (mV) | <= 1 | 0.56 | 0.55 | 0.70 (slow_cold) | met |
-| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 40 | 41 (fast_cold) | missed |
-| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.627 | 0.670 (slow_cold) | missed |
-| recovery: least spacing after 20 pe for the 1-pe event's own pulse (ns) | <= 50 | 30 | 30 | 30 (every corner) | met |
+| supply_rejection: pulses under 5 mV ripple | 0 | 41 | 41 | 41 (typ, fast_cold) | missed |
+| supply_rejection_high: share of the window `out` is high under that ripple | 0 | 0.647 | 0.629 | 0.672 (slow_cold) | missed |
+| recovery: least spacing after 20 pe for the 1-pe event's own pulse (ns) | <= 50 | 30 | 30 | 35 (slow_cold) | met |
 | recovery_clipped: the same after a clipped 200 pe (ns) | <= 80 | 50 | 50 | 70 (fast_cold) | met |
-| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.84 | 0.84 (typ) | met |
-| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.07 | 2.41 (slow_hot) | met |
-| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 154.0 | typ only | met |
-| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 54.5 | typ only | met |
-| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 55.4 | typ only | met |
+| recovery_tot: 1-pe ToT 200 ns after 20 pe against the lone 1-pe ToT (%) | <= 5 | 0.01 | 0.56 | 0.56 (typ) | met |
+| recovery_tot_clipped: the same after 200 pe (%) | <= 5 | 0.94 | 0.81 | 3.41 (slow_hot) | met |
+| tia_bw_mismatch, least of 30 samples (MHz) | >= 100 | not run | 137.8 | typ only | met |
+| loop_pm_mismatch, least of 30 samples (deg) | >= 50 | not run | 51.6 | typ only | met |
+| headroom_mismatch, least of 30 samples (mV) | >= 0 | not run | 50.8 | typ only | met |
 
 The drawn blocks alone, in the same run C, each SIGNOFF PASS with drc, lvs and pex passed:
 
 | configuration | row | limit | worst (corner) | area (um^2) |
 |---|---|---|---|---|
-| signoff/sabit_preamp.toml | zin of the preamplifier alone | <= 25 ohm | 22.23 ohm (slow_hot) | 9,004 |
+| signoff/sabit_preamp.toml | zin of the preamplifier alone | <= 25 ohm | 19.97 ohm (slow_hot) | 9,004 |
 | signoff/sabit_comp.toml | offset of the comparator alone, sigma of 30 samples | <= 1.5 mV | 0.91 mV (typ) | 1,978 |
 | signoff/sabit_acc.toml | base_match: \|V(out) - V(base)\| of the coupling alone | <= 1 mV | 0.196 mV (fast_cold) | 5,321 |
 | signoff/sabit_bias.toml | bias_out: output units against iref | <= 5 % | 3.45 % (slow_hot) | 708 |
@@ -164,18 +166,18 @@ At typ. Schematic: run S; extracted: run C, or run O where named.
 
 | figure | schematic | extracted |
 |---|---|---|
-| \|Zin\| at 1 MHz (ohm) | not recorded | 8.86 (C) |
-| boost A = \|v(g1)/v(in)\| at 1 MHz | not recorded | 19.9 (C) |
-| 1-pe peak at `pout` (mV) | not recorded | 25.4 (C) |
-| threshold, half a photoelectron below `base` (mV) | not recorded | 245.4 (C) |
-| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 11.06, 16.60, 19.16 (C) |
-| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.17 (C) |
-| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.56 (C) |
-| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.91 (C) |
+| \|Zin\| at 1 MHz (ohm) | not recorded | 10.01 (C) |
+| boost A = \|v(g1)/v(in)\| at 1 MHz | not recorded | 17.4 (C) |
+| 1-pe peak at `pout` (mV) | not recorded | 24.1 (C) |
+| threshold, half a photoelectron below `base` (mV) | not recorded | 245.7 (C) |
+| ToT at 1, 2, 3 pe (ns) | 10.49, 15.74, 18.23 (S) | 11.28, 16.94, 19.56 (C) |
+| arrival delay of the 1-pe edge (ns) | 6.58 (S) | 7.39 (C) |
+| noise at `cin`, `.noise` 10 kHz-10 GHz (mV rms) | not recorded | 1.48 (C) |
+| slope of the 1-pe pulse at the threshold (mV/ns) | not recorded | 4.58 (C) |
 | comparator input noise at its trip point (uV rms) | not recorded | 44.1 (C) |
-| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.580 nV/rtHz, 7.67 pA/rtHz (C) |
+| input-referred series and parallel noise, fit over 10-300 MHz | not recorded | 0.599 nV/rtHz, 7.92 pA/rtHz (C) |
 | wrong pulses in the train with seeded noise | 0 (S) | 0 at every corner (C) |
-| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 11.06 (C) |
+| ToT of the lone 1-pe event in the recovery bench (ns) | not recorded | 11.28 (C) |
 
 ### The model against the transistors
 
@@ -185,29 +187,31 @@ figures: the runs named in doc/data/tot_curve.csv and doc/data/dark_hist.csv.
 
 | figure | limit | model | transistors | error | state |
 |---|---|---|---|---|---|
-| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 8.07 % at typ and at worst | met (run C) |
-| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 10.269 | 11.042 | -7.00 % at typ, 7.00 % at worst (typ) | met (runs M and C) |
-| ToT at 1 pe (ns) | | 10.163 | 11.042 | -7.96 % | run M |
-| ToT at 3 pe (ns) | | 19.343 | 18.995 | +1.84 % | run M |
-| ToT at 10 pe (ns) | | 26.101 | 25.398 | +2.77 % | run M |
-| ToT at 20 pe (ns) | | 29.500 | 28.703 | +2.77 % | run M |
+| model_delay: arrival delay of the 1-pe edge | error <= 10 % | | | 7.95 % at typ and at worst | met (run C) |
+| dark_peak: first ToT peak of the dark-count run against the 1-pe ToT (ns) | error <= 10 % | 10.240 | 11.276 | -9.18 % at typ, 9.26 % at worst (fast_cold) | met (runs M and C) |
+| ToT at 1 pe (ns) | | 10.180 | 11.276 | -9.72 % | run M |
+| ToT at 3 pe (ns) | | 18.746 | 19.549 | -4.11 % | run M |
+| ToT at 10 pe (ns) | | 24.221 | 26.138 | -7.33 % | run M |
+| ToT at 20 pe (ns) | | 26.424 | 29.496 | -10.42 % | run M; a miss of the record's 10 % check, in `signoff/pending` |
 | dark-count run: 2,000 arrivals at 200 kcounts/s, 5 % crosstalk (1,889 / 107 / 4 events of 1 / 2 / 3 pe) | | 1,992 pulses | | | run M |
 
 At every corner (run C, the model bench; |model - transistors| / transistors):
 
 | corner | arrival delay | dark-count peak against the 1-pe ToT |
 |---|---|---|
-| typ | 8.07 % | 7.61 % |
-| slow_cold | 7.35 % | 4.26 % |
-| slow_hot | 7.31 % | 4.80 % |
-| fast_cold | 6.70 % | 5.54 % |
+| typ | 7.95 % | 9.18 % |
+| slow_cold | 6.47 % | 8.19 % |
+| slow_hot | 6.86 % | 5.32 % |
+| fast_cold | 6.53 % | 9.26 % |
 
 The model reads its parameters from block runs at the same corner: the transimpedance's poles and
 zeros with the SiPM and bond wire, the output clip, the coupling and shaping, the restorer's pull-down
 against its pull-up, fitted on pb itself, the noise at `cin` and its spectrum, the comparator's DC
 transfer, offset, input capacitance and dynamics, and the buffer's delays (README.md, "The model").
-It leaves the restorer's gain-stage pole out, and its 1-pe ToT comes out short of the transistors'
-by 8.0 % at typ.
+It leaves the restorer's gain-stage pole out, and its ToT comes out short of the transistors' by 4 to 10
+% from 1 to 20 photoelectrons at typ (9.7 % at 1 pe, 10.4 % at 20 pe): dark_peak, which compares the
+model's histogram with the transistors' 1-pe ToT, sits 0.7 to 4.7 points inside its limit. The transimpedance
+is fitted with 4 zeros and 8 poles at every corner (rms log error 0.003-0.008).
 
 ## Threshold DAC
 
@@ -233,7 +237,7 @@ the channel's own rest, offset and peak).
 | thr_monotonic | 1 | 1 | 1 | 1 | 1 | met |
 | thr_rep: \|V(rep) - V(base)\| over the codes (mV) | <= 1 | 0.26 | 0.26 | 0.31 | 0.23 | met |
 | the DAC's noise at `vdac`, the larger of codes 7 and 63, 10 kHz-10 GHz (uV rms) | <= 100 (design aim) | 82.4 | 77.0 | 83.3 | 81.3 | met |
-| train_dac: the code nearest half a photoelectron | | 7 | 7 | 6 | 8 | |
+| train_dac: the code nearest half a photoelectron | | 7 | 6 | 6 | 7 | |
 | one_pulse_dac: wrong pulses in the 1, 2, 3-pe train on the DAC's threshold | 0 | 0 | 0 | 0 | 0 | met |
 | tot_rises_dac: ToT rises with charge on the DAC's threshold | 1 | 1 | 1 | 1 | 1 | met |
 | kick_dac: differential threshold kick on the DAC's threshold (mV) | <= 1 | 0.42 | 0.40 | 0.40 | 0.44 | met |
@@ -244,8 +248,8 @@ so it overstates the DAC alone.
 
 Over 30 mismatch samples at typ (bench trim, run C), the trim search finds codes 4 to 10 for half a
 photoelectron and leaves at most 0.036 pe between the trip level and half the sample's own peak below
-its own rest (row trim_residual, at most 0.1 pe: met); the comparator's offset spreads -2.30 to +2.19 mV and the
-replica against `cin` -2.83 to +3.02 mV in those samples.
+its own rest (row trim_residual, at most 0.1 pe: met); the comparator's offset spreads -2.53 to +2.66 mV and the
+replica against `cin` -2.85 to +2.95 mV in those samples.
 
 ![threshold DAC](img/sabit_thr.png)
 
@@ -254,11 +258,12 @@ replica against `cin` -2.83 to +3.02 mV in those samples.
 
 ## Power
 
-6.19 mW at typ, 1.2 V, extracted (run C; schematic 6.07 mW, run S, before the bias's sink cascode
-was widened and the DAC was added): the mean supply current from 3 to 4 us after a 1 us supply ramp,
-with no event. The analog supply takes 5.16 mA (run C), the threshold DAC about 8.5 uA of it; the restorer
-draws about 21 uA of it. The output buffer's supply draws 0.72 uA at rest (run O), and its switching
-current per pulse was not run.
+6.07 mW at typ, 1.2 V, extracted (run C): the mean supply current from 12 to 13 us after a 1 us supply
+ramp, with no event, once the coupling capacitor has charged and `out` has fallen (6.96 us after the
+ramp's start). The analog supply takes 5.05 mA (run C), the threshold DAC about 8.5 uA of it; the
+restorer draws about 21 uA of it, the preamplifier's output branch 0.24 mA. The output buffer's supply
+draws 0.76 uA at rest (run O), and its switching current per pulse was not run. Run S's schematic
+figure, 6.07 mW, is older (3-4 us after the ramp, before the output branch became N = 8).
 
 ## Area
 
@@ -290,31 +295,31 @@ the damper between them).*
 The first two are rows of the specification and stand in `signoff/pending` with their best figures;
 the others are aims and budgets that no row gates.
 
-- **Jitter at one photoelectron.** 317.3 ps rms at typ, 358.9 ps at slow_hot, 288.5 ps at slow_cold
-  and 293.0 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
+- **Jitter at one photoelectron.** 324.1 ps rms at typ, 369.2 ps at slow_hot, 293.7 ps at slow_cold
+  and 297.2 ps at fast_cold (extracted, run C), against 150 ps (stretch 100 ps). It is out of reach at
   6.5 mW (design review R4-1) and this is the best of three recorded attempts (current reuse, the
   parallel noise terms, shaping and current; doc/design-notes.md, "Jitter: three attempts"). The
   floor deck `benches/jitter_floor.sp` (run F) puts an ideal front end with all of 6.5 mW in its input
   devices at 140.1 ps (e_n 0.223 nV/rtHz, i_n 5 pA/rtHz, four best-placed poles, 85 C), and the
-  design's own input noise at slow_hot (e_n 0.698 nV/rtHz, i_n 7.80 pA/rtHz) at 331.1 ps: the shaping
-  is within 7 % of the best for that noise, and the distance to 150 ps is in the noise itself. Above
-  one photoelectron the edge steepens: 172 ps at 2 pe, 134 ps at 3 and 104 ps at 5 (typ, run T; the
+  design's own input noise at slow_hot (e_n 0.728 nV/rtHz, i_n 8.03 pA/rtHz) at 343.7 ps: the shaping
+  is within 8 % of the best for that noise, and the distance to 150 ps is in the noise itself. Above
+  one photoelectron the edge steepens: 177 ps at 2 pe, 139 ps at 3 and 107 ps at 5 (typ, run T; the
   timing curve below). The figure is an estimate: integrated `.noise` over the slope of a 1-pe
   transient at the threshold.
 - **Supply rejection.** With 5 mV of ripple on the board's avdd at 20, 50, 100, 200 and 400 MHz and no
-  event, the channel gives 40 pulses at typ, 41 at fast_cold and 23 at slow_cold and slow_hot, and
+  event, the channel gives 41 pulses at typ and at fast_cold and 23 at slow_cold and slow_hot, and
   `out` is high for up to 0.67 of a run (slow_cold; extracted, run C). From 20 to 200 MHz `out` follows
   the ripple, one pulse a cycle or fewer; at 400 MHz it stays low. The supply budget below gives the
-  ripple that reaches half a photoelectron at each frequency: 0.24 mV at 105 MHz (typ) and 0.22 mV at
-  95 MHz (slow_hot), run U. A voltage between the chip's ground landing and the SiPM's return drives
+  ripple that reaches half a photoelectron at each frequency: 0.25 mV at 100 MHz (typ) and 0.23 mV at
+  87 MHz (slow_hot), run U. A voltage between the chip's ground landing and the SiPM's return drives
   the SiPM's capacitance into `in`, so land the SiPM's return beside the chip's avss bond wires. Three
   recorded attempts on chip missed (doc/design-notes.md, "Supply ripple: three attempts"); what would
   hold the row, a rail for the preamplifier held against avss from 1 to 400 MHz, needs far more MIM than
   the core or a regulator with a loop past 400 MHz.
 - **The baseline after a large event.** 50 ns after the start of a 20-pe event the baseline is still
-  2.7 mV above its rest (3.2 mV at 60 ns), against an aim of about 2 mV; after a clipped 200-pe event
+  2.8 mV above its rest (3.2 mV at 60 ns), against an aim of about 2 mV; after a clipped 200-pe event
   3.8 mV at 70 ns (typ, extracted, run P). The recovery rows are met, but a photoelectron in that time
-  gives a pulse up to 47 % short (58 % after 200 pe) and 0.8-1.2 ns late (up to 1.6 ns after 200 pe):
+  gives a pulse up to 50 % short (60 % after 200 pe) and 0.8-1.4 ns late (up to 1.7 ns after 200 pe):
   see "Reading the recovery" under "Curves".
 - **The threshold DAC is not drawn.** `sabit_thr` is simulated from its schematic in every channel
   bench; its area (a 44 x 44 um MIM, a 59 kOhm rppd, about 60 devices) is not in the area table.
@@ -322,7 +327,7 @@ the others are aims and budgets that no row gates.
   um^2, and the cascode came with the jitter attempts; C1b with the recovery; run C).
 - **Comparator delay.** 2.7 ns at 5 mV of overdrive at slow_hot against a 2 ns budget (no row gates
   it; doc/design-notes.md, "Comparator at the working threshold"); it adds to the channel's arrival
-  delay, 7.17 ns at typ (run C).
+  delay, 7.39 ns at typ (run C).
 
 ## Curves
 
@@ -360,29 +365,29 @@ by less). A photoelectron that arrives then gives its own pulse, but it starts f
 baseline: its edge comes late and its ToT short, so the TDC times it late and reads it as less charge.
 200 ns after the large event both are back within 0.8 %.
 
-| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 11.06 ns |
+| after | 1 pe at (ns after the event) | baseline above rest (mV) | edge against the lone event's (ns) | ToT (ns) | ToT against the lone 11.27 ns |
 |---|---|---|---|---|---|
-| 20 pe | 30 | -2.07 | +0.911 | 7.76 | -29.9 % |
-| 20 pe | 35 | +0.90 | +0.764 | 7.63 | -31.0 % |
-| 20 pe | 40 | +1.92 | +0.873 | 7.09 | -35.9 % |
-| 20 pe | 45 | +2.37 | +1.016 | 6.57 | -40.6 % |
-| 20 pe | 50 | +2.72 | +1.130 | 6.17 | -44.2 % |
-| 20 pe | 55 | +2.97 | +1.209 | 5.90 | -46.7 % |
-| 20 pe | 60 | +3.14 | +1.233 | 5.84 | -47.2 % |
-| 20 pe | 70 | +3.13 | +1.077 | 6.49 | -41.3 % |
-| 20 pe | 80 | +2.64 | +0.791 | 7.68 | -30.5 % |
-| 20 pe | 200 | -0.08 | -0.020 | 11.15 | +0.8 % |
-| 200 pe, clipped | 50 | +2.68 | +1.240 | 5.69 | -48.5 % |
-| 200 pe, clipped | 60 | +3.42 | +1.521 | 4.80 | -56.6 % |
-| 200 pe, clipped | 70 | +3.76 | +1.586 | 4.64 | -58.1 % |
-| 200 pe, clipped | 80 | +3.62 | +1.283 | 5.73 | -48.2 % |
-| 200 pe, clipped | 90 | +2.94 | +0.883 | 7.31 | -33.9 % |
-| 200 pe, clipped | 100 | +2.10 | +0.554 | 8.70 | -21.3 % |
-| 200 pe, clipped | 120 | +0.76 | +0.168 | 10.34 | -6.5 % |
-| 200 pe, clipped | 200 | -0.02 | -0.002 | 11.05 | -0.1 % |
+| 20 pe | 30 | -2.42 | +1.006 | 7.60 | -32.6 % |
+| 20 pe | 35 | +0.63 | +0.917 | 7.38 | -34.5 % |
+| 20 pe | 40 | +2.09 | +1.014 | 6.84 | -39.4 % |
+| 20 pe | 45 | +2.49 | +1.172 | 6.28 | -44.3 % |
+| 20 pe | 50 | +2.84 | +1.293 | 5.86 | -48.0 % |
+| 20 pe | 55 | +3.09 | +1.363 | 5.63 | -50.1 % |
+| 20 pe | 60 | +3.23 | +1.355 | 5.67 | -49.8 % |
+| 20 pe | 70 | +3.10 | +1.105 | 6.59 | -41.6 % |
+| 20 pe | 80 | +2.49 | +0.776 | 7.90 | -29.9 % |
+| 20 pe | 200 | -0.05 | -0.013 | 11.34 | +0.6 % |
+| 200 pe, clipped | 50 | +2.79 | +1.402 | 5.43 | -51.9 % |
+| 200 pe, clipped | 60 | +3.47 | +1.704 | 4.50 | -60.1 % |
+| 200 pe, clipped | 70 | +3.78 | +1.705 | 4.52 | -59.9 % |
+| 200 pe, clipped | 80 | +3.52 | +1.288 | 5.90 | -47.7 % |
+| 200 pe, clipped | 90 | +2.74 | +0.855 | 7.55 | -33.0 % |
+| 200 pe, clipped | 100 | +1.91 | +0.538 | 8.87 | -21.3 % |
+| 200 pe, clipped | 120 | +0.75 | +0.188 | 10.38 | -7.9 % |
+| 200 pe, clipped | 200 | +0.04 | +0.015 | 11.18 | -0.8 % |
 
 If you use ToT for energy or a walk correction, drop or flag a pulse that starts within 200 ns of a
-large event's edge: 80 ns after 20 pe its ToT is still 31 % short, and 120 ns after a clipped 200 pe 7 %
+large event's edge: 80 ns after 20 pe its ToT is still 30 % short, and 120 ns after a clipped 200 pe 8 %
 short (no spacing between those and 200 ns was run).
 
 ![jitter against photoelectrons](img/sabit_timing.png)
@@ -395,37 +400,37 @@ beside it. Data: doc/data/timing_curve.csv (`make timing-curve`, run T) and doc/
 
 | photoelectrons | 1 | 2 | 3 | 5 | 10 | 20 |
 |---|---|---|---|---|---|---|
-| jitter, typ (ps rms) | 314.9 | 171.7 | 134.3 | 104.3 | 78.3 | 60.7 |
-| jitter, slow_hot (ps rms) | 355.0 | 198.7 | 157.2 | 122.6 | 92.7 | 71.8 |
-| slope at the threshold, typ (mV/ns) | 4.86 | 8.92 | 11.40 | 14.68 | 19.56 | 25.24 |
+| jitter, typ (ps rms) | 324.1 | 176.9 | 138.9 | 107.4 | 80.7 | 62.9 |
+| jitter, slow_hot (ps rms) | 369.2 | 206.0 | 162.2 | 126.4 | 95.7 | 74.6 |
+| slope at the threshold, typ (mV/ns) | 4.58 | 8.40 | 10.70 | 13.83 | 18.40 | 23.63 |
 
 | floor at 1 pe (run F) | e_n (nV/rtHz) | i_n (pA/rtHz) | poles (MHz) | floor (ps) |
 |---|---|---|---|---|
 | (a) ideal front end on 6.5 mW, 85 C | 0.223 | 5 | 200, 200, 238, 238 | 140.1 |
-| (b) the design's own noise, slow_hot | 0.698 | 7.80 | 119, 141, 141, 141 | 331.1 |
+| (b) the design's own noise, slow_hot | 0.728 | 8.03 | 119, 141, 141, 141 | 343.7 |
 
 ![supply budget](img/sabit_supply.png)
 
 *The board designer's supply budget: |H| from the board's avdd to `cin - vth` from 1 MHz to 1 GHz
 (top), and the ripple on the board's avdd that reaches half a photoelectron at each frequency
 (bottom), extracted core, typ and slow_hot, at rest with the threshold set. Data:
-doc/data/supply_transfer.csv (`make supply-curve`, run U): at most 36.9 V/V at 105 MHz (typ) and 37.4
-V/V at 95 MHz (slow_hot), so 0.24 and 0.22 mV of ripple there reach half a photoelectron (8.95 and
-8.17 mV). Keep the board's analog rail below that curve.*
+doc/data/supply_transfer.csv (`make supply-curve`, run U): at most 34.3 V/V at 100 MHz (typ) and 33.9
+V/V at 87 MHz (slow_hot), so 0.25 and 0.23 mV of ripple there reach half a photoelectron (8.53 and
+7.75 mV). Keep the board's analog rail below that curve.*
 
 ![ToT against photoelectrons](img/sabit_tot_curve.png)
 
 *Time over threshold from 1 to 20 photoelectrons at typ: the model (line), and the transistors
 (extracted core) at 1, 3, 10 and 20 photoelectrons with the model's error beside each. Data:
-doc/data/tot_curve.csv from `make tot-curve` (run M). The model is within -8.0 to +2.8 % of the
-transistors at the four points.*
+doc/data/tot_curve.csv from `make tot-curve` (run M). The model is 4.1 to 10.4 % short of the
+transistors at the four points; 20 pe is past the record's 10 % check.*
 
 ![dark-count histogram](img/sabit_dark_hist.png)
 
 *ToT histogram of a dark-count run at 200 kcounts/s on the bench SiPM, with optical crosstalk, typ,
 from the model with its noise on; the dashed line is the transistors' 1-pe ToT (extracted core).
-Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,992 pulses, first peak 10.269 ns
-against the transistors' 11.042 ns (-7.00 %).*
+Data: doc/data/dark_hist.csv from `make dark-count` (run M): 1,992 pulses, first peak 10.240 ns
+against the transistors' 11.276 ns (-9.18 %).*
 
 ## Runs
 
@@ -440,22 +445,22 @@ against the transistors' 11.042 ns (-7.00 %).*
 - **S**: `signoff sim signoff/sabit.toml BENCH -j 1 --corner typ --schematic --samples 0`, one bench
   at a time, for zin, tia, pe1, loop, jitter, power, headroom, train, kick, settle, supply and
   recovery; offset the same without `--samples 0` (30 samples). Every block from its schematic.
-- **P**: doc/plots.py on the runs of `make plots` (build/plots/): the tia, zin and pe1 benches at typ
-  with `--schematic` (`--samples 0`), on commit 31d02ea, before the DAC (zin 16.41 ohm, tia_bw 169.6
-  MHz, pe_peak 18.23 mV at typ: today's schematics then, Cc 46 x 60 um and the wider sink cascode,
-  newer than run S); the extracted tia, zin, pe1, recovery and thr runs at typ are the run folders of
-  CI's run on 0a98e58 (the DAC in the channel), copied into build/plots/BENCH.ext, whose figures are
-  those of run C. `make plots` itself reruns all of them.
-- **O**: the operating point at typ of the deck that CI's run on 0a98e58 wrote for pe1 (every drawn leaf
-  extracted, the DAC's schematic, the bench threshold), by hand in ngspice with `op` in place of its
-  control block and the threshold at V(base) - 8.95 mV: the pin voltages and the dvdd current at rest.
+- **P**: `make plots` on commit 389a6cc (the circuits of run C): the tia, zin and pe1 benches at typ
+  with and without `--schematic` (`--samples 0`; schematic at typ: zin 14.44 ohm, tia_bw 197.2 MHz,
+  pe_peak 17.39 mV, newer than run S), the recovery and thr benches at typ on the extracted channel, then
+  doc/plots.py on those runs and on doc/data/*.csv.
+- **O**: the operating point at typ of the deck that CI's run on 637896f (run C's circuits) wrote for
+  pe1 (every drawn leaf extracted, the DAC's schematic, the bench threshold), by hand in ngspice with
+  `op` in place of its control block and the threshold at V(base) - 8.56 mV: the pin voltages and the
+  dvdd current at rest.
 - **M**: the model (model/sabit_channel.sv, in Icarus) with its parameters from the model bench's block
-  runs at typ: `make tot-curve` and `make dark-count` (0.5 ns histogram bins, seed 1), on commit 31d02ea,
-  every leaf drawn, before the DAC was in the channel. Runs F, T and U were made on the same commit.
+  runs at typ: `make tot-curve` and `make dark-count` (0.5 ns histogram bins, seed 1), on commit 389a6cc
+  (the circuits, benches and model of run C). Runs F, T and U were made on the same commit.
 - **F**: `make jitter-floor`: the jitter bench at slow_hot (extracted), then `benches/jitter_floor.sp`
   with its e_n and i_n (doc/data/jitter_floor.csv).
 - **T**: `make timing-curve`: the bench timing at typ and slow_hot, `--at npe=1,2,3,5,10,20`
   (doc/data/timing_curve.csv).
 - **U**: `make supply-curve`: the supply bench's AC run at typ and slow_hot (doc/data/supply_transfer.csv).
-- **X**: `make crossings`: `signoff run crossings/sabit_crossings.toml`, the shortest benches at the
-  four crossings of the ranges (doc/design-notes.md, "Crossings").
+- **X**: `make crossings`: `signoff run crossings/sabit_crossings.toml -j 4` on 1c3d448, the shortest
+  benches at the six crossings of the ranges, every drawn leaf extracted (doc/design-notes.md,
+  "Crossings").

@@ -326,8 +326,8 @@ Second run, after R4-3 with the diode Mb still in the coupling (SIGNOFF PASS, 7 
 Headroom at ff_hot_low by device (mV): M1 59.0, M2 22.9, Mf 137.1, MC 12.2, IB1 312.7, IB2 17.7,
 MP2 402.5, comparator pair 32.3 and 18.4, tail 353.0.
 
-Third run, the design as it stands: the restorer (R4-2) and C1b in place (run X, `make crossings` on
-main after CI's run C; SIGNOFF PASS, 7 of 7 rows):
+Third run: the restorer (R4-2) and C1b in place, the preamplifier's fingers merged into ng devices
+(`make crossings` on d4021de's design; SIGNOFF PASS, 7 of 7 rows):
 
 | row | limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs | state |
 |---|---|---|---|---|---|---|
@@ -341,6 +341,25 @@ main after CI's run C; SIGNOFF PASS, 7 of 7 rows):
 
 Headroom at ff_hot_low by device (mV): M1 59.0, M2 22.9, Mf 137.1, MC 12.2, IB1 312.7, IB2 17.7,
 MP2 402.5, comparator pair 32.2 and 17.2, tail 353.6; `base` sits at 0.180 V there.
+
+Fourth run, the design as it stands (run X): every drawn leaf as Magic extracts it, the preamplifier's
+identical fingers folded, N = 8 on RL 2.0 kOhm, IB1 140 uA, and two more crossings, fast and hot at
+both supplies with fast passives (`signoff run crossings/sabit_crossings.toml -j 4` after `make netlists
+layout extracted`, on 1c3d448; SIGNOFF PASS, 7 of 7 rows):
+
+| row | limit | ss_cold | ff_hot_low | ff_hot_low_bcs | ff_hot_high_bcs | ss_bcs | ff_wcs | state |
+|---|---|---|---|---|---|---|---|---|
+| zin (ohm) | <= 25 | 16.43 | 21.46 | 22.48 | 21.72 | 23.96 | 13.23 | met |
+| tia_bw (MHz) | >= 100 | 167.4 | 135.9 | 132.5 | 131.7 | 129.9 | 178.1 | met |
+| loop_pm (deg) | >= 50 | 58.4 | 59.1 | 60.6 | 60.8 | 61.8 | 54.6 | met |
+| pe_peak (mV) | >= 10 | 16.73 | 14.96 | 14.86 | 16.18 | 15.13 | 18.05 | met |
+| base_track (mV) | <= 1 | 0.061 | 0.343 | 0.400 | 0.431 | 0.166 | 0.138 | met |
+| headroom (mV) | >= 0 | 88.6 | 13.9 | 14.1 | 9.4 | 81.5 | 60.8 | met |
+| kick (mV) | <= 1 | 0.664 | 0.213 | 0.201 | 0.198 | 0.488 | 0.575 | met |
+
+Headroom by device (mV), ff_hot_low / ff_hot_high_bcs: M1 61.1 / 53.9, M2 21.7 / 28.0, Mf 141.4 /
+136.5, MC 13.9 / 21.2, IB1 304.2 / 547.3, IB2 17.2 / 23.0, MP2 394.1 / 627.8, comparator pair 32.3 and
+17.9 / 24.6 and 9.4, tail 349.0 / 573.9; `base` sits at 0.182 V fast and hot at 1.08 V.
 
 - **Fast and hot at 1.08 V, IB2 and M2 left saturation** (first run: IB2 -38.6 mV, M2 -11.7 mV;
   every other device >= +15 mV). Cause: their drains are `in`, which sits at Vgs(Mf), 236 mV there
@@ -797,3 +816,57 @@ mismatch samples at typ, each sample one ngspice run (signoff keeps a sample's m
   comparator's fingers merged in the channel (148 devices to 33) ran pe1 at typ in 21.6 s against 34.2
   s, but moved its peak from 17.90 to 18.61 mV; the merge changes the comparator's input capacitance,
   and it was not studied further.
+
+## Input impedance on the true extraction
+
+Runs: `signoff sim` of the named benches, one corner each, on hand-edited copies of the preamplifier's
+schematic and folded netlists for the candidates (their own configurations in build/); `make crossings`;
+CI on 637896f (run C's design with the model's old fit) and on the commit of run C.
+
+- **The finger merge hid a miss of |Zin|.** `layout/merge_fingers.tcl` turned each group of parallel
+  fingers into one kit device of ng fingers. The kit's sg13_lv models scale the outer fringe capacitance
+  as 1/ng, so such a device carries one finger's fringe for N fingers (20 fingers of 5u/0.25u at typ:
+  Cgg 169 fF merged, 207 fF as drawn), and every channel bench ran a preamplifier lighter than its
+  layout. On Magic's own netlist the zin bench gave 24.53 ohm at slow_hot (20.0 merged), 19.90 at typ,
+  and 25.67 and 24.88 ohm fast and hot at 1.08 and 1.32 V with fast passives (crossings), each largest
+  near 94-100 MHz; the jitter estimate read 367.6 ps at slow_hot (358.9 merged). The zin bench also sat
+  its threshold at 0.3 V, above `base`, so `out` was high; it now rests the comparator 7.5 mV below
+  `base`, as in operation. Fix: `layout/fold_fingers.tcl` folds only fingers that are identical in nets,
+  size and junctions into one device of m copies (24 devices for 706 fingers). Nominal: the |Zin|
+  curve of the fold equals Magic's netlist's to 2e-7 at typ and slow_hot, in 15 s against 63 s.
+  Mismatch: tia_bw at typ over seeds 1-100, 150.0 MHz mean and 7.9 sigma on the fold, 147.0 and 10.7 on
+  Magic's netlist (on commit 9542d52, N = 10); the fold with three other draws of 40 samples (`--seed
+  101`, 201, 301) gave 8.8, 10.5 and 12.0 MHz sigma. The m copies of a device share one draw, scaled
+  by their total area, so the fold draws other values than Magic's netlist for the same seed: the
+  30-sample rows are one draw of the same spread (tia_bw_mismatch least 137.0 MHz on the fold, 119.4 on
+  Magic's netlist, seeds 1-30, N = 10).
+- **What sets |Zin| near 100 MHz.** At ff, 1.08 V, 85 C with fast passives, 50 fF added at x (M2's and
+  M3's gates) put 0.66 ohm on the peak, 200 fF taken off g1 only 0.21 ohm, and fingers of 2.5 um for
+  M2-M3 (half the fringes) 0.11 ohm. Most of C(x) is M3's Cgd, multiplied by gm3 RL. Fix: N = 8 on RL
+  2.0 kOhm (the gain N RL stays 16 kOhm, 0.21 mA less output current) and IB1 140 uA, IB2 110 uA (M2
+  keeps 30 uA, gm1 (1 + A) rises). Candidates, |Zin| at ff_hot_low_bcs / slow_hot and the jitter
+  estimate at slow_hot: as drawn 25.67 / 24.53 ohm, 367.6 ps; N = 10 on 1.6 kOhm 24.22 / 23.36 ohm,
+  366.1 ps; with IB1 140 uA 23.32 / 22.58 ohm, 370.0 ps; IB1 150 uA 22.54 / 21.90 ohm, 373.9 ps (MP3
+  and MP4 would have moved). `make crossings` on N = 10 with IB1 140 uA met its seven rows, but |Zin|
+  reached 24.60 ohm at ss_bcs (the lower Rf lowers the boost); N = 8 gives 23.96 there (IB1 150 uA with
+  N = 10: 24.02; both: 23.37). As drawn now: 21.87 ohm at slow_hot (run C).
+- **Power read out high.** The power bench averaged 3-4 us after its supply ramp, while the coupling
+  capacitor was still charging and `out` was still high from power-up (it fell 7.35 us after the
+  ramp's start at typ): the window read 6.19 mW where the channel at rest drew 6.40 mW. Fix: the window
+  is 12-13 us, and a run whose `out` is still high then fails. 6.07 mW at typ now (run C).
+- **The model's transimpedance fit.** With N = 8, Zt dips by a tenth near 3-9 MHz at typ, and no fit of
+  6 poles or fewer came within the bench's 0.05 rms log error at typ and fast_cold (CI on 637896f:
+  model_delay and dark_peak gave no value there). Fix: 4 zeros and 8 poles first, 0.003-0.008 rms at
+  the four corners.
+- **The loop bench's operating point at a crossing.** At ss, 1.08 V, -20 C with nominal passives the
+  broken circuit's operating point failed (gmin and source stepping) with N = 8; 100 GOhm in place of
+  the 1 TOhm shunts cured it there and broke slow_cold. Fix: a `.nodeset` of x, g1, in and pout near
+  their rest levels, with the 1 TOhm shunts (every corner of the lock and the 30 samples converge, with
+  the same margins to 0.01 degree).
+- **The model's ToT fell further short.** With the output branch at N = 8 the transistors' 1-pe ToT
+  at typ rose from 11.04 to 11.28 ns and the model's stayed at 10.18 ns: the model is now 9.7 % short
+  at 1 pe and 10.4 % at 20 pe (`make tot-curve`, run M; it was -8.0 to +2.8 %), and dark_peak reads
+  9.18 % at typ and 9.26 % at fast_cold (limit 10 %). The 20-pe point is past the record's 10 % check
+  and stands in `signoff/pending`. Open: the model leaves the restorer's gain-stage pole out (see
+  "Recovery after large events"); what lengthens the transistors' pulse and not the model's was not
+  traced.
