@@ -46,7 +46,7 @@ Review of the plan (DR)
      - the FVF node x made the dominant pole by its own capacitance (the first cut's C5 was dropped:
        the FVF loop alone keeps 85-100 degrees without it); gm1(1+A) from the boost
      - ``benches/loop.sp`` (row ``loop_pm``), ``benches/zin.sp`` and ``benches/tia.sp`` (rows ``zin``
-       and ``tia_bw``) at every corner, met: least 57.2 deg, largest 20.1 ohm, least 149.7 MHz
+       and ``tia_bw``) at every corner, met: least 57.1 deg, largest 21.9 ohm, least 136.4 MHz
    * - DR-4
      - the loop bench did not break both loops
      - medium
@@ -64,7 +64,7 @@ Review of the plan (DR)
      - Cc 3.2 pF; the diode Mb gave way to the baseline restorer (R4-2), whose small-signal high-pass
        sits at 3-5 MHz and whose devices load pb less than the diode did; the tia bench takes -3 dB from
        the mid-band maximum
-     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least 16.5 mV); ``benches/tia.sp``;
+     - ``benches/pe1.sp`` at every corner (row ``pe_peak``, least 15.6 mV); ``benches/tia.sp``;
        the coupling drawn and signed off alone (``signoff/sabit_acc.toml``, row ``base_match``)
    * - DR-6
      - the jitter node was the comparator's railed first stage
@@ -135,8 +135,8 @@ Second review of the plan (R2)
      - medium
      - project rows over a 30-sample fixed-seed mismatch run of the whole channel, with sabit_bias and
        sabit_preamp: ``tia_bw_mismatch``, ``loop_pm_mismatch``, ``headroom_mismatch``
-     - those rows, met with every leaf extracted: tia_bw 154.0 MHz, loop_pm 54.5 deg, headroom
-       55.4 mV least of 30; the bias drawn and signed off alone (``signoff/sabit_bias.toml``, row
+     - those rows, met with every leaf extracted: tia_bw 137.8 MHz, loop_pm 51.6 deg, headroom
+       50.8 mV least of 30; the bias drawn and signed off alone (``signoff/sabit_bias.toml``, row
        ``bias_out``: a PMOS and an NMOS output unit with their cascodes within 3.45 % of iref at every
        corner, slow_hot worst)
    * - R2-3

@@ -100,11 +100,11 @@ attempts' descriptions, and the row stands open under `sabit:spec:jitter` either
 
 ## Results
 
-Source: every drawn leaf extracted from its layout (capacitance; the decoupling with its wiring's
-resistance too; the drawn input path's 1.04 ohm in series at `in`), the threshold DAC `sabit_thr` (not
+Source: every drawn leaf extracted from its layout (capacitance, Magic's netlist, the preamplifier's
+identical fingers folded into m copies; the decoupling with its wiring's resistance too; the drawn input path's 1.04 ohm in series at `in`), the threshold DAC `sabit_thr` (not
 drawn) and the kit's buffers from their netlists. signoff labels such a mixed run "on the schematic".
-Run: CI's `signoff run signoff/sabit.toml` on a clean clone of commit d4021de (run C of the datasheet;
-30 min 12 s for the whole of `.ci/run` on 8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C),
+Run: CI's `signoff run signoff/sabit.toml` on a clean clone of commit 1c4339c (run C of the datasheet;
+28 min 41 s for the whole of `.ci/run` on 8 cores), at the corners of the lock: typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C). Every
 row but the DAC's own runs with the bench threshold (thr_ext high).
 

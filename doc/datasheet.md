@@ -112,7 +112,7 @@ at most 0.66 mV (ss_cold) (run X).
 ## Results
 
 Schematic figures are at typ (run S); extracted figures are at typ and at the worst of the four
-corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit d4021de, every drawn
+corners (run C, CI's `signoff run signoff/sabit.toml` on a clean clone of commit 1c4339c, every drawn
 leaf extracted, the threshold DAC from its schematic, the bench threshold). The schematic column is
 older: run S was made before the coupling, bias and decoupling were drawn, with Cc at 46 x 46 um, the
 bias's narrower sink cascode (Mnsc), no DAC and the preamplifier's output branch at N = 15 on 1.07 kOhm
@@ -434,11 +434,11 @@ against the transistors' 11.276 ns (-9.18 %).*
 
 ## Runs
 
-- **C**: CI's `bash .ci/run` on a clean clone of commit d4021de (30 min 12 s on 8 cores): `signoff run
-  signoff/sabit.toml` at typ, slow_cold, slow_hot and fast_cold, every drawn leaf extracted (capacitance;
-  the preamplifier's fingers merged; the decoupling with its wiring's resistance), the threshold DAC
-  from its schematic, mismatch rows 30
-  fixed-seed samples at typ, the planted faults; `signoff run` of each leaf's own configuration
+- **C**: CI's `bash .ci/run` on a clean clone of commit 1c4339c with an empty HOME (28 min 41 s on 8
+  cores): `signoff run signoff/sabit.toml` at typ, slow_cold, slow_hot and fast_cold, every drawn leaf
+  extracted (capacitance, Magic's netlist; the preamplifier's identical fingers folded into m copies,
+  which simulates the same; the decoupling with its wiring's resistance), the threshold DAC from its
+  schematic, mismatch rows 30 fixed-seed samples at typ, the planted faults; `signoff run` of each leaf's own configuration
   (signoff/sabit_preamp.toml, sabit_comp.toml, sabit_acc.toml, sabit_bias.toml, sabit_decap.toml).
   Its figures are README.md's "Results"; the per-device figures above (noise, boost, `pout`) are from
   the same run's bench logs.

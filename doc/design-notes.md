@@ -821,7 +821,7 @@ mismatch samples at typ, each sample one ngspice run (signoff keeps a sample's m
 
 Runs: `signoff sim` of the named benches, one corner each, on hand-edited copies of the preamplifier's
 schematic and folded netlists for the candidates (their own configurations in build/); `make crossings`;
-CI on 637896f (run C's design with the model's old fit) and on the commit of run C.
+CI on 637896f (run C's circuits with the model's old fit) and on 1c4339c (run C, 28 min 41 s).
 
 - **The finger merge hid a miss of |Zin|.** `layout/merge_fingers.tcl` turned each group of parallel
   fingers into one kit device of ng fingers. The kit's sg13_lv models scale the outer fringe capacitance
