@@ -19,7 +19,8 @@ xtdc tdc out dvdd dvss sg13g2_buf_1
 cout out dvss 10f
 .control
 set num_threads=1
-* steps of 10 ns at most: the figures of 1 ns steps (6.1645 mW, out low at 6.97 us, typ) in 40 % of the time
+* steps of 10 ns at most: at typ the same power as 1 ns steps to five digits, and out low within 2 ns of
+* their time, in 40 % of the time
 tran 10n 13u uic
 meas tran ia avg i(vavdd) from=12u to=13u
 meas tran id avg i(vdvdd) from=12u to=13u

@@ -5,7 +5,7 @@
 * voltages of the channel's nets, times the leaf's finger count: M1 24, M2 2), and the boost A = |v(g1)/v(in)|
 * at 1 MHz, measured.
 * The comparator rests as in operation (out low): vth 7.5 mV below the baseline replica `base`, read from
-* a first operating point (half a photoelectron is 8.2-9.1 mV).
+* a first operating point (half a photoelectron is 7.8-8.7 mV over the lock's corners).
 .include $ROOT/benches/parts.inc
 .include $ROOT/benches/top.inc
 iac 0 in dc 0 ac 1

@@ -107,7 +107,7 @@ C {lab_pin.sym} 1420 970 0 1 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1380 1000 0 0 {name=l52 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1420 1030 0 1 {name=l53 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1420 1000 0 1 {name=l54 sig_type=std_logic lab=avss}
-T {M3 = 8 x M2 (N = 8): 0.24 mA output branch, gain N RL = 16 kOhm; as M2, L = 0.25u; its Cgd, Miller-multiplied by gm3 RL, is most of C(x), which limits |Zin| near 100 MHz (ff, 1.08 V, 85 C: 25.7 ohm with N = 15 and IB1 130 uA, 22.6 with N = 8 and IB1 140 uA)} 1490 980 0 0 0.2 0.2 {}
+T {M3 = 8 x M2 (N = 8): 0.24 mA output branch, gain N RL = 16 kOhm; as M2, L = 0.25u; its Cgd, Miller-multiplied by gm3 RL, is most of C(x), which limits |Zin| near 100 MHz (ff, 1.08 V, 85 C, fast passives: 25.7 ohm with N = 15 and IB1 130 uA, 22.5 with N = 8 and IB1 140 uA)} 1490 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MN2 l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l55 sig_type=std_logic lab=in}
 C {lab_pin.sym} 580 1000 0 0 {name=l56 sig_type=std_logic lab=vbnf}
